@@ -1,0 +1,204 @@
+comparator: offset, decision time, a DAC step in reset and latch power of sar_comparator (transient)
+* Clock: a 50 ohm, 1 ns-edge 14 MHz source, 50 fF of wire, a kit sg13g2_buf_4 (on its own supply).
+* Each input: a cap_cmim of 4.7 pF (56u x 56u) for the array's top plate, driven through 500 ohm
+* (2.4 ns, as the DAC drivers settle) from a bench source that moves only in the reset phase.
+* Trim code 32 (trim5 = 1), cal = 0. Outputs loaded with 10 fF each (the controller's inputs).
+* The transient starts from the operating point with clk low, so the StrongARM starts in reset;
+* the SR latch takes its first value at the first rising edge, a period that is not judged.
+.include ../analog/sar_comparator.spice
+
+.param tper = 71.4n
+.param tck0 = 100n
+.param mode = 0
+.param cmv = 0.4
+.param s0 = 16m
+.param p0 = 0 p1 = 0 p2 = 0 p3 = 0 p4 = 0 p5 = 0 p6 = 0 p7 = 0 p8 = 0 p9 = 0 p10 = 0
+.param p11 = 0 p12 = 0 p13 = 0 p14 = 0 p15 = 0 p16 = 0 p17 = 0 p18 = 0 p19 = 0 p20 = 0
+.param c0 = 0.4 c1 = 0.4 c2 = 0.4 c3 = 0.4 c4 = 0.4 c5 = 0.4 c6 = 0.4 c7 = 0.4 c8 = 0.4
+.param c9 = 0.4 c10 = 0.4 c11 = 0.4 c12 = 0.4 c13 = 0.4 c14 = 0.4 c15 = 0.4 c16 = 0.4
+.param c17 = 0.4 c18 = 0.4 c19 = 0.4 c20 = 0.4
+
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+VCM vcm 0 {vref/2}
+Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {tper/2 - 1n} {tper})
+Rck ckraw ckin 50
+Xwck ckin 0 cparasitic c=50f
+Xckb clk ckin vddb 0 sg13g2_buf_4
+
+* mode 0, offset search by the bench (successive approximation): after each decision, in a
+* 4.5 ns window 2 ns after the falling edge, vsr moves by s0*2^-k against the decision
+* (down when outp = 1). 14 periods: the last move is 2 uV, the range +-32 mV.
+Vw win 0 pulse(0 1 {tck0 + tper/2 + 1.5n} 0.5n 0.5n 4n {tper})
+Bsr 0 vsr I = -{s0}/4.5n*pow(2, -(time - {tck0} - {tper/2} - 1.5n)/{tper})*v(win)*(v(outp) - v(outn))/{vdd}
+Csr vsr 0 1
+Rsr vsr 0 1e12
+* mode 1, a pattern: differential pk and common mode ck in period k (changing 1 ns after each
+* falling edge, 1 ns ramps)
+Vpat vpat 0 pwl(0 {p0} 136.7n {p0} 137.7n {p1} 208.1n {p1} 209.1n {p2} 279.5n {p2} 280.5n {p3} 350.9n {p3} 351.9n {p4} 422.3n {p4} 423.3n {p5} 493.7n {p5} 494.7n {p6} 565.1n {p6} 566.1n {p7} 636.5n {p7} 637.5n {p8} 707.9n {p8} 708.9n {p9} 779.3n {p9} 780.3n {p10} 850.7n {p10} 851.7n {p11} 922.1n {p11} 923.1n {p12} 993.5n {p12} 994.5n {p13} 1064.9n {p13} 1065.9n {p14} 1136.3n {p14} 1137.3n {p15} 1207.7n {p15} 1208.7n {p16} 1279.1n {p16} 1280.1n {p17} 1350.5n {p17} 1351.5n {p18} 1421.9n {p18} 1422.9n {p19} 1493.3n {p19} 1494.3n {p20})
+Vcpat cpat 0 pwl(0 {c0} 136.7n {c0} 137.7n {c1} 208.1n {c1} 209.1n {c2} 279.5n {c2} 280.5n {c3} 350.9n {c3} 351.9n {c4} 422.3n {c4} 423.3n {c5} 493.7n {c5} 494.7n {c6} 565.1n {c6} 566.1n {c7} 636.5n {c7} 637.5n {c8} 707.9n {c8} 708.9n {c9} 779.3n {c9} 780.3n {c10} 850.7n {c10} 851.7n {c11} 922.1n {c11} 923.1n {c12} 993.5n {c12} 994.5n {c13} 1064.9n {c13} 1065.9n {c14} 1136.3n {c14} 1137.3n {c15} 1207.7n {c15} 1208.7n {c16} 1279.1n {c16} 1280.1n {c17} 1350.5n {c17} 1351.5n {c18} 1421.9n {c18} 1422.9n {c19} 1493.3n {c19} 1494.3n {c20})
+
+Bsp srcp 0 V = ({mode} < 0.5) ? ({cmv} + 0.5*v(vsr)) : (v(cpat) + 0.5*v(vpat))
+Bsn srcn 0 V = ({mode} < 0.5) ? ({cmv} - 0.5*v(vsr)) : (v(cpat) - 0.5*v(vpat))
+Rsp srcp inp 500
+Rsn srcn inn 500
+XCtp inp 0 cap_cmim w=56u l=56u
+XCtn inn 0 cap_cmim w=56u l=56u
+
+Xcmp inp inn vcm 0 clk outp outn vdd 0 0 0 0 0 vdd 0 sar_comparator
+Xlp outp 0 cparasitic c=10f
+Xln outn 0 cparasitic c=10f
+
+.control
+set noaskquit
+op
+let vddv = v(vdd)
+set vddv = "$&vddv"
+let vh = $vddv/2
+set vh = "$&vh"
+save v(inp) v(inn) v(clk) v(outp) v(outn) i(vdd) v(vsr)
+
+* ---------------------------------------------------------------------------------------
+* offset at common mode 0.4 V and 0 V. The trip is the differential input at the end of the
+* search (within the last move, 2 uV); offset = -trip (outp = 1 when vid + offset > 0).
+alterparam mode = 0
+foreach cmi 4 0
+  let x = $cmi/10
+  set cm = "$&x"
+  alterparam cmv = $cm
+  reset
+  tran 0.1n 1.15u 0 1n
+  let tr = v(inp)[length(v(inp)) - 1] - v(inn)[length(v(inn)) - 1]
+  set trip_{$cmi} = "$&tr"
+  let x = -tr*1e3
+  echo "  offset at cm $cm: $&x mV"
+end
+let o4 = -$trip_4*1e3
+let o0 = -$trip_0*1e3
+let dos = abs(o0 - o4)
+echo "offset_cm04_mv = $&o4"
+echo "offset_cm0_mv = $&o0"
+echo "offset_cm_change_mv = $&dos"
+
+* ---------------------------------------------------------------------------------------
+* one patterned run. Period 0 is not judged. For cm 0, 0.1, 0.2, 0.4 V (periods 1-4, 5-8,
+* 9-12, 13-16): trip - 10 mV, trip + 0.4 mV (outp rises), trip + 10 mV, trip - 0.4 mV (outn
+* rises); the trip at 0.1 and 0.2 V by a straight line between 0 and 0.4 V.
+* Periods 17-20, DAC steps in reset: +0.4 V at cm 0.4 V (outp = 1), then inp falls by 0.4 V
+* (cm 0.2 V) to 0.4 mV below the trip (outn = 1), and again.
+alterparam mode = 1
+alterparam p0 = -0.01
+alterparam c0 = 0.4
+set j = 0
+foreach cmi 0 1 2 4
+  let x = $cmi/10
+  set cm = "$&x"
+  let tr = $trip_0 + ($trip_4 - $trip_0)*$cmi/4
+  let k = 4*$j + 1
+  set k1 = "$&k"
+  let k = 4*$j + 2
+  set k2 = "$&k"
+  let k = 4*$j + 3
+  set k3 = "$&k"
+  let k = 4*$j + 4
+  set k4 = "$&k"
+  let x = tr - 10e-3
+  alterparam p{$k1} = $&x
+  let x = tr + 0.4e-3
+  alterparam p{$k2} = $&x
+  let x = tr + 10e-3
+  alterparam p{$k3} = $&x
+  let x = tr - 0.4e-3
+  alterparam p{$k4} = $&x
+  alterparam c{$k1} = $cm
+  alterparam c{$k2} = $cm
+  alterparam c{$k3} = $cm
+  alterparam c{$k4} = $cm
+  let x = $j + 1
+  set j = "$&x"
+end
+let tr2 = ($trip_0 + $trip_4)/2 - 0.4e-3
+alterparam p17 = 0.4
+alterparam c17 = 0.4
+alterparam p18 = $&tr2
+alterparam c18 = 0.2
+alterparam p19 = 0.4
+alterparam c19 = 0.4
+alterparam p20 = $&tr2
+alterparam c20 = 0.2
+reset
+tran 0.1n 1.57u 0 1n
+
+* decision times: from the clock (at the latch's pin, buffered) crossing vdd/2 to the output
+set tdec_max = 0
+set j = 0
+foreach cmi 0 1 2 4
+  let x = $cmi/10
+  set cm = "$&x"
+  let k = 4*$j + 3
+  set ep = "$&k"
+  let k = 4*$j + 5
+  set en = "$&k"
+  meas tran ce1 when v(clk)=$vh rise=$ep
+  meas tran ce2 when v(clk)=$vh rise=$en
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(outp)=$vh rise=1 from=$&ce1
+  meas tran t2 when v(outn)=$vh rise=1 from=$&ce2
+  let d1 = (t1 - ce1)*1e9
+  let d2 = (t2 - ce2)*1e9
+  if (t1 < 0) | (d1 > 35)
+    let d1 = 1e3
+  end
+  if (t2 < 0) | (d2 > 35)
+    let d2 = 1e3
+  end
+  let dm = max(d1, d2)
+  echo "  cm $cm: decision $&d1 ns (outp), $&d2 ns (outn)"
+  if dm > $tdec_max
+    set tdec_max = "$&dm"
+  end
+  let x = $j + 1
+  set j = "$&x"
+end
+echo "tdec_ns = $tdec_max"
+
+* DAC steps: decisions at rising edges 19 and 21 (periods 18, 20) must be outn = 1, at 20 outp = 1;
+* margin from the output crossing vdd/2 to the falling edge that ends the evaluation
+meas tran ce19 when v(clk)=$vh rise=19
+meas tran fe19 when v(clk)=$vh fall=19
+meas tran ce20 when v(clk)=$vh rise=20
+meas tran ce21 when v(clk)=$vh rise=21
+meas tran fe21 when v(clk)=$vh fall=21
+let t19 = -1
+let t21 = -1
+meas tran t19 when v(outn)=$vh rise=1 from=$&ce19
+meas tran t21 when v(outn)=$vh rise=1 from=$&ce21
+meas tran vn19 find v(outn) at=$&fe19
+meas tran vp20 find v(outp) at=$&ce21
+meas tran vn21 find v(outn) at=$&fe21
+let m19 = (fe19 - t19)*1e9
+let m21 = (fe21 - t21)*1e9
+if t19 < 0
+  let m19 = -1e3
+end
+if t21 < 0
+  let m21 = -1e3
+end
+let marg = min(m19, m21)
+let ok = (vn19 gt $vh) & (vp20 gt $vh) & (vn21 gt $vh)
+echo "dacstep_margin_ns = $&marg"
+echo "dacstep_correct = $&ok"
+
+* latch power: mean supply current over periods 17-20 (a decision change in every period) less
+* the current at the end of a reset phase (the preamp and bias alone)
+meas tran ce17 when v(clk)=$vh rise=17
+meas tran iavg avg i(vdd) from=$&ce17 to=$&ce21
+let tid = ce17 - 1n
+meas tran iidle find i(vdd) at=$&tid
+let pl = -(iavg - iidle)*$vddv*1e6
+let pp = -iidle*$vddv*1e6
+echo "latch_power_uw = $&pl"
+echo "preamp_power_uw = $&pp"
+.endc
+.end

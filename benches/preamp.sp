@@ -1,0 +1,253 @@
+preamp: DC operating points, trim, input capacitance and .noise of sar_preamp with the latch as its load
+* The preamp and the latch (held in reset, clk = 0) have separate supplies so that the preamp's
+* power is its own. The inner wire loads are those of sar_comparator (5 fF on each output).
+* Every DC figure is taken at the trip point (outp = outn), found by four Newton steps on the
+* differential input, since that is where the comparator decides.
+VDDP vddp 0 {vdd}
+VDDL vddl 0 {vdd}
+VCM vcm 0 {vref/2}
+Vip inp 0 dc 0.4 ac 1
+Vin inn 0 dc 0.4
+Vcal cal 0 0
+Vclk clk 0 0
+Vt5 t5 0 0
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Xpre inp inn vcm cal pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
+Xlat pop pon clk outp outn vddl 0 sar_latch
+Xw1 pop 0 cparasitic c=5f
+Xw2 pon 0 cparasitic c=5f
+
+.control
+set noaskquit
+op
+let vddv = v(vddp)
+set vddv = "$&vddv"
+
+* ---------------------------------------------------------------------------------------
+* gain, output common mode, Vsd of the pair and the tail's headroom at cm 0, 0.1, 0.2, 0.4 V,
+* trim code 0 and 63
+set gain_min = 1e3
+set vocm_min = 1e3
+set vocm_max = -1e3
+set vsd_min = 1e3
+set tailv_min = 1e3
+foreach cmi 0 1 2 4
+  let cmv = $cmi/10
+  set cm = "$&cmv"
+  foreach code 0 63
+    let c = $code
+    let b0 = c - 2*floor(c/2)
+    let b1 = floor(c/2) - 2*floor(c/4)
+    let b2 = floor(c/4) - 2*floor(c/8)
+    let b3 = floor(c/8) - 2*floor(c/16)
+    let b4 = floor(c/16) - 2*floor(c/32)
+    let b5 = floor(c/32) - 2*floor(c/64)
+    let x = b0*$vddv
+    alter vt0 dc = $&x
+    let x = b1*$vddv
+    alter vt1 dc = $&x
+    let x = b2*$vddv
+    alter vt2 dc = $&x
+    let x = b3*$vddv
+    alter vt3 dc = $&x
+    let x = b4*$vddv
+    alter vt4 dc = $&x
+    let x = b5*$vddv
+    alter vt5 dc = $&x
+    * trip point: four Newton steps on vid, the slope taken at each step (the gain at the trip)
+    set t = 0
+    foreach it 1 2 3 4
+      let x = $cm + $t/2
+      alter vip dc = $&x
+      let x = $cm - $t/2
+      alter vin dc = $&x
+      op
+      let d0 = v(pop) - v(pon)
+      set d0 = "$&d0"
+      let x = $cm + $t/2 + 0.25e-3
+      alter vip dc = $&x
+      let x = $cm - $t/2 - 0.25e-3
+      alter vin dc = $&x
+      op
+      let g = (v(pop) - v(pon) - $d0)/0.5e-3
+      set g = "$&g"
+      let t = $t - $d0/$g
+      set t = "$&t"
+    end
+    let x = $cm + $t/2
+    alter vip dc = $&x
+    let x = $cm - $t/2
+    alter vin dc = $&x
+    op
+    let vo = (v(pop) + v(pon))/2
+    let vsd = v(xpre.tail) - max(v(pop), v(pon))
+    let tailv = $vddv - v(xpre.tail)
+    let tmv = $t*1e3
+    echo "  cm $cm code $code: trip $&tmv mV, gain $g, vocm $&vo, vsd $&vsd, tail $&tailv"
+    if $g < $gain_min
+      set gain_min = "$g"
+    end
+    if vo < $vocm_min
+      set vocm_min = "$&vo"
+    end
+    if vo > $vocm_max
+      set vocm_max = "$&vo"
+    end
+    if vsd < $vsd_min
+      set vsd_min = "$&vsd"
+    end
+    if tailv < $tailv_min
+      set tailv_min = "$&tailv"
+    end
+    set trip_{$cmi}_{$code} = "$t"
+  end
+end
+echo "gain_min = $gain_min"
+echo "vocm_min_v = $vocm_min"
+echo "vocm_max_v = $vocm_max"
+echo "vsd_margin_v = $vsd_min"
+echo "tail_headroom_v = $tailv_min"
+* the trimmed part of the offset (a full end code) against the common mode 0.4 -> 0 V
+let s1 = abs($trip_0_0 - $trip_4_0)*1e3
+let s2 = abs($trip_0_63 - $trip_4_63)*1e3
+let sh = max(s1, s2)
+echo "trim_cm_shift_mv = $&sh"
+
+* ---------------------------------------------------------------------------------------
+* trim step, range and mid-code carry at cm 0.4 V (codes 31 and 32 added), then the half step
+foreach code 31 32
+  let c = $code
+  let b0 = c - 2*floor(c/2)
+  let b1 = floor(c/2) - 2*floor(c/4)
+  let b2 = floor(c/4) - 2*floor(c/8)
+  let b3 = floor(c/8) - 2*floor(c/16)
+  let b4 = floor(c/16) - 2*floor(c/32)
+  let b5 = floor(c/32) - 2*floor(c/64)
+  let x = b0*$vddv
+  alter vt0 dc = $&x
+  let x = b1*$vddv
+  alter vt1 dc = $&x
+  let x = b2*$vddv
+  alter vt2 dc = $&x
+  let x = b3*$vddv
+  alter vt3 dc = $&x
+  let x = b4*$vddv
+  alter vt4 dc = $&x
+  let x = b5*$vddv
+  alter vt5 dc = $&x
+  foreach calv 0 1
+    let x = $calv*$vddv
+    alter vcal dc = $&x
+    set t = 0
+    foreach it 1 2 3 4
+      let x = 0.4 + $t/2
+      alter vip dc = $&x
+      let x = 0.4 - $t/2
+      alter vin dc = $&x
+      op
+      let d0 = v(pop) - v(pon)
+      set d0 = "$&d0"
+      let x = 0.4 + $t/2 + 0.25e-3
+      alter vip dc = $&x
+      let x = 0.4 - $t/2 - 0.25e-3
+      alter vin dc = $&x
+      op
+      let g = (v(pop) - v(pon) - $d0)/0.5e-3
+      set g = "$&g"
+      let t = $t - $d0/$g
+      set t = "$&t"
+    end
+    set trip_c{$calv}_{$code} = "$t"
+  end
+end
+alter vcal dc = 0
+let step = ($trip_4_63 - $trip_4_0)/63
+let stepmv = step*1e3
+echo "trim_step_mv = $&stepmv"
+let rlo = ($trip_c0_32 - $trip_4_0)*1e3
+let rhi = ($trip_4_63 - $trip_c0_32)*1e3
+let rng = min(rlo, rhi)
+echo "trim_range_mv = $&rng"
+let carry = abs(($trip_c0_32 - $trip_c0_31)/step - 1)
+echo "carry_err_step = $&carry"
+let half = ($trip_c0_32 - $trip_c1_32)/step
+echo "cal_half_step = $&half"
+let vos = -$trip_c0_32*1e3
+echo "offset_code32_mv = $&vos"
+
+* ---------------------------------------------------------------------------------------
+* power at cm 0.4 V, code 32, balanced
+alter vip dc = 0.4
+alter vin dc = 0.4
+op
+let pw = -i(vddp)*$vddv*1e6
+echo "power_uw = $&pw"
+
+* ---------------------------------------------------------------------------------------
+* input capacitance of inp at 1 MHz (cm 0.4 V, code 32, cal = 0): balanced, inp side fully on
+* (vid = -0.4 V) and fully off (vid = +0.4 V), as the conversion leaves the two sides
+set cmax = 0
+set cmin = 1e3
+foreach vid 0 -0.4 0.4
+  let x = 0.4 + $vid/2
+  alter vip dc = $&x
+  let x = 0.4 - $vid/2
+  alter vin dc = $&x
+  ac lin 1 1e6 1e6
+  let cin = mag(imag(i(vip)))/(2*pi*1e6)*1e15
+  echo "  cin at vid $vid: $&cin fF"
+  if cin > $cmax
+    set cmax = "$&cin"
+  end
+  if cin < $cmin
+    set cmin = "$&cin"
+  end
+  if $vid = 0
+    set cin0 = "$&cin"
+  end
+  if $vid < 0
+    set cin_on = "$&cin"
+  end
+  if $vid > 0
+    set cin_off = "$&cin"
+  end
+end
+echo "cin_ff = $cmax"
+let dc = abs($cin_on - $cin_off)
+echo "cin_delta_ff = $&dc"
+echo "cin_balanced_ff = $cin0"
+
+* ---------------------------------------------------------------------------------------
+* cal switch on-resistance at vcm, then R x 4.8 pF
+alter vcal dc = $vddv
+alter vip dc = 0.41
+alter vin dc = 0.4
+op
+let ron = 0.01/abs(i(vip))/1e3
+echo "ron_cal_kohm = $&ron"
+let tau = ron*1e3*4.8e-12*1e9
+echo "tau_cal_ns = $&tau"
+alter vcal dc = 0
+
+* ---------------------------------------------------------------------------------------
+* noise at cm 0.4 V, code 32, balanced: output noise integrated 1 kHz..10 GHz over the DC gain
+* (an estimate from .noise; the latch's own noise, divided by this gain, is not in it)
+alter vip dc = 0.4005
+alter vin dc = 0.3995
+op
+let d1 = v(pop) - v(pon)
+set d1 = "$&d1"
+alter vip dc = 0.4
+alter vin dc = 0.4
+op
+let g = ($d1 - (v(pop) - v(pon)))/0.5e-3
+set g = "$&g"
+noise v(pop,pon) vip dec 20 1e3 10e9
+let nin = onoise_total/$g*1e6
+echo "noise_uv_est = $&nin"
+.endc
+.end

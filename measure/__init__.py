@@ -1,0 +1,1 @@
+"""Measurements of hibiscus-sar written for its benches: codes read from a deck's output, and line fits."""

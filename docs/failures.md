@@ -1,0 +1,130 @@
+# Design failures
+
+Each design failure met while building hibiscus-sar, with its cause and fix. Runs are schematic-level ngspice runs.
+
+## sar_bootstrap: gate of the switch 1.6 V above the top plate as track starts
+Cause: the gate rose to vin + boost in about 1 ns, while the top plate (4.8 pF through about
+300 ohm) started 0.75 V below vin: gate-to-vout 1.60 V at tt against vdd = 1.2 V.
+Fix: the gate's charge from cb passes a current-limiting PMOS (MP2B, 0.15/2 um, gate on cbot),
+so g rises in about 7 ns and the top plate follows; gate-to-vout now within vdd.
+
+## sar_bootstrap: gate discharge cascode over vdd
+Cause: a cascode with its gate on vdd conducts only once its source is below vdd - Vt, so at the
+start of hold it saw g - m = 1.43 V (tt) and, at ss_cold, could not conduct at all without
+more than vdd across it (vin + boost + Vt > 2 vdd).
+Fix: MNG1's gate on ctop (it follows g in track, so m sits at g - Vt), with MNG3 (gate vdd) and
+MNG2 (gate s1) below it; g - m stays near Vt while g falls.
+
+## sar_bootstrap: bootstrap charge lost through the charging PMOS
+Cause: with the slow gate rise, MPC (gate g) stayed on while ctop rose above vdd and bled cb's
+charge into vdd: boost 0.81 V at ff_hot, Ron 550 ohm.
+Fix: MPC's gate on n1 (between MP2 and MP2B), which reaches ctop as soon as MP2 turns on.
+
+## sar_bootstrap: kicks on the floating capacitor
+Cause: as track starts, cb floats and the channel charge of the switching gates and of x lands on
+cbot and ctop: ctop rose 0.1 V above vdd with g still low (1.32 V across MP2, MPC).
+Fix: 26 fF cap_cmim from cbot to vss, 6 fF from x to vss, MPC 2 um.
+
+## sar_bootstrap: cbot below vss as track starts
+Cause: with g's charge drawn from cb alone (slow gate rise), cbot fell to -0.12 V before MNB
+turned on, and x with it: 1.32 V from x to vdd.
+Fix: MNP (gate s2) lifts g to vdd - Vt from vdd as track starts, turning MNB on at once.
+
+## sar_bootstrap: MNP's gate fell before g
+Cause: s2 fell one gate delay after s1, while g was still at vin + boost: g - s2 = 1.55 V.
+Fix: s2 is a NAND of s1 and s1 through a kit delay cell: it falls about 0.2 ns later, when g is
+below vdd.
+
+## bootstrap bench: first track after 18 ns of hold
+Cause: the bench tracked 18 ns after the supply ramp; at ss_cold cb had not charged, Ron read
+1.6 kohm (and a negative value at one step).
+Fix: the bench holds for 200 ns first, as the ADC does (at least 10 T of hold between samples).
+
+## sar_ctrl: A 38-bit output vector read wrong bits in ngspice.
+ The wrapper first had one output vector of
+  38 bits. In reset, cal read 0 and trim1 read 1. Cause: vlnggen's shim (verilator_shim.cpp) tests
+  each output bit with `(1 << i)` on an int, so bit 31 and every bit above it of a port wider than
+  32 bits is read wrongly. Fix: two output vectors of at most 32 bits (out_a[16:0], out_b[20:0]). The
+  Makefile checks that the generated port table lists in_v, out_a, out_b in the order that
+  rtl/sar_ctrl.spice assumes, and fails if it does not.
+## sar_ctrl: vlnggen wrote `build/.so`.
+ Cause: vlnggen names its output after the first argument that ends
+  in `.v`, and the sources end in `.sv`. Fix: the Makefile links the wrapper as
+  build/sar_ctrl_cosim.v (Verilator reads it as SystemVerilog), so the output is build/sar_ctrl_cosim.so.
+## sar_ctrl: Outputs were not in the reset state before the first clock edge.
+ With rst_n low from t = 0,
+  cal read 0 until the first falling clock edge. Cause: Verilator sees no edge on an input that starts
+  low, so the `negedge rst_n` branch did not run until a clock edge. Fix: build with
+  `--x-initial-edge`; cal reads 1 from t = 0.
+## sar_ctrl: Verilator stopped on a comment.
+ A comment line that began `// Verilator ...` in the wrapper was
+  read as a pragma (BADVLTPRAGMA). Fix: reworded the comment.
+## sar_ctrl: A bench comparison gave empty vectors.
+ In ngspice's control language the `>` of `let y = (x > 3)`
+  is read as output redirection, and y is left empty. Fix: the comparisons are written gt, ge,
+  lt, le, eq, ne.
+## sar_ctrl: Icarus bench: codes off by one near transitions.
+ Inputs within 0.16 LSB of a code transition
+  converted one code low. Cause: the bench's comparator keeps the trimmed offset (up to half a trim
+  step, 0.25 mV); the controller was right. Fix: the test inputs lie half an LSB from a transition.
+
+
+Each entry: what was seen, its cause, the fix.
+
+1. **Output common mode spread by the bias (analysis before the first netlist).** A tail set by
+   (vdd - Vsg) / Rb moves the output common mode by 1.8x from ss_cold to ff_hot (1.08 V and a
+   high Vsg against 1.32 V and a low one), more than the 0.15 to 0.3 V window, and the pair's
+   Vsd at common mode 0 at ff_hot falls below 0.15 V. Fix: the voltage across Rb is
+   vcm + Vsg(Mf) - Vgs(Mn) (a PMOS and an NMOS follower from vcm, gate only); the output common
+   mode is then 0.163 to 0.183 V over the three corners.
+
+2. **Bias current 1.6x too high.** The first Rb (127 kohm) was sized from a characterisation
+   at a higher current, where Vgs(Mn) is larger: Vrb came out 0.5 V, not 0.32 V, the tail drew
+   31 uA and the outputs sat at 0.28 V. Fix: Rb = 209 kohm (l = 40u, 9 bends).
+
+3. **Gain below 5 with resistor loads alone.** The gain of a resistor-loaded pair is at most
+   (gm/Id) x Vout, about 5 at 0.18 V and less at ff_hot. Fix: NMOS sinks carry 80 % of each
+   input transistor's current, so the loads are larger for the same output common mode; the
+   sinks at L = 4u so their output resistance does not eat the gain (5.3 -> 5.6 at tt).
+
+4. **Trim step out of its window over the corners (0.35 mV at ss_cold, 0.64 mV at ff_hot).**
+   The unit current was copied through an NMOS mirror in weak inversion (L = 2u) whose two
+   drains sat 0.3 V apart: DIBL made the copy 1.16 (ss_cold) to 1.38 (ff_hot) of its nominal.
+   Fix: a separate strong-inversion NMOS pair (0.5u/10u) for the trim reference; the step is now
+   0.42 / 0.55 / 0.67 mV at ss_cold / tt / ff_hot.
+
+5. **Input capacitance changed by 17 fF between decision states.** With a 12u/0.3u pair, a
+   large input drove the conducting side's drain so high that it left saturation and its gate
+   capacitance grew. Fix: a clamp of two diode-connected NMOS across the outputs and half the
+   pair (6u/0.3u at 10 uA tail): 4.8 to 5.1 fF over the corners.
+
+6. **Wrong decision after a 0.4 V DAC step.** The 20 fF band-limiting capacitor across the
+   preamp outputs gave a 7 ns recovery; after 34 ns of reset about 2 mV of the overload was
+   left, as large as the 0.4 mV input times the gain. Fix: capacitor removed (noise estimate
+   110 -> 153 uV at tt, under 250 uV); the decision is right with 34 ns to spare.
+
+7. **Trim step 3.7x larger in the clocked comparator than at DC (carry 31 -> 32 of 2.04 mV
+   against 0.55 mV).** The latch's tail kicks both preamp outputs up by about 100 mV at each
+   rising edge; the trim switches hung code-dependent capacitance (the unit drains) on each
+   output, so the common-mode kick became a code-dependent differential one. Fix: all trim
+   current into each output passes one PMOS cascode (gate at vss), so each output sees one
+   identical drain; offset at code 32 and the 31 -> 32 step then agree with DC (0.05 mV, 0.54 mV).
+
+8. **Trim dead at ss_cold after the cascodes (carry error 15.8 steps).** A 1u/0.5u cascode
+   held its source at about 0.65 V at ss_cold, so the NMOS steering switches (gate at 1.08 V)
+   were off. Fix: cascodes 8u/0.5u (weak inversion, source near 0.45 V).
+
+9. **Cal switch too slow at ss_cold (30 kohm, 146 ns with 4.8 pF).** 0.15u/0.3u; a shorter
+   0.15u/0.2u was slower still (32 kohm, the narrow device's threshold). Fix: 0.3u/0.5u,
+   18 kohm (87 ns) at ss_cold.
+
+Bench faults met on the way (not in the circuit):
+- The first comparator bench ramped the supply: the bias node pb (about 3 pF of mirror gates)
+  is pulled down by the 2.5 uA bias current and the preamp stayed off for about 1 us, so the
+  first decisions were wrong. The bench now starts from the operating point; the start-up time
+  itself stands as an open item (the specification allows 2 us before reset release).
+- Source changes 18 ns before the rising edge through 1 kohm and 4.7 pF left 0.2 mV of the
+  10 mV steps at the decision; the bench now changes the inputs 1 ns after the falling edge,
+  through 500 ohm.
+- A 3.2 us differential staircase per common mode took 20 s; the offset is now found by a
+  bench-side successive approximation (14 periods, last move 2 uV).
