@@ -40,35 +40,36 @@ Cause: the bench tracked 18 ns after the supply ramp; at ss_cold cb had not char
 1.6 kohm (and a negative value at one step).
 Fix: the bench holds for 200 ns first, as the ADC does (at least 10 T of hold between samples).
 
-## sar_ctrl: A 38-bit output vector read wrong bits in ngspice.
+## sar_ctrl: a 38-bit output vector read wrong bits in ngspice
  The wrapper first had one output vector of
   38 bits. In reset, cal read 0 and trim1 read 1. Cause: vlnggen's shim (verilator_shim.cpp) tests
   each output bit with `(1 << i)` on an int, so bit 31 and every bit above it of a port wider than
   32 bits is read wrongly. Fix: two output vectors of at most 32 bits (out_a[16:0], out_b[20:0]). The
   Makefile checks that the generated port table lists in_v, out_a, out_b in the order that
   rtl/sar_ctrl.spice assumes, and fails if it does not.
-## sar_ctrl: vlnggen wrote `build/.so`.
+## sar_ctrl: vlnggen wrote `build/.so`
  Cause: vlnggen names its output after the first argument that ends
   in `.v`, and the sources end in `.sv`. Fix: the Makefile links the wrapper as
   build/sar_ctrl_cosim.v (Verilator reads it as SystemVerilog), so the output is build/sar_ctrl_cosim.so.
-## sar_ctrl: Outputs were not in the reset state before the first clock edge.
+## sar_ctrl: outputs were not in the reset state before the first clock edge
  With rst_n low from t = 0,
   cal read 0 until the first falling clock edge. Cause: Verilator sees no edge on an input that starts
   low, so the `negedge rst_n` branch did not run until a clock edge. Fix: build with
   `--x-initial-edge`; cal reads 1 from t = 0.
-## sar_ctrl: Verilator stopped on a comment.
+## sar_ctrl: Verilator stopped on a comment
  A comment line that began `// Verilator ...` in the wrapper was
   read as a pragma (BADVLTPRAGMA). Fix: reworded the comment.
-## sar_ctrl: A bench comparison gave empty vectors.
+## sar_ctrl bench: a comparison gave empty vectors
  In ngspice's control language the `>` of `let y = (x > 3)`
   is read as output redirection, and y is left empty. Fix: the comparisons are written gt, ge,
   lt, le, eq, ne.
-## sar_ctrl: Icarus bench: codes off by one near transitions.
+## sar_ctrl Icarus bench: codes off by one near transitions
  Inputs within 0.16 LSB of a code transition
   converted one code low. Cause: the bench's comparator keeps the trimmed offset (up to half a trim
   step, 0.25 mV); the controller was right. Fix: the test inputs lie half an LSB from a transition.
 
 
+## Comparator (sar_preamp, sar_latch, sar_comparator)
 Each entry: what was seen, its cause, the fix.
 
 1. **Output common mode spread by the bias (analysis before the first netlist).** A tail set by
@@ -128,3 +129,15 @@ Bench faults met on the way (not in the circuit):
   through 500 ohm.
 - A 3.2 us differential staircase per common mode took 20 s; the offset is now found by a
   bench-side successive approximation (14 periods, last move 2 uV).
+
+## Whole-ADC benches (startup, dc, ripple, cp)
+- **The startup deck read the supply during its ramp.** The logic threshold was taken from v(vdd) at 20 ns, in
+  the middle of the 100 ns supply ramp (0.24 V), so every level was judged against 0.12 V. Fix: the supply is read
+  at 150 ns, after the ramp.
+- **The first residual offset at tt read -0.93 mV (trim code 31).** Cause: the comparator's trim step in the clocked
+  comparator was 3.7 times its DC value (the latch's kick through code-dependent drain capacitance; the comparator
+  entry above). Fix: in sar_preamp (cascodes on the trim outputs); the startup bench then read -0.04 mV, code 32.
+- **The dc deck stopped on an unknown subcircuit.** sar_adc instantiated sar_comparator, a parent that no leaf list
+  supplies. Fix: sar_adc includes sar_comparator.spice.
+- **The cp and ripple decks measured nodes they had not saved** (the top plates inside sar_adc; the ripple's
+  undisturbed supply). Fix: the save lines name xadc.topp, xadc.topn and vdd0.
