@@ -97,4 +97,5 @@ CI's wall time is printed at the end of `.ci/run`; the last run's is recorded he
   line error, with tests in `tests/test_measure.py`.
 - `signoff/`: the configuration, the locked limits' copy and the open items. `tests/`: cases written here
   (`cases/`), the planted fault (`faults/`) and the controller's Icarus bench.
-- `docs/`: the review table (`review.md`) and the design failures met (`failures.md`).
+- `docs/`: the review table (`review.md`) and the design failures met (`failures.md`). `doc/design_review.rst`:
+  the cases of the second review of the plan, each in the project's terms with what was run for it.
