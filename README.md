@@ -52,8 +52,8 @@ them all and prints its own. Limits marked (own) are the architecture's budgets,
 | power | dc.analog_power_uw | 35.0 | 26.4 | 46.5 | <= 180 uW at tt | met |
 | (reported) | dc.gain_error_pct | +1.35 | +1.35 | +1.35 | | the top-plate parasitic: codes spread by Ctot / (Ctot + Cp) |
 | supply_ripple | ripple.code_shift_lsb | 0 | 0 | 0 | <= 1 LSB | met |
-| ready | startup.ready_cycles | 53.3 | 53.3 | | <= 80 cycles | met at tt, ss_cold (ff_hot: CI run) |
-| offset_trimmed | startup.residual_offset_mv, 20 seeds | -0.43 to +0.21 | -0.08 to +0.17 (8 of 20 seeds) | | +-1.0 mV | met where run (the whole set: CI run) |
+| ready | startup.ready_cycles | 53.3 | 53.3 | 53.3 | <= 80 cycles | met (ff_hot: the CI run of commit 912deb8) |
+| offset_trimmed | startup.residual_offset_mv, 20 seeds | -0.43 to +0.21 | -0.17 to +0.17 | -0.46 to +0.33 | +-1.0 mV | met (the 20 seeds at each corner: the CI run of commit 912deb8) |
 | cp_ratio (own) | cp.cp_ratio_p_pct / _n_pct | 1.43 / 1.44 | 1.41 / 1.41 | 1.51 / 1.51 | <= 3 % | met |
 | bootstrap_ron (own) | bootstrap.ron_max_ohm | 321 | 468 | 283 | <= 1000 ohm | met |
 | bootstrap_droop (own) | bootstrap.droop_max_lsb | 0.002 | 0.00001 | 0.14 | <= 0.3 LSB | met |
@@ -73,17 +73,19 @@ The planted circuit fault `tests/faults/preamp_trim_msb.patch` (the trim MSB dra
 trim_carry from 0.007 to 21 steps at tt (preamp bench on a patched copy, 2026-12-24).
 
 ## Run times
-Measured from the run folders of the `signoff sim` runs above, one core a run, on this 8-core machine while
-other runs shared it (R8 budgets in brackets):
+Measured from the run folders, one core a run, on this 8-core machine while other runs shared it: the
+`signoff sim` runs above, and the CI run of commit 912deb8 (from each run folder's deck written to its log's
+last line, at the three corners and every seed). R8 budgets in the last column:
 
-| bench | a run | budget |
-|---|---|---|
-| startup (calibration, then the offset ramp; 10.4 us simulated) | 2.0 min alone, 2.3 to 4 min with 8 runs at once | 1 min: missed |
-| dc (whole ADC, calibration and 8 conversions; 14 us) | 11.5 to 12 min (about 17 min at tt with the machine full) | 6 min: missed |
-| ripple (whole ADC, calibration and 9 conversions; 15 us) | 12.2 to 12.5 min | 6 min: missed |
-| cp, preamp, comparator, bootstrap, dacdrv, ctrl_cosim, logic | 3 s to 1.5 min | 1 min |
+| bench | a run (`signoff sim`) | a run (CI) | budget |
+|---|---|---|---|
+| startup (calibration, then the offset ramp; 10.4 us simulated) | 2.0 min alone, 2.3 to 4 min with 8 runs at once | 1.9 to 2.5 min (63 runs) | 1 min: missed |
+| dc (whole ADC, calibration and 8 conversions; 14 us) | 11.5 to 12 min (about 17 min at tt with the machine full) | 10.0 to 10.5 min | 6 min: missed |
+| ripple (whole ADC, calibration and 9 conversions; 15 us) | 12.2 to 12.5 min | 10.6 to 11.1 min | 6 min: missed |
+| cp, preamp, comparator, bootstrap, dacdrv, ctrl_cosim, logic | 3 s to 1.5 min | under 1 s to 61 s | 1 min (cp: 57 to 61 s, just over at one corner) |
 
-CI's wall time is printed at the end of `.ci/run`; the last run's is recorded here: CI_WALL.
+CI's wall time is printed at the end of `.ci/run`; the last run's is recorded here: 1924 s (32 min; `signoff run` 1912 s of it), on a clean clone of commit 912deb8 with
+an empty HOME on this 8-core machine, 2026-12-24, verdict SIGNOFF OPEN (every failing row on `signoff/pending`).
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason
