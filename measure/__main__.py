@@ -19,7 +19,8 @@ def dc(text):
 
 
 def ripple(text):
-    quiet, disturbed = codes.paired(text, "code", "rcode", least=2)
+    # The ripple deck pairs each of its three inputs with both ripple polarities: six pairs.
+    quiet, disturbed = codes.paired(text, "code", "rcode", least=6)
     return {"code_shift_lsb": codes.code_shift_lsb(quiet, disturbed)}
 
 

@@ -78,9 +78,22 @@ def test_dc_reads_a_deck_log():
     assert figures["line_error_lsb"] <= 0.5
 
 
+RIPPLE_QUIET = [520, 520, 765, 765, 259, 259]
+
+
+def ripple_log(disturbed, order=range(6)):
+    return "".join(f"code_{k + 1} = {RIPPLE_QUIET[k]}\nrcode_{k + 1} = {disturbed[k]}\n" for k in order)
+
+
 def test_ripple_pairs_codes_by_index():
-    text = "code_2 = 600\nrcode_1 = 499\ncode_1 = 500\nrcode_2 = 600\n"
-    assert ripple(text)["code_shift_lsb"] == 1
+    # Printed out of index order: the pairs are matched by index, and pair 5 moved by 2.
+    disturbed = [520, 521, 765, 765, 257, 259]
+    assert ripple(ripple_log(disturbed, order=[5, 2, 0, 4, 1, 3]))["code_shift_lsb"] == 2
+
+
+def test_ripple_needs_all_six_pairs():
+    with pytest.raises(codes.MeasureError, match="at least 6"):
+        ripple(ripple_log(RIPPLE_QUIET, order=range(5)))
 
 
 @pytest.mark.parametrize("text, words", [
