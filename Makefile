@@ -34,7 +34,7 @@ cosim: $(BUILD)/sar_ctrl_cosim.so
 
 # vlnggen names its output after the first argument ending in .v: the wrapper is linked in as
 # sar_ctrl_cosim.v (Verilator reads it as SystemVerilog), giving sar_ctrl_cosim.so.
-# No -march flag is passed anywhere (gcc 12 miscompiles under -march=native on some hosts).
+# No -march flag is passed anywhere.
 $(BUILD)/sar_ctrl_cosim.so: $(RTL)
 	rm -rf $(BUILD)/sar_ctrl_cosim_obj_dir $@
 	mkdir -p $(BUILD)

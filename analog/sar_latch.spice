@@ -14,10 +14,11 @@ XMt tl ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.76p ps=9.36u pd=
 * about 5 fF of gate on each preamp output
 XM1 xa inp tl vdd sg13_lv_pmos w=4u l=0.2u ng=2 as=0.88p ad=0.76p ps=9.36u pd=4.76u
 XM2 xb inn tl vdd sg13_lv_pmos w=4u l=0.2u ng=2 as=0.88p ad=0.76p ps=9.36u pd=4.76u
-* cross-coupled PMOS (regeneration, sourced from xa/xb)
+* cross-coupled PMOS (regeneration, sourced from xa/xb): 1u, a quarter of the input pair, so that oa and ob
+* carry little capacitance and regenerate fast
 XM3 oa ob xa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 ob oa xb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cross-coupled NMOS
+* cross-coupled NMOS: 0.5u, half the PMOS; they only finish the swing once the PMOS pair has decided
 XM5 oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM6 ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * reset switches (minimum width: they only discharge a few fF within the 35 ns reset)

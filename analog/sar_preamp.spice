@@ -100,9 +100,11 @@ XSn4 sn t4q u4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XSp4 sp t4b u4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSn5 sn t5q u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSp5 sp t5b u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* fixed unit into outp: centres the code at 32 (zero trim at k = 32)
+* fixed unit into outp: centres the code at 32 (zero trim at k = 32); the size of bit 0, one unit
 XMuf sp pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-* half-step unit: into outp while cal = 1 (+step/2), else into vss
+* half-step unit: into outp while cal = 1 (+step/2), else into vss. The size of bit 0: one unit added to one
+* side alone is half a step, since a code moves one unit from one side to the other. Its two switches are
+* the size of the trim steering switches
 XMuc uc pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XScp sp calq uc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XScd vss calb uc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -115,7 +117,8 @@ XMkn outn vss sn sn sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 
 * ---- swing clamp: two diode-connected NMOS across the outputs, off at balance, conducting past
 * about 0.3 V of difference, keep the conducting input transistor out of triode after a large
-* input step (its gate capacitance would grow by the channel's share otherwise)
+* input step (its gate capacitance would grow by the channel's share otherwise). L = 0.5u keeps their
+* threshold off the short-channel roll-off, so they stay off at balance; 2u carries the tail's 10 uA
 XMk1 outp outp outn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMk2 outn outn outp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -4,7 +4,8 @@ Design review: cases of the second review of the plan
 The second review of the plan read the plan and the specification and simulated nothing. Each case is
 restated here in the project's terms with what was run for it. Their status against the benches stands
 in the review table (docs/review.md, rows S1 to S4); what is not built yet stands in signoff/pending.
-All figures are from the schematic (no block is drawn yet).
+All figures are from the schematic (no block is drawn yet), from the CI run of commit 912deb8 (clean
+clone, 2026-12-24).
 
 S3. The half-step start of the trim search
 ------------------------------------------
@@ -17,7 +18,7 @@ the carry error). The plan asked for a half-step start but gave neither block th
 **Fix.** sar_preamp has a seventh trim unit of half the LSB size, switched in only while cal = 1, on
 the side that centres the result. The bench preamp measures it (row cal_half_step: 0.50 step at tt,
 ss_cold and ff_hot), and the bench startup measures the residual offset with cal = 0 after ready, over
-20 seeds at each corner (row offset_trimmed). The startup deck has no transient noise, so the effect of
+20 seeds at each corner (row offset_trimmed: -0.46 to +0.33 mV over the 60 runs, limit +-1.0 mV). The startup deck has no transient noise, so the effect of
 comparator noise on the five-vote majority is not simulated; it waits for the model's noise.
 
 S4. DC inputs of the ripple row

@@ -1,6 +1,9 @@
 # Design failures
 
-Each design failure met while building hibiscus-sar, with its cause and fix. Runs are schematic-level ngspice runs.
+Each design failure met while building hibiscus-sar, with its cause and fix. The figures come from schematic-level
+runs made while each block was designed (`signoff sim signoff/hibiscus.toml BENCH --corner ...` on the block's
+bench, or its deck in ngspice, 2026-12-24), at the corner named, tt where none is; the controller's entries come
+from its Verilator, ngspice and Icarus builds.
 
 ## sar_bootstrap: gate of the switch 1.6 V above the top plate as track starts
 Cause: the gate rose to vin + boost in about 1 ns, while the top plate (4.8 pF through about
@@ -41,33 +44,35 @@ Cause: the bench tracked 18 ns after the supply ramp; at ss_cold cb had not char
 Fix: the bench holds for 200 ns first, as the ADC does (at least 10 T of hold between samples).
 
 ## sar_ctrl: a 38-bit output vector read wrong bits in ngspice
- The wrapper first had one output vector of
-  38 bits. In reset, cal read 0 and trim1 read 1. Cause: vlnggen's shim (verilator_shim.cpp) tests
-  each output bit with `(1 << i)` on an int, so bit 31 and every bit above it of a port wider than
-  32 bits is read wrongly. Fix: two output vectors of at most 32 bits (out_a[16:0], out_b[20:0]). The
-  Makefile checks that the generated port table lists in_v, out_a, out_b in the order that
-  rtl/sar_ctrl.spice assumes, and fails if it does not.
-## sar_ctrl: vlnggen wrote `build/.so`
- Cause: vlnggen names its output after the first argument that ends
-  in `.v`, and the sources end in `.sv`. Fix: the Makefile links the wrapper as
-  build/sar_ctrl_cosim.v (Verilator reads it as SystemVerilog), so the output is build/sar_ctrl_cosim.so.
-## sar_ctrl: outputs were not in the reset state before the first clock edge
- With rst_n low from t = 0,
-  cal read 0 until the first falling clock edge. Cause: Verilator sees no edge on an input that starts
-  low, so the `negedge rst_n` branch did not run until a clock edge. Fix: build with
-  `--x-initial-edge`; cal reads 1 from t = 0.
-## sar_ctrl: Verilator stopped on a comment
- A comment line that began `// Verilator ...` in the wrapper was
-  read as a pragma (BADVLTPRAGMA). Fix: reworded the comment.
-## sar_ctrl bench: a comparison gave empty vectors
- In ngspice's control language the `>` of `let y = (x > 3)`
-  is read as output redirection, and y is left empty. Fix: the comparisons are written gt, ge,
-  lt, le, eq, ne.
-## sar_ctrl Icarus bench: codes off by one near transitions
- Inputs within 0.16 LSB of a code transition
-  converted one code low. Cause: the bench's comparator keeps the trimmed offset (up to half a trim
-  step, 0.25 mV); the controller was right. Fix: the test inputs lie half an LSB from a transition.
+Cause: the wrapper first had one output vector of 38 bits; in reset, cal read 0 and trim1 read 1.
+vlnggen's shim (verilator_shim.cpp) tests each output bit with `(1 << i)` on an int, so bit 31 and
+every bit above it of a port wider than 32 bits is read wrongly.
+Fix: two output vectors of at most 32 bits (out_a[16:0], out_b[20:0]). The Makefile checks that the
+generated port table lists in_v, out_a, out_b in the order that rtl/sar_ctrl.spice assumes.
 
+## sar_ctrl: vlnggen wrote `build/.so`
+Cause: vlnggen names its output after the first argument that ends in `.v`, and the sources end in `.sv`.
+Fix: the Makefile links the wrapper as build/sar_ctrl_cosim.v (Verilator reads it as SystemVerilog), so
+the output is build/sar_ctrl_cosim.so.
+
+## sar_ctrl: outputs not in the reset state before the first clock edge
+Cause: with rst_n low from t = 0, Verilator sees no edge on an input that starts low, so the
+`negedge rst_n` branch did not run until a clock edge; cal read 0 until the first falling clock edge.
+Fix: the controller is built with `--x-initial-edge`; cal reads 1 from t = 0.
+
+## sar_ctrl: Verilator stopped on a comment
+Cause: a comment line in the wrapper that began `// Verilator ...` was read as a pragma (BADVLTPRAGMA).
+Fix: the comment is reworded.
+
+## ctrl_cosim bench: a comparison gave empty vectors
+Cause: in ngspice's control language the `>` of `let y = (x > 3)` is read as output redirection, and
+y is left empty.
+Fix: the comparisons are written gt, ge, lt, le, eq, ne.
+
+## sar_ctrl Icarus bench: codes off by one near transitions
+Cause: inputs within 0.16 LSB of a code transition converted one code low because the bench's
+comparator keeps the trimmed offset (up to half a trim step, 0.25 mV); the controller was right.
+Fix: the test inputs lie half an LSB from a transition.
 
 ## Comparator (sar_preamp, sar_latch, sar_comparator)
 Each entry: what was seen, its cause, the fix.
