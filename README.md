@@ -84,8 +84,9 @@ last line, at the three corners and every seed). R8 budgets in the last column:
 | ripple (whole ADC, calibration and 9 conversions; 15 us) | 12.2 to 12.5 min | 10.6 to 11.1 min | 6 min: missed |
 | cp, preamp, comparator, bootstrap, dacdrv, ctrl_cosim, logic | 3 s to 1.5 min | under 1 s to 61 s | 1 min (cp: 57 to 61 s, just over at one corner) |
 
-CI's wall time is printed at the end of `.ci/run`; the last run's is recorded here: 1924 s (32 min; `signoff run` 1912 s of it), on a clean clone of commit 912deb8 with
-an empty HOME on this 8-core machine, 2026-12-24, verdict SIGNOFF OPEN (every failing row on `signoff/pending`).
+CI's wall time is printed at the end of `.ci/run`; the last run's is recorded here: 2030 s (34 min; `signoff run` 2021 s of it), on a clean clone of commit 8510213 with
+an empty HOME on this 8-core machine, 2026-12-24, verdict SIGNOFF OPEN (every failing row on `signoff/pending`); the
+run of commit 912deb8 before it took 1924 s, with the same figures.
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason
