@@ -73,3 +73,14 @@ test: build
 
 clean:
 	rm -rf $(BUILD)
+
+# The drawn array (layout/sar_capdac.py, the kit's cmim PCell); the GDS stays in build/.
+# The kit's PCells need the klayout module: $(PYTHON_EXE) has it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout
+layout: $(BUILD)/layout/sar_capdac.gds
+
+$(BUILD)/layout/sar_capdac.gds: layout/sar_capdac.py
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/sar_capdac.py $@
