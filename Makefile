@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 # hibiscus-sar: build, simulate and sign off.
-#   make build   everything built from source: the array netlist (script) and the controller for d_cosim
+#   make build   everything built from source: the array netlist and its layout (scripts), the controller for d_cosim
 #   make sim     the main job: the whole ADC converting eight DC inputs at the typical corner (codes, line error)
 #   make test    build, the measurement tests, the controller's Icarus bench, then `signoff run` whole;
 #                prints signoff/pending and fails on SIGNOFF FAIL
@@ -8,18 +8,23 @@ SHELL := /bin/bash
 #   make cosim   build/sar_ctrl_cosim.so from rtl/ (Verilator through `ngspice vlnggen`)
 #   make tb      the controller's self-checking Icarus bench (tests/ctrl_tb.sv)
 #   make lint    Verilator lint of the RTL
+#   make layout  build/layout/sar_capdac.gds from layout/sar_capdac.py
+#   make crossings  each block's shortest bench at the crossing corners of benches/crossings.toml, and the dc deck
+#                at ff, 1.08 V, 85 C (outside CI; results by hand into doc/crossings.md)
+#   make results doc/results.md from the table that the last `signoff run` left in build/signoff/
 
 PYTHON   ?= python3
 NGSPICE  ?= ngspice
 SIGNOFF  ?= signoff
 CONFIG   := signoff/hibiscus.toml
+CONFIGS  := signoff/hibiscus.toml signoff/capdac.toml
 RTL      := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 BUILD    := build
 VLFLAGS  := --top-module sar_ctrl_cosim -Wall --x-initial-edge
 
-.PHONY: build sim test capdac cosim tb lint clean
+.PHONY: build sim test capdac cosim tb lint clean crossings results
 
-build: capdac cosim
+build: capdac cosim layout
 
 # The array netlist is typed out by its script; the committed copy must be the script's output.
 capdac: $(BUILD)/capdac/sar_capdac.spice
@@ -65,11 +70,36 @@ test: build
 	$(MAKE) --no-print-directory tb
 	@echo "== signoff/pending (open items, printed by every run) =="
 	@cat signoff/pending
-	@start=$$(date +%s); \
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; status=$${PIPESTATUS[0]}; \
+	@start=$$(date +%s); status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config 2>&1 | tee $(BUILD)/signoff.$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; \
+	  tail -n 1 $(BUILD)/signoff.$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
-	tail -n 1 $(BUILD)/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	exit $$status
+
+CROSSINGS := ff_1v08_hot,ss_1v32_cold,ss_bcs_1v08_cold,ff_wcs_1v32_hot,sf_cold,sf_hot,fs_cold,fs_hot
+
+crossings: build
+	mkdir -p $(BUILD)/crossings
+	-$(SIGNOFF) sim benches/crossings.toml preamp comparator bootstrap dacdrv cp startup --corner $(CROSSINGS) \
+	    --samples 0 --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.log
+	-$(SIGNOFF) sim benches/crossings.toml dc --corner ff_1v08_hot --out $(BUILD)/crossings/dc 2>&1 \
+	    | tee $(BUILD)/crossings/dc.log
+
+# The results table that signoff leaves for datasheets, with the commit and date of the run that made it.
+results:
+	test -f $(BUILD)/signoff/hibiscus/spec/table.md
+	{ echo "# Results"; echo; \
+	  echo "The table that \`signoff run signoff/hibiscus.toml\` left (build/signoff/hibiscus/spec/table.md), run on commit"; \
+	  echo "$$(git rev-parse --short HEAD) on $$(date -u +%Y-%m-%d). Rows of the transistor benches are from the schematic"; \
+	  echo "with the DAC array extracted from its layout; model rows are not built yet."; echo; \
+	  cat $(BUILD)/signoff/hibiscus/spec/table.md; echo; \
+	  echo "## The drawn array"; echo; \
+	  echo "From \`signoff run signoff/capdac.toml\` on the same commit (extracted layout)."; echo; \
+	  cat $(BUILD)/signoff/capdac/spec/table.md; } > doc/results.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,7 @@
 dc: the whole ADC with its controller converts eight DC inputs from -0.75 V to +0.75 V after calibration
-* Every analog block is transistors (schematic, or the array extracted once it is drawn); the controller is
-* rtl/sar_ctrl.sv in d_cosim. Clock, reset and inputs come through 50 ohm with 1 ns edges. Supplies ramp up at 0;
-* reset is released 2 us after they are valid (a condition of use). Prints vin_k and code_k for each input,
-* analog_power_uw (vdd and vref while converting), and the post script measure/ adds code_error_lsb and
-* line_error_lsb.
+* Every analog block is transistors, the array extracted; the controller is rtl/sar_ctrl.sv in d_cosim. Clock,
+* reset, reference and inputs come through 50 ohm with 1 ns edges. Reset is released 2 us after the supplies are
+* valid (a condition of use). The post script in measure/ adds code_error_lsb and line_error_lsb.
 .include ../analog/sar_adc.spice
 .include ../rtl/sar_ctrl.spice
 
@@ -19,8 +17,10 @@ dc: the whole ADC with its controller converts eight DC inputs from -0.75 V to +
 .func tk(k) {tf(60 + 14*(k - 1))}
 
 Vdd vdd 0 PWL(0 0 100n {vdd})
-Vref vref 0 PWL(0 0 100n {vref})
-Vclk clks 0 PULSE(0 {vdd} {t0} 1n 1n {tck/2 - 1n} {tck})
+Vref vrefs 0 PWL(0 0 100n {vref})
+Rref vrefs vref 50
+* clock held low through the reset wait; it starts four cycles before release
+Vclk clks 0 PULSE(0 {vdd} {t0 + 26*tck} 1n 1n {tck/2 - 1n} {tck})
 Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 Rrst rsts rst_n 50
@@ -41,12 +41,12 @@ Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_ctrl
 
 .control
-save vdd vref i(vdd) i(vref) ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vinp vinn
+save vdd vref i(vdd) i(vref) ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vinp vinn xadc.topp xadc.topn
 * The same times as the .param and .func lines above (the control language can't call them).
 let tck = 1/14e6
 let t0 = 20n
 let tstop = t0 + (29 + 54 + 14*8)*tck + tck/2 + 20n
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
 meas tran tready when v(ready)=$&half rise=1
@@ -76,5 +76,14 @@ meas tran ivref avg i(vref) from=$&t1 to=$&tv
 meas tran vrefv find v(vref) at=$&t1
 let analog_power_uw = -(ivdd*vddv + ivref*vrefv) * 1e6
 echo "analog_power_uw = $&analog_power_uw"
+
+* least top-plate voltage while converting (undershoot of the DAC moves)
+meas tran topp_min min v(xadc.topp) from=$&t1 to=$&tv
+meas tran topn_min min v(xadc.topn) from=$&t1 to=$&tv
+let top_min_v = topp_min
+if topn_min < topp_min
+  let top_min_v = topn_min
+end
+echo "top_min_v = $&top_min_v"
 .endc
 .end

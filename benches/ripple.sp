@@ -28,8 +28,10 @@ Vgate gate 0 PWL(0 0 {fs(2)} 0 {fs(2) + 1n} 1 {fs(3)} 1 {fs(3) + 1n} -1 {fs(4)} 
 + {fs(8)} 0 {fs(8) + 1n} 1 {fs(9)} 1 {fs(9) + 1n} -1 {fs(10)} -1 {fs(10) + 1n} 0)
 Vsq sq 0 PULSE(-15m 15m {t0 - 0.5n} 1n 1n {tck - 1n} {2*tck})
 Bdd vdd 0 V = v(vdd0) + v(sq)*v(gate)
-Vref vref 0 PWL(0 0 100n {vref})
-Vclk clks 0 PULSE(0 {vdd} {t0} 1n 1n {tck/2 - 1n} {tck})
+Vref vrefs 0 PWL(0 0 100n {vref})
+Rref vrefs vref 50
+* clock held low through the reset wait; it starts four cycles before release
+Vclk clks 0 PULSE(0 {vdd} {t0 + 26*tck} 1n 1n {tck/2 - 1n} {tck})
 Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 Rrst rsts rst_n 50
@@ -48,7 +50,7 @@ save vdd vdd0 ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 let tck = 1/14e6
 let t0 = 20n
 let tstop = t0 + (29 + 54 + 14*9)*tck + tck/2 + 20n
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 meas tran vddv find v(vdd0) at=150n
 let half = vddv/2
 let k = 1
