@@ -15,12 +15,10 @@
 Xck1 clkb1 clk vdd vss sg13g2_buf_2
 Xck2 clkc clkb1 vdd vss sg13g2_buf_4
 
-* Sampling switches, and the cross-coupled dummies (smp held at vss) that make the hold leakage common mode:
-* the dummy on topp sees vinn, the one on topn sees vinp.
+* Sampling switches. No cross-coupled dummies: a dummy adds its leakage to a top plate near 0 V, which is the
+* leakage that matters in a conversion (doc/sar_bootstrap.md).
 Xswp vinp topp smp vdd vss sar_bootstrap
 Xswn vinn topn smp vdd vss sar_bootstrap
-Xdmp vinn topp vss vdd vss sar_bootstrap
-Xdmn vinp topn vss vdd vss sar_bootstrap
 
 * The array and its drivers, one driver a side.
 Xdac topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu vss sar_capdac

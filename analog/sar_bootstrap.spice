@@ -18,10 +18,11 @@ XMI1P s1 smp vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.
 * not see g - s2 above vdd
 Xd1 s1d s1 vdd vss sg13g2_dlygate4sd1_1
 Xn1 s2 s1 s1d vdd vss sg13g2_nand2_1
-* main switch: 3 um keeps Ron under 1 kohm at vin = 0.8 V at ss_cold (Vgs about 0.9 V, body effect
-* at Vsb = 0.8 V); minimum length for Ron per gate charge; leakage made common mode by the dummy
-XMS vin g vout vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* bootstrap capacitor: 10 x 10 um = 150 fF, about 7x its load (gate of MS about 8 fF; gates of
+* main switch: 1.8 um keeps Ron under 1 kohm at ss_cold (855 ohm at vin = 0.8 V) and no wider, since
+* its off leakage lands on a top plate near 0 V (2 nA at ff_hot with 0.775 V across it). L = 0.13u is
+* also the least leakage: the kit's longer NMOS have a lower threshold.
+XMS vin g vout vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* bootstrap capacitor: 10 x 10 um = 150 fF, about 9x its load (gate of MS about 5 fF; gates of
 * MNB, MNX and MNG1 and the junctions on g and ctop about 13 fF); simulated boost g - vin
 * 0.88 to 0.93 vdd at tt, ss_cold and ff_hot
 XCB ctop cbot cap_cmim w=10u l=10u
@@ -41,12 +42,13 @@ XMNC cbot s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMNB vin g cbot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * ctop to g in track (x low), n-wells on ctop. MP2 is the switch (small: little charge on x); it
 * lifts n1 to ctop at once, which turns MPC off. MP2B in series, gate on cbot (Vsg = ctop - cbot
-* = vdd in track), 0.15/2 um, limits the current so that g rises in about 5 ns and the top plate
-* follows: the gate of MS stays within vdd of vout even when vout starts 0.75 V below vin.
-* (simulated at tt: g at 0.6 V 0.5 ns into track, within 0.15 V of vin + boost after 7 ns)
+* = vdd in track), 0.15/4 um, limits the current so that g rises over about 10 ns and the top plate
+* follows: the gate of MS stays close to vdd of vout even when vout starts 0.75 V below vin.
+* At l = 2u a narrower switch let g pass vout + 1.14 vdd at ss_cold; at l = 6u g had not settled
+* 40 ns into track.
 * In hold MP2B lets n1 down to about |Vtp| above g = 0.
 XMP2 n1 x ctop ctop sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP2B g cbot n1 ctop sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP2B g cbot n1 ctop sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * g to vdd - Vt from vdd as track starts (gate s2): MNB turns on at once, so the charge of g's load
 * comes from vdd and vin, not from cb alone (which would pull cbot below vss). Off once g passes
 * vdd - Vt; it then sees g - vdd (at most vin) across it. 0.5 um: g at 0.6 V in about 0.5 ns
@@ -73,4 +75,10 @@ Xw3 cbot 0 cparasitic c=2f
 Xw4 x 0 cparasitic c=1f
 Xw5 s1 0 cparasitic c=1f
 Xw6 s2 0 cparasitic c=2f
+
+* edge damping: the kit NAND and delay cell kick s2 and s1d about 0.1 vdd past the rails at an edge
+* (Miller charge of the other input); 6 to 26 fF on each cuts that to about 0.03 vdd
+XCS1 s1 vss cap_cmim w=2u l=2u
+XCS1D s1d vss cap_cmim w=4u l=4u
+XCS2 s2 vss cap_cmim w=3u l=3u
 .ends sar_bootstrap

@@ -1,12 +1,14 @@
-* bootstrap: two sar_bootstrap switches and their cross-coupled dummies on 4.8 pF top plates
+* bootstrap: two sar_bootstrap switches on 4.8 pF top plates, with the comparator's preamp on the plates
 * Phases: 0-200 ns supply ramp and hold; 200-570 ns track with a 20 uA load on each top plate and
 * the inputs in steps of 0.1 V (Ron); then six 1 us cycles (250 ns track, 750 ns hold) at 1 MS/s with
 * the inputs at 0.775/0.025 V both ways and the top plates moved to 0.4, 0.2, 0 V by their bottom
-* plates.
+* plates. The last two cycles give the hold leakage into a plate at 0 V.
 
 * supplies, ramped
 Vdd vdd 0 pwl(0 0 2n {vdd})
-Vref vref 0 {vref}
+Vddp vddp 0 pwl(0 0 2n {vdd})
+Vref vref_src 0 {vref}
+Rref vref_src vref 50
 
 * inputs from 50 ohm sources; vinn = 0.8 V - vinp
 Vinp vinp_src 0 pwl(0 0 200n 0 240n 0.0 241n 0.1 280n 0.1 281n 0.2 320n 0.2 321n 0.3 360n 0.3
@@ -24,11 +26,20 @@ Vsmp smp 0 pwl(0 0 200n 0 200.1n {vdd} 570n {vdd} 570.1n 0 1000n 0 1000.1n {vdd}
 + 3250.1n 0 4000n 0 4000.1n {vdd} 4250n {vdd} 4250.1n 0 5000n 0 5000.1n {vdd} 5250n {vdd}
 + 5250.1n 0 6000n 0 6000.1n {vdd} 6250n {vdd} 6250.1n 0)
 
-* switches: X1, X2 sample; X3, X4 are the dummies (smp on vss) from the other side's input
-X1 vinp topp smp vdd 0 sar_bootstrap
-X2 vinn topn smp vdd 0 sar_bootstrap
-X3 vinn topp 0 vdd 0 sar_bootstrap
-X4 vinp topn 0 vdd 0 sar_bootstrap
+* switches, each reaching its plate through a 0 V source that reads its current
+X1 vinp swp smp vdd 0 sar_bootstrap
+X2 vinn swn smp vdd 0 sar_bootstrap
+Vasp swp topp 0
+Vasn swn topn 0
+
+* preamp on the plates as in the comparator, cal = 0 and trim code 0, on its own supply so that the
+* power figure stays the switches' own. Its cal switches from vcm are the other off devices on a plate.
+Xvcm vref vcm 0 sar_vcm
+Xpre prp prn vcm 0 pop pon 0 0 0 0 0 0 vddp 0 sar_preamp
+Vapp prp topp 0
+Vapn prn topn 0
+Xwo1 pop 0 cparasitic c=5f
+Xwo2 pon 0 cparasitic c=5f
 
 * top plates: 56 x 56 um cap_cmim, about 4.8 pF, and the comparator input and routing
 XCP topp botp cap_cmim w=56u l=56u
@@ -58,7 +69,7 @@ let lsb = 1.5625m
 save v(vinp) v(vinn) v(topp) v(topn) v(smp) i(vdd) v(vdd)
 + v(x1.g) v(x1.ctop) v(x1.cbot) v(x1.x) v(x1.n1) v(x1.m) v(x1.m2) v(x1.s1) v(x1.s1d) v(x1.s2)
 + v(x2.g) v(x2.ctop) v(x2.cbot) v(x2.x) v(x2.n1) v(x2.m) v(x2.m2) v(x2.s1) v(x2.s1d) v(x2.s2)
-+ v(x3.g) v(x3.ctop) v(x3.cbot) v(x3.x) v(x3.n1) v(x3.m) v(x3.m2) v(x3.s1) v(x3.s1d) v(x3.s2)
++ i(vasp) i(vasn) i(vapp) i(vapn)
 tran 0.1n 7000n 0 1n
 let t = time
 let vd = v(vdd)
@@ -112,13 +123,38 @@ while k < 6
   let k = k + 1
 end
 
+* hold leakage into a plate at 0 V (cycles 4 and 5: each plate once beside 0.775 V and once beside
+* 0.025 V at its input), averaged over the same 0.7 us of hold: the switch's share, the preamp's
+* (its cal switch from vcm and the gate of its input transistor) and the plate's own drift
+let leak_low_na = 0
+let drift_low_lsb = 0
+let k = 4
+while k < 6
+  let t0 = 1000n + k*1000n
+  let w = (t ge (t0 + 268n)) * (t le (t0 + 968n))
+  let w1 = (t ge (t0 + 268n)) * (t le (t0 + 270n))
+  let w2 = (t ge (t0 + 966n)) * (t le (t0 + 968n))
+  let isp = mean(i(vasp) * w) / mean(w) * 1e9
+  let isn = mean(i(vasn) * w) / mean(w) * 1e9
+  let ipp = mean(i(vapp) * w) / mean(w) * 1e9
+  let ipn = mean(i(vapn) * w) / mean(w) * 1e9
+  let lp = abs(isp + ipp)
+  let ln = abs(isn + ipn)
+  let dp = (mean(v(topp) * w2) / mean(w2) - mean(v(topp) * w1) / mean(w1)) / lsb
+  let dn = (mean(v(topn) * w2) / mean(w2) - mean(v(topn) * w1) / mean(w1)) / lsb
+  echo "cycle $&k leakage into topp: switch $&isp nA, preamp $&ipp nA, drift $&dp LSB; topn: switch $&isn nA, preamp $&ipn nA, drift $&dn LSB"
+  let leak_low_na = max(leak_low_na, max(lp, ln))
+  let drift_low_lsb = max(drift_low_lsb, max(abs(dp), abs(dn)))
+  let k = k + 1
+end
+
 * largest voltage across gate-source, gate-drain, drain-source of every MOS and across the
-* capacitors (cb, cbot and x to vss), kit cells at their pins, for a sampling switch on either side
-* (X1, X2) and a dummy (X3); voltages to the bulk are printed apart as vmax_substrate_v
+* capacitors (cb, cbot and x to vss), kit cells at their pins, for the sampling switch on either side;
+* voltages to the bulk are printed apart as vmax_substrate_v
 let vmax_dev_v = 0
 let vmax_bulk_v = 0
 let k = 1
-while k < 4
+while k < 3
   if k = 1
     let vi = v(vinp)
     let vo = v(topp)
@@ -148,21 +184,6 @@ while k < 4
     let s1 = v(x2.s1)
     let s2 = v(x2.s2)
     let s1d = v(x2.s1d)
-  end
-  if k = 3
-    let vi = v(vinn)
-    let vo = v(topp)
-    let g = v(x3.g)
-    let ct = v(x3.ctop)
-    let cb = v(x3.cbot)
-    let x = v(x3.x)
-    let n1 = v(x3.n1)
-    let m = v(x3.m)
-    let m2 = v(x3.m2)
-    let sm = 0 * v(smp)
-    let s1 = v(x3.s1)
-    let s2 = v(x3.s2)
-    let s1d = v(x3.s1d)
   end
   let a = vecmax(abs(vi - g)) 
   let a = max(a, vecmax(abs(vo - g)))
@@ -207,7 +228,7 @@ while k < 4
   let a = max(a, vecmax(abs(sm - s1)))
   let a = max(a, vecmax(abs(sm)))
   let a = max(a, vecmax(abs(vd - sm)))
-  echo "switch $&k (3 = dummy): largest gate, drain-source or capacitor voltage $&a V"
+  echo "switch $&k: largest gate, drain-source or capacitor voltage $&a V"
   let vmax_dev_v = max(vmax_dev_v, a)
 * to the substrate (NMOS bulk): g and ctop are the nodes above vdd; ctop's n-well and MS's gate
   let b = max(vecmax(abs(g)), vecmax(abs(ct)))
@@ -217,7 +238,7 @@ end
 let vdd_max = vecmax(vd)
 let stress_ratio = vmax_dev_v / vdd_max
 
-* supply power of the four switches over the last 1 us cycle (1 MS/s)
+* supply power of the two switches over the last 1 us cycle (1 MS/s)
 let pw = -v(vdd) * i(vdd)
 meas tran pavg avg pw from=6000n to=7000n
 let power_uw = pavg * 1e6
@@ -227,6 +248,8 @@ echo "ron_min_ohm = $&ron_min_ohm"
 echo "track_settle_ns = $&track_settle_ns"
 echo "droop_max_lsb = $&droop_max_lsb"
 echo "pedestal_max_lsb = $&ped_max_lsb"
+echo "leak_low_na = $&leak_low_na"
+echo "drift_low_lsb = $&drift_low_lsb"
 echo "vmax_dev_v = $&vmax_dev_v"
 echo "stress_ratio = $&stress_ratio"
 echo "vmax_substrate_v = $&vmax_bulk_v"
