@@ -1,18 +1,4 @@
-* sar_preamp: comparator preamplifier of hibiscus-sar (IHP SG13G2, 1.2 V).
-* PMOS input pair (n-well on its common source) into rppd load resistors, with NMOS sinks
-* that carry 80 % of the pair current, so that the gain is not bound by the load voltage alone.
-* Bias: an rppd resistor Rb into a PMOS mirror; the voltage across Rb is vcm + Vsg(Mf) - Vgs(Mn)
-* (0.47 / 0.54 / 0.60 V at ss_cold / tt / ff_hot), not vdd - Vsg, so the output common mode,
-* set by the ratio Rl/Rb, stays at 0.16 to 0.19 V at every corner. vcm feeds a gate only.
-* No loop: no self-bias and no start-up state (pb settles about 1 us after the supply).
-* Trim: 6-bit binary PMOS unit sources (a fixed fraction of the tail current through three
-* mirrors) steered into the loads through two cascodes. Code k puts k units toward outn and 63-k
-* toward outp; one fixed unit always toward outp and one more while cal = 1:
-*   outp = 1  when  (inp - inn) + Vos - (k - 32)*step (+ step/2 while cal = 1) > 0,
-*   step = 2*Iu/gm (Iu one unit, gm one input transistor).
-* cal = 1 also shorts inp and inn to vcm.
-* outp is the drain of the inn transistor: inp above inn raises outp.
-* as/ad/ps/pd follow the kit's own finger formulas (z1 = 0.34u, z2 = 0.38u).
+* sar_preamp: two-stage comparator preamplifier with offset trim and cal shorts (IHP SG13G2)
 .subckt sar_preamp inp inn vcm cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ---- logic inputs, each through an inverter pair (b = inverted, q = buffered)
@@ -49,39 +35,54 @@ XRb nb vss vss rppd w=0.5u l=40u b=9
 * Vsd,sat); L = 2u for the tail's output resistance (offset against common mode)
 XMb pb pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 * Mt: tail, 20 fingers of the same unit: 4 x Ib = 8.2 / 10.5 / 13 uA; saturated with 0.15 V
-* at ss_cold (0.186 V across it at input common mode 0.4 V)
+* at ss_cold (0.17 V across it at input common mode 0.4 V)
 XMt tail pb vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
-* ---- input pair: 5 uA each at 0.25 uA/sq (gm/Id 23 / 18 / 15). L = 0.3u keeps Vsg low enough
-* for the tail at ss_cold and high enough for Vsd >= 0.15 V at common mode 0 at ff_hot.
-* W x L = 1.8 um2: sigma(dVt) about 2.3 mV; 16 fF input, 5 fF change between the two states
-XMip outn inp tail tail sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XMin outp inn tail tail sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* ---- input pair: W x L = 1.8 um2 for sigma(dVt) 2.3 mV. 4.5u/0.4u rather than 6u/0.3u: less
+* overlap, so the input capacitance changes by 4.7 fF rather than 5.1 between the decision states.
+* 5 uA each at 0.45 uA/sq; the drains near 0.15 V leave Vsd >= 0.2 V at common mode 0 at ff_hot
+XMip d1n inp tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
+XMin d1p inn tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
-* ---- loads: about 94 kohm (l = 2 x 90u); with about 1.9 uA left in each, the output sits near
-* 0.18 V; gain = gm x (Rl // sink // pair) = 5.6 at tt
-XRlp outp vss vss rppd w=0.5u l=90u b=1
-XRln outn vss vss rppd w=0.5u l=90u b=1
+* ---- first-stage loads: 93 squares of 1u-wide rppd, about 24 kohm; 5.3 uA of the pair and about
+* 0.9 uA of trim current put the drains near 0.15 V, A1 = gm x Rl = 2.3 at tt.
+* 93 um2 each: 0.2 % mismatch a resistor, 0.4 mV at the drains
+XRlp d1p vss vss rppd w=1u l=46u b=1
+XRln d1n vss vss rppd w=1u l=46u b=1
 
-* ---- NMOS sinks: a copy of Ib into the diode Mdn (5 fingers of 4u/4u), 8 fingers on each output
-* sink 4.2 uA of the 5.3 uA (tt); L = 4u for output resistance; saturated at 0.16 V
+* ---- second stage: PMOS pair at the first stage's fixed output common mode
+* Mt2: tail, 40 fingers of the mirror unit (8 x Ib): the current sets how fast the stage recovers
+* from a 0.4 V DAC step within the reset phase
+XMt2 tail2 pb vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* 9.6 um2: sigma(dVt) 1.0 mV at the first stage's drains; short enough that its gate does not
+* slow the first stage
+XM2p outp d1n tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XM2n outn d1p tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* ---- second-stage loads: 2 x Ib into each sink leaves about half the side current in Rl2
+* (about 45 kohm, 0.24 V), so A2 is twice what the resistor alone gives at that voltage
+XRl2p outp vss vss rppd w=0.5u l=44u b=1
+XRl2n outn vss vss rppd w=0.5u l=44u b=1
 XMpl nd pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 XMdn nd nd vss vss sg13_lv_nmos w=20u l=4u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-XMsp outp nd vss vss sg13_lv_nmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMsn outn nd vss vss sg13_lv_nmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* 160 um2 each, moderate inversion: saturated at 0.15 V, 0.5 % current mismatch
+XMsp outp nd vss vss sg13_lv_nmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XMsn outn nd vss vss sg13_lv_nmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
 * ---- trim reference: one finger of the PMOS mirror (Ib/5) into an NMOS pair in strong inversion
 * (0.5u/10u: little DIBL, so the copy holds over the corners although the two drains differ),
-* then into Mpd2, 23 fingers of 0.3u/10u (strong inversion, gm/Id about 9, 3 um2 each).
-* Mpt is half a mirror finger (Ib/10); a trim unit is 2 fingers: Iu = Ib/10 x 2/23 = Itail/460
-* (26 nA at tt), step = 2 Iu / gm = 0.42 / 0.55 / 0.67 mV
+* then into Mpd2, 27 fingers of 0.3u/10u (strong inversion, gm/Id about 9, 3 um2 each).
+* Mpt is half a mirror finger (Ib/10); a trim unit is 2 fingers: Iu = Ib/10 x 2/27 = Itail/540
+* (19 nA at tt), step = 2 Iu / gm = 0.43 / 0.55 / 0.67 mV
 XMpt nt pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMdt nt nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnt pd2 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=6.9u l=10u ng=23 as=1.356p ad=1.356p ps=16.24u pd=16.24u
+XMpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=8.1u l=10u ng=27 as=1.584p ad=1.584p ps=18.96u pd=18.96u
 
 * ---- trim units (bit i = 2^(i+1) fingers) and their NMOS steering switches
-* (0.3u/0.13u: a few hundred ohms against microamps; bit = 1 steers toward outn)
+* Code k puts k units toward d1n and 63 - k toward d1p, and the fixed unit always goes to d1p, so
+* outp = 1 when (inp - inn) + Vos - (k - 32) x step (+ step/2 while cal = 1) > 0, step = 2 Iu / gm.
+* (0.3u/0.13u: a few hundred ohms against microamps; bit = 1 steers toward d1n)
 XMu0 u0 pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XMu1 u1 pd2 vdd vdd sg13_lv_pmos w=1.2u l=10u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 XMu2 u2 pd2 vdd vdd sg13_lv_pmos w=2.4u l=10u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
@@ -100,26 +101,23 @@ XSn4 sn t4q u4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XSp4 sp t4b u4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSn5 sn t5q u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSp5 sp t5b u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* fixed unit into outp: centres the code at 32 (zero trim at k = 32); the size of bit 0, one unit
+* fixed unit into d1p: centres the code at 32 (zero trim at k = 32); the size of bit 0, one unit
 XMuf sp pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-* half-step unit: into outp while cal = 1 (+step/2), else into vss. The size of bit 0: one unit added to one
+* half-step unit: into d1p while cal = 1 (+step/2), else into vss. The size of bit 0: one unit added to one
 * side alone is half a step, since a code moves one unit from one side to the other. Its two switches are
 * the size of the trim steering switches
 XMuc uc pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XScp sp calq uc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XScd vss calb uc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ---- cascodes: all trim current into outp passes through Mkp, all into outn through Mkn (gates
-* at vss, sources at 0.26 to 0.42 V; 8u wide so the NMOS switches stay on at ss_cold), so each output sees one identical drain whatever the code; the
-* code-dependent capacitance of the unit drains stays behind them, away from the latch's kick
-XMkp outp vss sp sp sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMkn outn vss sn sn sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* ---- cascodes: all trim current into d1p passes through Mkp, all into d1n through Mkn (gates
+* at vss; 8u wide so the NMOS switches stay on at ss_cold). Each drain then sees one identical
+* device whatever the code, and the code-dependent capacitance of the unit drains stays behind it
+XMkp d1p vss sp sp sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMkn d1n vss sn sn sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* ---- swing clamp: two diode-connected NMOS across the outputs, off at balance, conducting past
-* about 0.3 V of difference, keep the conducting input transistor out of triode after a large
-* input step (its gate capacitance would grow by the channel's share otherwise). L = 0.5u keeps their
-* threshold off the short-channel roll-off, so they stay off at balance; 2u carries the tail's 10 uA
-XMk1 outp outp outn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMk2 outn outn outp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- swing clamp
+XMk1 d1p d1p d1n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMk2 d1n d1n d1p vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends sar_preamp

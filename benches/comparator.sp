@@ -3,6 +3,7 @@ comparator: offset, decision time, a DAC step in reset and latch power of sar_co
 * Each input: a cap_cmim of 4.7 pF (56u x 56u) for the array's top plate, driven through 500 ohm
 * (2.4 ns, as the DAC drivers settle) from a bench source that moves only in the reset phase.
 * Trim code 32 (trim5 = 1), cal = 0. Outputs loaded with 10 fF each (the controller's inputs).
+* vcm comes from sar_vcm on the 50 ohm reference.
 * The transient starts from the operating point with clk low, so the StrongARM starts in reset;
 * the SR latch takes its first value at the first rising edge, a period that is not judged.
 .include ../analog/sar_comparator.spice
@@ -12,6 +13,7 @@ comparator: offset, decision time, a DAC step in reset and latch power of sar_co
 .param mode = 0
 .param cmv = 0.4
 .param s0 = 16m
+.param v0 = 0
 .param p0 = 0 p1 = 0 p2 = 0 p3 = 0 p4 = 0 p5 = 0 p6 = 0 p7 = 0 p8 = 0 p9 = 0 p10 = 0
 .param p11 = 0 p12 = 0 p13 = 0 p14 = 0 p15 = 0 p16 = 0 p17 = 0 p18 = 0 p19 = 0 p20 = 0
 .param c0 = 0.4 c1 = 0.4 c2 = 0.4 c3 = 0.4 c4 = 0.4 c5 = 0.4 c6 = 0.4 c7 = 0.4 c8 = 0.4
@@ -20,7 +22,9 @@ comparator: offset, decision time, a DAC step in reset and latch power of sar_co
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
-VCM vcm 0 {vref/2}
+VREF vrefs 0 {vref}
+Rref vrefs vref 50
+Xvcm vref vcm 0 sar_vcm
 Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {tper/2 - 1n} {tper})
 Rck ckraw ckin 50
 Xwck ckin 0 cparasitic c=50f
@@ -28,7 +32,9 @@ Xckb clk ckin vddb 0 sg13g2_buf_4
 
 * mode 0, offset search by the bench (successive approximation): after each decision, in a
 * 4.5 ns window 2 ns after the falling edge, vsr moves by s0*2^-k against the decision
-* (down when outp = 1). 14 periods: the last move is 2 uV, the range +-32 mV.
+* (down when outp = 1), starting from v0. The first search takes 14 periods (the last move 2 uV,
+* the range +-32 mV); each later one starts from the trip before it and takes 11 periods with
+* s0 = 2 mV (range +-4 mV), to keep the run short.
 Vw win 0 pulse(0 1 {tck0 + tper/2 + 1.5n} 0.5n 0.5n 4n {tper})
 Bsr 0 vsr I = -{s0}/4.5n*pow(2, -(time - {tck0} - {tper/2} - 1.5n)/{tper})*v(win)*(v(outp) - v(outn))/{vdd}
 Csr vsr 0 1
@@ -38,8 +44,8 @@ Rsr vsr 0 1e12
 Vpat vpat 0 pwl(0 {p0} 136.7n {p0} 137.7n {p1} 208.1n {p1} 209.1n {p2} 279.5n {p2} 280.5n {p3} 350.9n {p3} 351.9n {p4} 422.3n {p4} 423.3n {p5} 493.7n {p5} 494.7n {p6} 565.1n {p6} 566.1n {p7} 636.5n {p7} 637.5n {p8} 707.9n {p8} 708.9n {p9} 779.3n {p9} 780.3n {p10} 850.7n {p10} 851.7n {p11} 922.1n {p11} 923.1n {p12} 993.5n {p12} 994.5n {p13} 1064.9n {p13} 1065.9n {p14} 1136.3n {p14} 1137.3n {p15} 1207.7n {p15} 1208.7n {p16} 1279.1n {p16} 1280.1n {p17} 1350.5n {p17} 1351.5n {p18} 1421.9n {p18} 1422.9n {p19} 1493.3n {p19} 1494.3n {p20})
 Vcpat cpat 0 pwl(0 {c0} 136.7n {c0} 137.7n {c1} 208.1n {c1} 209.1n {c2} 279.5n {c2} 280.5n {c3} 350.9n {c3} 351.9n {c4} 422.3n {c4} 423.3n {c5} 493.7n {c5} 494.7n {c6} 565.1n {c6} 566.1n {c7} 636.5n {c7} 637.5n {c8} 707.9n {c8} 708.9n {c9} 779.3n {c9} 780.3n {c10} 850.7n {c10} 851.7n {c11} 922.1n {c11} 923.1n {c12} 993.5n {c12} 994.5n {c13} 1064.9n {c13} 1065.9n {c14} 1136.3n {c14} 1137.3n {c15} 1207.7n {c15} 1208.7n {c16} 1279.1n {c16} 1280.1n {c17} 1350.5n {c17} 1351.5n {c18} 1421.9n {c18} 1422.9n {c19} 1493.3n {c19} 1494.3n {c20})
 
-Bsp srcp 0 V = ({mode} < 0.5) ? ({cmv} + 0.5*v(vsr)) : (v(cpat) + 0.5*v(vpat))
-Bsn srcn 0 V = ({mode} < 0.5) ? ({cmv} - 0.5*v(vsr)) : (v(cpat) - 0.5*v(vpat))
+Bsp srcp 0 V = ({mode} < 0.5) ? ({cmv} + 0.5*({v0} + v(vsr))) : (v(cpat) + 0.5*v(vpat))
+Bsn srcn 0 V = ({mode} < 0.5) ? ({cmv} - 0.5*({v0} + v(vsr))) : (v(cpat) - 0.5*v(vpat))
 Rsp srcp inp 500
 Rsn srcn inn 500
 XCtp inp 0 cap_cmim w=56u l=56u
@@ -59,41 +65,55 @@ set vh = "$&vh"
 save v(inp) v(inn) v(clk) v(outp) v(outn) i(vdd) v(vsr)
 
 * ---------------------------------------------------------------------------------------
-* offset at common mode 0.4 V and 0 V. The trip is the differential input at the end of the
-* search (within the last move, 2 uV); offset = -trip (outp = 1 when vid + offset > 0).
+* offset at common mode 0.4, 0.2, 0.1 and 0 V, each searched. The trip is the differential input
+* at the end of the search (within the last move, 2 uV); offset = -trip (outp = 1 when
+* vid + offset > 0).
 alterparam mode = 0
-foreach cmi 4 0
+set tstop = 1.15u
+foreach cmi 4 2 1 0
   let x = $cmi/10
   set cm = "$&x"
   alterparam cmv = $cm
   reset
-  tran 0.1n 1.15u 0 1n
+  tran 0.1n $tstop 0 1n
   let tr = v(inp)[length(v(inp)) - 1] - v(inn)[length(v(inn)) - 1]
   set trip_{$cmi} = "$&tr"
+  alterparam v0 = $&tr
+  alterparam s0 = 2m
+  set tstop = 0.885u
   let x = -tr*1e3
   echo "  offset at cm $cm: $&x mV"
 end
 let o4 = -$trip_4*1e3
+let o2 = -$trip_2*1e3
+let o1 = -$trip_1*1e3
 let o0 = -$trip_0*1e3
-let dos = abs(o0 - o4)
+let dos = max(max(abs(o2 - o4), abs(o1 - o4)), abs(o0 - o4))
 echo "offset_cm04_mv = $&o4"
+echo "offset_cm02_mv = $&o2"
+echo "offset_cm01_mv = $&o1"
 echo "offset_cm0_mv = $&o0"
 echo "offset_cm_change_mv = $&dos"
 
 * ---------------------------------------------------------------------------------------
 * one patterned run. Period 0 is not judged. For cm 0, 0.1, 0.2, 0.4 V (periods 1-4, 5-8,
 * 9-12, 13-16): trip - 10 mV, trip + 0.4 mV (outp rises), trip + 10 mV, trip - 0.4 mV (outn
-* rises); the trip at 0.1 and 0.2 V by a straight line between 0 and 0.4 V.
+* rises), each from the trip searched at that common mode.
 * Periods 17-20, DAC steps in reset: +0.4 V at cm 0.4 V (outp = 1), then inp falls by 0.4 V
 * (cm 0.2 V) to 0.4 mV below the trip (outn = 1), and again.
 alterparam mode = 1
 alterparam p0 = -0.01
 alterparam c0 = 0.4
+let trips = vector(4)
+let trips[0] = $trip_0
+let trips[1] = $trip_1
+let trips[2] = $trip_2
+let trips[3] = $trip_4
 set j = 0
 foreach cmi 0 1 2 4
   let x = $cmi/10
   set cm = "$&x"
-  let tr = $trip_0 + ($trip_4 - $trip_0)*$cmi/4
+  let tr = trips[$j]
   let k = 4*$j + 1
   set k1 = "$&k"
   let k = 4*$j + 2
@@ -117,7 +137,7 @@ foreach cmi 0 1 2 4
   let x = $j + 1
   set j = "$&x"
 end
-let tr2 = ($trip_0 + $trip_4)/2 - 0.4e-3
+let tr2 = $trip_2 - 0.4e-3
 alterparam p17 = 0.4
 alterparam c17 = 0.4
 alterparam p18 = $&tr2

@@ -1,11 +1,14 @@
 preamp: DC operating points, trim, input capacitance and .noise of sar_preamp with the latch as its load
 * The preamp and the latch (held in reset, clk = 0) have separate supplies so that the preamp's
-* power is its own. The inner wire loads are those of sar_comparator (5 fF on each output).
+* power is its own. The inner wire loads are those of sar_comparator (5 fF on each output), and
+* vcm comes from sar_vcm on the 50 ohm reference.
 * Every DC figure is taken at the trip point (outp = outn), found by four Newton steps on the
 * differential input, since that is where the comparator decides.
 VDDP vddp 0 {vdd}
 VDDL vddl 0 {vdd}
-VCM vcm 0 {vref/2}
+VREF vrefs 0 {vref}
+Rref vrefs vref 50
+Xvcm vref vcm 0 sar_vcm
 Vip inp 0 dc 0.4 ac 1
 Vin inn 0 dc 0.4
 Vcal cal 0 0
@@ -29,7 +32,7 @@ set vddv = "$&vddv"
 
 * ---------------------------------------------------------------------------------------
 * gain, output common mode, Vsd of the pair and the tail's headroom at cm 0, 0.1, 0.2, 0.4 V,
-* trim code 0 and 63
+* trim code 0 and 63; the gain's spread over common mode at each code
 set gain_min = 1e3
 set vocm_min = 1e3
 set vocm_max = -1e3
@@ -84,10 +87,11 @@ foreach cmi 0 1 2 4
     alter vin dc = $&x
     op
     let vo = (v(pop) + v(pon))/2
-    let vsd = v(xpre.tail) - max(v(pop), v(pon))
+    let vo1 = (v(xpre.d1p) + v(xpre.d1n))/2
+    let vsd = v(xpre.tail) - max(v(xpre.d1p), v(xpre.d1n))
     let tailv = $vddv - v(xpre.tail)
     let tmv = $t*1e3
-    echo "  cm $cm code $code: trip $&tmv mV, gain $g, vocm $&vo, vsd $&vsd, tail $&tailv"
+    echo "  cm $cm code $code: trip $&tmv mV, gain $g, vocm $&vo (first stage $&vo1), vsd $&vsd, tail $&tailv"
     if $g < $gain_min
       set gain_min = "$g"
     end
@@ -104,6 +108,7 @@ foreach cmi 0 1 2 4
       set tailv_min = "$&tailv"
     end
     set trip_{$cmi}_{$code} = "$t"
+    set gain_{$cmi}_{$code} = "$g"
   end
 end
 echo "gain_min = $gain_min"
@@ -111,6 +116,10 @@ echo "vocm_min_v = $vocm_min"
 echo "vocm_max_v = $vocm_max"
 echo "vsd_margin_v = $vsd_min"
 echo "tail_headroom_v = $tailv_min"
+compose ga values $gain_0_0 $gain_1_0 $gain_2_0 $gain_4_0
+compose gb values $gain_0_63 $gain_1_63 $gain_2_63 $gain_4_63
+let gc = max((vecmax(ga) - vecmin(ga))/vecmax(ga), (vecmax(gb) - vecmin(gb))/vecmax(gb))*100
+echo "gain_cm_change_pct = $&gc"
 * the trimmed part of the offset (a full end code) against the common mode 0.4 -> 0 V
 let s1 = abs($trip_0_0 - $trip_4_0)*1e3
 let s2 = abs($trip_0_63 - $trip_4_63)*1e3
@@ -222,12 +231,12 @@ echo "cin_delta_ff = $&dc"
 echo "cin_balanced_ff = $cin0"
 
 * ---------------------------------------------------------------------------------------
-* cal switch on-resistance at vcm, then R x 4.8 pF
+* cal switch on-resistance at vcm (the drop across the switch itself), then R x 4.8 pF
 alter vcal dc = $vddv
 alter vip dc = 0.41
 alter vin dc = 0.4
 op
-let ron = 0.01/abs(i(vip))/1e3
+let ron = (v(inp) - v(vcm))/abs(i(vip))/1e3
 echo "ron_cal_kohm = $&ron"
 let tau = ron*1e3*4.8e-12*1e9
 echo "tau_cal_ns = $&tau"
@@ -235,7 +244,8 @@ alter vcal dc = 0
 
 * ---------------------------------------------------------------------------------------
 * noise at cm 0.4 V, code 32, balanced: output noise integrated 1 kHz..10 GHz over the DC gain
-* (an estimate from .noise; the latch's own noise, divided by this gain, is not in it)
+* (an estimate from .noise of the preamp loaded by the latch in reset; the latch's own noise is
+* not in it)
 alter vip dc = 0.4005
 alter vin dc = 0.3995
 op
