@@ -1,7 +1,7 @@
 reset: a reset asserted in the middle of a +0.75 V conversion, then calibration again and two conversions
 * The whole ADC with its controller, as in the dc bench. After the first calibration it converts +0.75 V once,
-* then reset falls just after D5 of the next conversion, while the top plates are about 0.75 V apart, and rises
-* again 2.5 cycles later. The second calibration must start its search on settled top plates and find the same
+* then reset falls just after the next sample is taken, while the top plates hold 0.75 V apart, and rises again
+* 2.5 cycles later. The second calibration must start its search on settled top plates and find the same
 * trim word; then +0.75 V and -0.75 V are converted.
 
 .include ../analog/sar_adc.spice
@@ -11,11 +11,11 @@ reset: a reset asserted in the middle of a +0.75 V conversion, then calibration 
 .param t0 = 20n
 .param trel = {t0 + 30*tck + tck/4}
 .func tf(m) {t0 + (29 + m)*tck + tck/2}
-* reset after D5 (falling edge 75), released a quarter period before falling edge 78
-.param tassert = {tf(75) + 10n}
-.param trel2 = {tf(78) - tck/4}
+* reset just after the hold starts (falling edge 70), released a quarter period before falling edge 73
+.param tassert = {tf(70) + 10n}
+.param trel2 = {tf(73) - tck/4}
 * the input turns to -0.75 V in the hold of the first conversion after the second calibration
-.param tneg = {tf(137)}
+.param tneg = {tf(132)}
 
 * supplies and reference
 Vdd vdd 0 PWL(0 0 100n {vdd})
@@ -44,9 +44,9 @@ Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 save vdd ready valid cal d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim5 trim4 trim3 trim2 trim1 trim0 xadc.topp xadc.topn
 let tck = 1/14e6
 let t0 = 20n
-let tassert = t0 + (29 + 75)*tck + tck/2 + 10n
-let trel2 = t0 + (29 + 78)*tck + tck/2 - tck/4
-let tstop = t0 + (29 + 159)*tck + tck/2 + 20n
+let tassert = t0 + (29 + 70)*tck + tck/2 + 10n
+let trel2 = t0 + (29 + 73)*tck + tck/2 - tck/4
+let tstop = t0 + (29 + 154)*tck + tck/2 + 20n
 tran 0.5n $&tstop 0 2n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
