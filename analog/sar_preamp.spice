@@ -17,10 +17,10 @@ XIt4b t4q t4b vdd vss sg13g2_inv_1
 XIt5a t5b trim5 vdd vss sg13g2_inv_1
 XIt5b t5q t5b vdd vss sg13g2_inv_1
 
-* ---- cal switches: short, since this kit's short NMOS leaks least at Vgs = 0 (reverse short-channel
-* threshold); 0.3u/0.5u leaked about 3 nA into a low top plate at ff_hot
-XMcp inp calq vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcn inn calq vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- cal switches: short, since this kit's short NMOS leaks least at Vgs = 0 (0.3u/0.5u leaked about
+* 3 nA into a low top plate at ff_hot); 0.6u for 18 kohm at ss_cold (86 ns with 4.8 pF)
+XMcp inp calq vcm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcn inn calq vcm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- bias
 * Rf: about 106 kohm, 0.8 / 1.8 / 2.9 uA through the level shifter Mf (ss_cold / tt / ff_hot)
