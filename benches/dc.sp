@@ -5,6 +5,9 @@ dc: the whole ADC with its controller converts eight DC inputs from -0.75 V to +
 .include ../analog/sar_adc.spice
 .include ../rtl/sar_ctrl.spice
 
+* A looser reltol than the other benches: the same codes at tt as with 1e-4, in two thirds of the time
+.option reltol=3e-4
+
 .param tck = {1/14e6}
 .param t0 = 20n
 * Falling edge m after reset release: the clock rises at t0 + n tck and falls half a period later.

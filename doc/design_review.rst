@@ -1,56 +1,195 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review
+=============
 
-The second review of the plan read the plan and the specification and simulated nothing. Each case is
-restated here in the project's terms with what was run for it. Their status against the benches stands
-in the review table (docs/review.md, rows S1 to S4); what is not built yet stands in signoff/pending.
-All figures are from the schematic (no block is drawn yet), from the CI run of commit 912deb8 (clean
-clone, 2026-12-24).
+The plan was reviewed before any circuit existed (R1 to R10), twice more on paper (S1 to S4, and W1 to W5 on
+the revised comparator plan), and the first circuit was reviewed from its netlists and waveforms (V1 to V10).
+Removing the dummy sampling switches had a review of its own (D1 to D3). Each case below names the failing
+case, its severity, the fix or the reason for none, and the bench row or run that covers it. Figures of the
+rows are in ``doc/results.md``, the table that ``signoff run`` leaves, which says for each row whether it
+comes from the schematic or the extracted array.
 
-S3. The half-step start of the trim search
-------------------------------------------
+Severity: **serious** (a locked row or the function fails), **margin** (a budget or a yield is short),
+**bench** (the bench itself measures the wrong thing), **minor**.
 
-**Held for the plan.** A binary search over six trim bits ends at the code just below the offset, so
-the residual lies between 0 and +1 trim step: one-sided. Shifting every trim level by a fixed half step
-while the search runs, and removing it afterwards, centres the residual on zero (within +-0.5 step plus
-the carry error). The plan asked for a half-step start but gave neither block the half step.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
 
-**Fix.** sar_preamp has a seventh trim unit of half the LSB size, switched in only while cal = 1, on
-the side that centres the result. The bench preamp measures it (row cal_half_step: 0.50 step at tt,
-ss_cold and ff_hot), and the bench startup measures the residual offset with cal = 0 after ready, over
-20 seeds at each corner (row offset_trimmed: -0.46 to +0.33 mV over the 60 runs, limit +-1.0 mV). The startup deck has no transient noise, so the effect of
-comparator noise on the five-vote majority is not simulated; it waits for the model's noise.
-
-S4. DC inputs of the ripple row
--------------------------------
-
-**Held for the plan.** A supply edge moves a decision only when the top-plate difference at that
-decision is smaller than the disturbance. With inputs far from the thresholds of the first decisions,
-a disturbance of several millivolts at D9 or D8 leaves every code in place, and the row passes while a
-user's input a few LSB from midscale would move by several LSB.
-
-**Fix.** The bench ripple converts +5.2 mV (a few LSB above midscale) and +-0.3948 V (a few LSB inside
-the quarter-scale thresholds that D8 decides), so D9 and D8 see differences of about 1 to 5 mV. Each
-input runs quiet and with the square ripple in both polarities, with supply edges during every
-decision. Row code_shift_lsb: 0 at tt, ss_cold and ff_hot.
-
-S1. Differential hold leakage near midscale at ff_hot
-------------------------------------------------------
-
-**Not shown either way yet.** Near midscale, after D9 one top plate sits at 0 V while the other steps
-through 0.4, 0.2, 0.1 and 0.05 V; the off sampling switches and the cross-coupled dummies then leak
-unequally for several cycles, which can narrow codes 511 and 512 beyond the DNL limit at ff_hot, a
-corner where the DNL row does not run. The bench bootstrap prints the hold droop with the top plate at
-0, 0.2 and 0.4 V at ff_hot (0.14 LSB at nominal); the DNL it causes needs the model with leakage taken
-along the switched top-plate waveforms and a DNL row of our own at ff_hot over 20 seeds. Both wait for
-the model (signoff/pending: leakage_dnl_ff_hot).
-
-S2. Sampling distortion in the SNDR row
----------------------------------------
-
-**Not shown either way yet.** The model's inputs (offset, trim step, noise, settling, droop, bit steps)
-say nothing of tracking a moving input, while the SNDR budget counts sampling distortion; every
-transistor deck converts DC inputs, so a switch whose boost fades at high input could meet the Ron limit
-and still cost the SNDR row. The sampling network is to be simulated with moving inputs at each corner
-and its error against input and slope put into the model before the SNDR run (signoff/pending:
-sampling_in_model).
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - NMOS diode loads hold the preamp outputs near 0.5 V, so the PMOS pair leaves saturation at D6 to D0
+       and a PMOS latch at ss_cold gets Vsg below threshold.
+     - serious
+     - rppd loads with the outputs at 0.15 to 0.3 V, a PMOS-input latch, pair and tail headroom rows.
+     - bench preamp (preamp_out_cm_low/high, preamp_pair_vsd, preamp_tail_headroom), bench comparator
+       (decision_time); the crossings in ``doc/crossings.md``.
+   * - R2
+     - A 200 ohm switch leaks 60 to 240 nA at ff_hot into a top plate near 0 V: 4 to 14 LSB.
+     - serious
+     - Ron up to 1 kohm, the switch 1.8 um wide. The cross-coupled dummies of the first fix were taken
+       out again (V8, D1 to D3).
+     - bench bootstrap (bootstrap_ron, bootstrap_droop, bootstrap_leak).
+   * - R3
+     - Cp outside the array (preamp gates, switches) is missing from the model: 5 to 10 LSB at full scale.
+     - margin
+     - Preamp input at most 1 % of Ctot, its change at most 5 fF; Cp measured on the assembled node.
+     - bench cp (cp_ratio_p/n, on the extracted array), bench preamp (preamp_cin, preamp_cin_change).
+   * - R4
+     - The DNL budget left out the offset change between D9 (0.4 V) and D0 (0.01 V).
+     - serious
+     - Offset change at most 0.3 mV a seed at every corner.
+     - bench startup (offset_cm_trimmed, 20 seeds a corner), bench comparator (offset_vs_cm).
+   * - R5
+     - Six bits at 0.3 mV span only +-9.45 mV; a plain search leaves a one-sided residual; the carry can
+       reach two steps.
+     - serious
+     - Step 0.39 to 0.70 mV, carry at most 0.3 step, the half-step start (S3).
+     - bench preamp (trim_step, trim_range, trim_carry, cal_half_step), bench startup (offset_trimmed).
+   * - R6
+     - A PMOS StrongARM fed through plain buffers decides while the DAC moves.
+     - serious
+     - clk means evaluate while high and is inverted inside; the SR latch holds through reset.
+     - bench comparator (dac_step_correct, dac_step_margin), bench dc (function_tt).
+   * - R7
+     - A reset mid-conversion leaves the top plates 0.75 V apart and an 8-cycle wait is too short.
+     - margin
+     - cal = 1 in the reset state, a 16-cycle wait, cal switch R x Ctop at most 125 ns at ss_cold.
+     - bench reset at ss_cold (reset_case, reset_top_settled, reset_trim_same, reset_ready, reset_codes),
+       bench preamp (cal_settling).
+   * - R8
+     - CI had no time budget.
+     - margin
+     - Per-run budgets, ``minutes`` on heavy benches, faults aimed at short benches.
+     - CI's wall time and the run times in the README.
+   * - R9
+     - The controller's clock led the comparator's by 0.1 to 0.3 ns.
+     - minor
+     - Both take the clock after the same kit buffers.
+     - sar_adc by construction; bench dc (function_tt).
+   * - R10
+     - The vcm decap and the power sum were short.
+     - minor
+     - Decap 4.4 pF, power budget 150 uW with the clock buffers.
+     - bench dc (power).
+   * - S1
+     - Leakage at midscale is differential at ff_hot and no DNL row sees it.
+     - serious
+     - The model will take the leakage along the switched top-plate waveforms.
+     - not built: ``signoff/pending`` (leakage_dnl_ff_hot); bench bootstrap (bootstrap_leak) measures the
+       leakage that the model will take.
+   * - S2
+     - The SNDR row uses a model with no sampling switch.
+     - margin
+     - The sampling network with moving inputs at each corner, its error put into the model.
+     - not built: ``signoff/pending`` (sampling_in_model).
+   * - S3
+     - A plain six-bit search leaves a residual of up to one full step.
+     - serious
+     - A half-step unit, on only while cal = 1.
+     - bench preamp (cal_half_step), bench startup (offset_trimmed, measured with cal = 0).
+   * - S4
+     - Three DC inputs far from the early thresholds leave the ripple row blind to D9 and D8.
+     - margin
+     - Inputs of +5.2 mV and +-0.3948 V, both ripple polarities, supply edges on every decision.
+     - bench ripple (supply_ripple).
+   * - V1
+     - At ff_hot the one-stage preamp's gain falls from 5.6 to 4.4 at common mode 0, so the latch's offset,
+       referred through it, moves by up to 2.36 mV over 20 seeds.
+     - serious
+     - A two-stage preamp (gain at least 8, at most 10 % change over common mode), a latch sized for matching.
+     - bench preamp (preamp_gain, preamp_gain_cm_change), bench startup (offset_cm_trimmed); dnl at every
+       corner waits for the model.
+   * - V2
+     - The trim range covered about 4 sigma of the untrimmed offset.
+     - margin
+     - Less offset after the pair (V1, W3, W5).
+     - bench startup (trim_code_spread, statistic sigma over 20 seeds), the analysis in
+       ``doc/sar_comparator.md`` (W4).
+   * - V3
+     - The noise row left the latch out.
+     - margin
+     - More preamp gain, so the latch's share shrinks.
+     - bench preamp (noise, an estimate from .noise of the preamp alone); the latch's own noise is not in
+       the figure, which ``signoff/pending`` says (noise_latch).
+   * - V4
+     - The reference reached the benches without its 50 ohm; vcm came from an ideal source.
+     - bench
+     - 50 ohm on vref in every deck, vcm from sar_vcm.
+     - every deck in ``benches/``.
+   * - V5
+     - The comparator bench interpolated the trip at 0.1 and 0.2 V.
+     - bench
+     - The trip is searched at every common mode, in the comparator and start-up benches.
+     - bench comparator, bench startup.
+   * - V6
+     - A whole-ADC deck took 10 to 11 min against 6.
+     - margin
+     - The clock held during the reset wait, a 2 ns step cap, two fewer bootstrap instances.
+     - run times in the README; what is still over stands in ``signoff/pending`` (run_time_budget).
+   * - V7
+     - bootstrap_stress was 1.10 x vdd from edge overshoot of the kit cells.
+     - margin
+     - Three attempts recorded in ``doc/sar_bootstrap.md``; the row stays open at its best figure.
+     - bench bootstrap (bootstrap_stress), ``signoff/pending``.
+   * - V8
+     - At ff_hot the low top plate gathers about 9 nA, so codes 511 and 512 are about 0.5 LSB wide.
+     - serious
+     - Dummies removed, the switch narrowed to 1.8 um, the cal switches made short (D1).
+     - bench bootstrap (bootstrap_leak, at most 3 nA at every corner).
+   * - V9
+     - Top plates undershoot to -0.18 to -0.29 V during large DAC moves.
+     - margin
+     - The drivers' edges and holding strength, in ``doc/sar_dacdrv.md``.
+     - bench dc (top_undershoot), bench dacdrv.
+   * - V10
+     - A start-up run stopped with "timestep too small" at ss, 1.32 V, -40 C.
+     - bench
+     - Deck settings that finish at every corner and crossing.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - W1
+     - The CI budget table did not fit the measured run times.
+     - serious
+     - The offset against common mode is measured inside the 60 start-up runs; reset runs at ss_cold only.
+     - CI's wall time in the README.
+   * - W2
+     - One stage can't give a gain of 8 that changes by at most 10 % over common mode.
+     - serious
+     - Two stages, the second at the first's fixed output level.
+     - bench preamp (preamp_gain, preamp_gain_cm_change, preamp_pair_vsd).
+   * - W3
+     - The second stage's offset was in no budget.
+     - serious
+     - Everything after the pair at most 1.3 mV sigma at the pair's drains.
+     - ``doc/sar_comparator.md`` (analysis), bench startup (offset_cm_trimmed).
+   * - W4
+     - Twenty seeds can't prove 5 sigma.
+     - margin
+     - The case is made by analysis; the trim code's spread over 20 seeds is a coarse check.
+     - ``doc/sar_comparator.md``, bench startup (trim_code_spread).
+   * - W5
+     - Width alone won't bring the latch to 5 mV, since the length mismatch does not shrink.
+     - margin
+     - The latch's pairs 0.4 um long.
+     - ``analog/sar_latch.spice``, ``doc/sar_comparator.md``.
+   * - D1
+     - A 0.3/0.13 um cal switch leaks little but needs 188 ns at ss_cold (limit 125 ns): 9 mV left on the
+       top plates at the first search decision after a reset at +0.75 V.
+     - serious
+     - The cal switch is 0.6/0.13 um (86 ns at ss_cold, about 0.5 nA at ff_hot).
+     - bench preamp (cal_settling), bench reset (reset_top_settled), bench bootstrap (bootstrap_leak).
+   * - D2
+     - The leakage budget's arithmetic: 3 nA over 0.7 us on 4.8 pF is 0.28 LSB, not 0.2 (0.2 LSB is 2.1 nA).
+     - minor
+     - The row stays at 3 nA; the DNL sum with 0.28 LSB is 0.73 LSB against 0.8, and the model's DNL row
+       will show the rest.
+     - bench bootstrap (bootstrap_leak); dnl waits for the model.
+   * - D3
+     - The droop row holds the input still; a near-Nyquist input moving during hold gathers about 0.15 LSB
+       nominal, 0.23 LSB worst of 20 seeds, against 0.3.
+     - margin
+     - None in the circuit (inside the budget); the model takes the droop along the input's path.
+     - ``signoff/pending`` (sampling_in_model).
