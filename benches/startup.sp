@@ -9,6 +9,10 @@ startup: calibration of the comparator, then its trip searched at five input com
 .include ../analog/sar_comparator.spice
 .include ../rtl/sar_ctrl.spice
 
+* A looser reltol than the block benches: at tt the trips moved by under 1 uV against 1e-4, in three quarters
+* of the time
+.option reltol=3e-4
+
 .param tck = {1/14e6}
 .param t0 = 20n
 .param trel = {t0 + 30*tck + tck/4}
