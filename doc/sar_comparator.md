@@ -153,10 +153,10 @@ loads.
 | margin after a 0.4 V DAC step | 33.9 ns | 34.5 ns | 34.7 ns |
 | latch power | 2.9 uW | 3.6 uW | 4.7 uW |
 
-The trimmed part of the offset moves with common mode because the tail current moves with the
-tail's voltage (the mirror's finite output resistance), and the trim current does not. At a full
-end code the trip moves by 0.04 mV (ss_cold), 0.27 mV (tt) and 0.64 mV (ff_hot) from common mode
-0.4 V to 0. A typical trim word of a few codes from 32 moves by a tenth of that.
+The trimmed part of the offset moves with common mode because the pair's gm moves with it (see
+the failure note on the trim below). At a full end code the trip moves by 0.04 mV (ss_cold),
+0.27 mV (tt) and 0.64 mV (ff_hot) from common mode 0.4 V to 0 (preamp bench, schematic,
+2026-12-25). A trim word of a few codes from 32 moves by a tenth of that.
 
 ## Mismatch
 
@@ -202,3 +202,46 @@ are right with 34 ns of margin at every corner.
 Cause: the shorter second pair and the halved load left 7.64 at ff_hot.
 Fix: the second-stage resistor from 37 to 45 kohm, output common mode 0.24 V at tt: 8.83 at
 ff_hot.
+
+### Trimmed offset moves with common mode at ff_hot (open)
+The trim is a current into the first stage's drains, so at the trip (d1p = d1n) it is referred to
+the input as dI / gm of one input device. The loads and the pair's output resistance drop out,
+because both drains sit at the same voltage there. The trip therefore follows gm alone, and gm
+falls at low common mode because the pair's gm/Id falls with its Vsd.
+
+The figures below are schematic runs of 2026-12-25. At ff_hot (preamp bench,
+`signoff sim signoff/hibiscus.toml preamp --corner ff_hot`) the code-0 trip goes from -21.55 mV at
+common mode 0.4 V to -22.19 mV at 0, 3.0 % larger. Over the same range the first-stage drains
+rise by 1.0 %, so the tail current rises by about 1 % (the tail's output resistance) and partly
+cancels the loss. A single 4.5u/0.4u input device in a plain ngspice deck (gate solved for
+5.3 uA at each Vsd, ff_hot) has gm/Id 13.54 at Vsd 0.62 V and 13.08 at 0.23 V (3.4 %). We swept
+the other shapes of the same 1.8 um2 area (3u/0.6u, 6u/0.3u, 2.25u/0.8u) and 2.5 to 10 uA, and
+every one lost 3 to 6 %. Even 0.29 V to 0.62 V costs 2.4 %. A lower first-stage output level
+alone would therefore remove only about a fifth of the shift, and the pair's shape cannot fix it
+within the input-capacitance and matching limits.
+
+Making the tail current rise faster at low common mode has the wrong trend over the corners.
+The extra slope is about the same at every corner, while the gm/Id loss is largest at ff_hot,
+where the pair has the least Vsd. At ss_cold the tail already sits at its knee (0.17 V at common
+mode 0.4 V), and that knee cancels most of the loss there. These runs did not help:
+
+| change | ss_cold | tt | ff_hot | ff_hot step |
+|---|---|---|---|---|
+| as drawn (mirror at L = 2u) | 0.04 mV | 0.27 mV | 0.64 mV | 0.673 mV |
+| every mirror device on pb at L = 1u, same W/L | 0.14 mV | 0.16 mV | 0.57 mV | 0.694 mV |
+| the same at L = 0.7u | 0.27 mV | 0.06 mV | 0.51 mV | 0.708 mV |
+| 2 of the 20 tail fingers at L = 0.4u | 0.02 mV | 0.25 mV | 0.61 mV | 0.685 mV |
+
+The figure is trim_cm_shift_mv of the preamp bench, run at each corner on the changed netlist.
+Lengthening the tail to 4u, tried before, gave 0.75 mV at ff_hot.
+
+The trim's share is also not the larger part of the start-up row. In the start-up run
+(`signoff sim signoff/hibiscus.toml startup --corner ff_hot --samples 4`, schematic, 2026-12-25)
+the offset moved from common mode 0.4 V to 0 by -0.05, -0.13, -0.23 and +0.19 mV at codes 38, 31,
+27 and 35. At 0.02 mV a code, the trim explains at most 0.12 mV of these, with signs that do not
+follow the code, so most of the movement is mismatch that depends on common mode. The comparator
+bench's five untrimmed samples moved by 0.04 mV at most, and the difference between the two
+benches is not yet understood.
+
+Fix: none yet. It needs a trim current that scales with the pair's gm, or a pair Vsd that does
+not depend on the input common mode, so the circuit stays as drawn until one of those is built.
