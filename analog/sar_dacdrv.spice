@@ -4,48 +4,53 @@
 * Loads: bot7..bot0 = 128..1 units of about 19 fF, botu = 1 unit; Ctot about 4.8 pF a side.
 * Each logic input enters through a kit gate on vdd; each driver is an inverter whose PMOS source
 * (and n-well) is vref, so it needs a gate at vdd level (1.2 V against 0.8 V) to turn fully off.
-* Driver sizes per weight: the bottom plate of bit k sees Ck in series with the rest of the array,
-* Ck (1 - Ck/Ctot); tau = R x that load <= 3 ns, so a 0.4 V top-plate step settles to 0.156 mV
-* (7.9 tau) within 25 ns at ss_cold, where the PMOS has only Vsg = 0.8 V.
+* The PMOS that hold bits 6..3 at vref have 0.19 um a unit, and the falling edge of bits 7..4 is
+* slowed to about 4 ns by a starved pre-driver, so the holders keep up with a move and the top
+* plate does not undershoot its final value (doc/sar_dacdrv.md).
 * MOS diffusion: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 .subckt sar_dacdrv in7 in6 in5 in4 in3 in2 in1 in0 inu bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botu
 + vref vcm vdd vss
 
-* bit 7: 2.4 pF, load 1.2 pF. PMOS 6 um (about 0.9 kohm at Vsg 0.8 V, ss_cold), NMOS 3 um;
-* pre-driver kit inv_1 then inv_4 for the 25 fF driver gate
+* bit 7: 2.4 pF
+* Only the pull-up of g7 is starved (0.15/1 um), so the bottom plate falls in about 4 ns and
+* still rises at full speed when tracking starts.
 Xa7 a7 in7 vdd vss sg13g2_inv_1
-Xb7 g7 a7 vdd vss sg13g2_inv_4
-XP7 bot7 g7 vref vref sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XS7 g7 a7 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XT7 g7 a7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP7 bot7 g7 vref vref sg13_lv_pmos w=18u l=0.13u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XN7 bot7 g7 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* bit 6: 1.2 pF, load 0.9 pF. PMOS 4 um, NMOS 2 um
+* bit 6: 1.2 pF; the same starved pull-up on half the gate gives half the fall time
 Xa6 a6 in6 vdd vss sg13g2_inv_1
-Xb6 g6 a6 vdd vss sg13g2_inv_2
-XP6 bot6 g6 vref vref sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS6 g6 a6 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XT6 g6 a6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP6 bot6 g6 vref vref sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XN6 bot6 g6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bit 5: 0.6 pF, load 0.53 pF. PMOS 2 um, NMOS 1 um
+* bit 5: 0.6 pF
 Xa5 a5 in5 vdd vss sg13g2_inv_1
-Xb5 g5 a5 vdd vss sg13g2_inv_1
-XP5 bot5 g5 vref vref sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS5 g5 a5 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XT5 g5 a5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP5 bot5 g5 vref vref sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XN5 bot5 g5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bit 4: 0.3 pF, load 0.28 pF. PMOS 1 um, NMOS 0.5 um
+* bit 4: 0.3 pF
 Xa4 a4 in4 vdd vss sg13g2_inv_1
-Xb4 g4 a4 vdd vss sg13g2_inv_1
-XP4 bot4 g4 vref vref sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS4 g4 a4 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XT4 g4 a4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP4 bot4 g4 vref vref sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XN4 bot4 g4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* bit 3: 150 fF. PMOS 0.5 um, NMOS 0.3 um
+* bit 3: 150 fF; its 50 mV top-plate step needs no slowing
 Xa3 a3 in3 vdd vss sg13g2_inv_1
 Xb3 g3 a3 vdd vss sg13g2_inv_1
-XP3 bot3 g3 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP3 bot3 g3 vref vref sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XN3 bot3 g3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* bits 2..0: 76, 38, 19 fF: minimum devices (their top-plate steps are 12 mV and less)
+* bits 2..0: 76, 38, 19 fF; bit 2's PMOS at 0.15 um a unit, bits 1 and 0 at minimum
 Xa2 a2 in2 vdd vss sg13g2_inv_1
 Xb2 g2 a2 vdd vss sg13g2_inv_1
-XP2 bot2 g2 vref vref sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2 bot2 g2 vref vref sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN2 bot2 g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xa1 a1 in1 vdd vss sg13g2_inv_1
 Xb1 g1 a1 vdd vss sg13g2_inv_1
