@@ -84,7 +84,7 @@ array; power is two conversions of complementary codes, both sides, vdd and refe
 | top_min_v | -0.003 V | -0.001 V | -0.005 V | at least -0.1 V |
 
 The wider PMOS and the slowed edge cost settling time: with the former sizes it was 8.98, 14.31 and
-5.74 ns. The power grew by 0.04 uW at tt, from the larger gates and the brief overlap of the two
+5.74 ns. The power grew by 0.04 uW at tt, from the larger gates and the short overlap of the two
 devices while the slow gate passes mid-rail.
 
 ## Design failures
