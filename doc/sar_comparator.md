@@ -245,3 +245,43 @@ benches is not yet understood.
 
 Fix: none yet. It needs a trim current that scales with the pair's gm, or a pair Vsd that does
 not depend on the input common mode, so the circuit stays as drawn until one of those is built.
+
+### Where the trimmed offset's movement comes from
+We shifted one device at a time by one sigma of each kit mismatch term (dVt, mobility, 2 nm of
+length, 4 nm of width; 0.22 % for 90 um2 of rppd) in a copy of the preamplifier, and found the trip
+at common mode 0.4 V and at 0 with the preamp bench's Newton search (DC, ff_hot, code 32,
+schematic, 2026-12-25). The trimmed movement adds the trim's own part, 2.96 % of the offset it
+cancels at 0.4 V. Terms under 3 uV are left out.
+
+| device, term | offset at 0.4 V | own movement | trimmed movement |
+|---|---|---|---|
+| Mip or Min, dVt | 1.65 mV | 0 | 48 uV |
+| Mip or Min, length | 0.26 mV | 11 uV | 19 uV |
+| M2p or M2n, dVt | 0.41 mV | 30 uV | 18 uV |
+| Msp or Msn, dVt | 0.13 mV | 8 uV | 4 uV |
+| M2p or M2n, length | 0.10 mV | 7 uV | 4 uV |
+| Rlp or Rln | 0.27 mV | 11 uV | 3 uV |
+| Rl2p or Rl2n | 0.09 mV | 6 uV | 3 uV |
+| sum (root of squares, both sides) | | 53 uV | 79 uV |
+
+The preamplifier alone thus gives 79 uV of sigma, or about 0.17 mV for the worst of 20 seeds.
+Two thirds of it is the trim's own move against the input pair's dVt, which no size can shrink
+within the input-capacitance limit. The pair's output resistance (its length mismatch) is a small
+share. The start-up runs moved about twice as much, so we repeated the DC search on the exact
+netlists of the four start-up seeds (the start-up deck with the controller's trim and cal outputs
+cut, the found code forced and DC sources on the top plates). The preamplifier's DC trip moved by
++0.07, -0.02, -0.16 and +0.07 mV, against -0.05, -0.13, -0.23 and +0.20 mV in the transient run.
+The DC trip at 0.4 V sat at 1.36, 1.01, 1.17 and -0.99 mV, so after the trim about 1.1 mV (input
+referred) of offset comes from outside the preamplifier's DC path, that is from the latch or from
+the decision's dynamics. Referred through a gain that is 7 to 13 % lower at common mode 0, it
+moves by -0.12, -0.11, -0.07 and +0.13 mV, which is the rest of the movement.
+
+That 1.1 mV is not the latch's regenerative pairs. With M3/M4 at 6u/0.4u and M5/M6 at 12u/0.4u
+(three times the area) the same four seeds found the same codes and moved by -0.04, -0.12, -0.22
+and +0.17 mV, a tenth less, so the sizes were kept. Cal switch leakage is not a cause either: with
+3 um long cal switches the run gave the same codes and movements to within 0.01 mV. The remaining
+candidates are the latch's input pair and the kickback of the decision onto the top plates, which
+float in the start-up bench but are driven through 500 ohm in the comparator bench. That
+difference in drive is the likely reason the comparator bench moved by 0.04 mV at most. Both
+runs are `signoff sim signoff/hibiscus.toml startup --corner ff_hot --samples 4` on a changed
+copy of the netlist (schematic, 2026-12-25).
