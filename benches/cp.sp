@@ -8,7 +8,8 @@ cp: top-plate parasitic against the array on the assembled node, and each bit's 
 .include ../analog/sar_adc.spice
 
 Vdd vdd 0 PWL(0 0 100n {vdd})
-Vref vref 0 PWL(0 0 100n {vref})
+Vref vrefs 0 PWL(0 0 100n {vref})
+Rref vrefs vref 50
 Vclk clks 0 0
 Rclk clks clk 50
 Vinp inps 0 PWL(0 0.8 1300n 0.8 1301n 0)
