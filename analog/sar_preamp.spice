@@ -59,15 +59,15 @@ XMt2 tail2 pb vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=
 XM2p outp d1n tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XM2n outn d1p tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* ---- second-stage loads: 2 x Ib into each sink leaves about half the side current in Rl2
-* (about 45 kohm, 0.24 V), so A2 is twice what the resistor alone gives at that voltage
-XRl2p outp vss vss rppd w=0.5u l=44u b=1
-XRl2n outn vss vss rppd w=0.5u l=44u b=1
+* ---- second-stage loads: 2.4 x Ib into each sink leaves 0.4 of the side current in Rl2
+* (about 56 kohm, 0.24 V at tt), so A2 is 2.5 times what the resistor alone gives at that voltage
+XRl2p outp vss vss rppd w=0.5u l=55u b=1
+XRl2n outn vss vss rppd w=0.5u l=55u b=1
 XMpl nd pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XMdn nd nd vss vss sg13_lv_nmos w=20u l=4u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* 160 um2 each, moderate inversion: saturated at 0.15 V, 0.5 % current mismatch
-XMsp outp nd vss vss sg13_lv_nmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-XMsn outn nd vss vss sg13_lv_nmos w=40u l=4u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XMdn nd nd vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+* 12 fingers of Mdn's 2u/2u unit (2.4 x Ib), 48 um2: little drain capacitance for the larger Rl2
+XMsp outp nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMsn outn nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * ---- trim reference: one finger of the PMOS mirror (Ib/5) into an NMOS pair in strong inversion
 * (0.5u/10u: little DIBL, so the copy holds over the corners although the two drains differ),

@@ -7,7 +7,7 @@ instantiates the two and adds 5 fF of estimated wire on each inner node.
 The input common mode falls from 0.4 V at D9 to about 0.01 V at D0, so the design aims at a gain
 that does not move with the input common mode. The first stage takes the moving common mode and
 gives a small gain (A1 about 2.3) at a fixed output common mode near 0.15 V. The second stage sees
-only that fixed level, so its gain (A2 about 4.5) stays put, and it lifts the signal for the latch.
+only that fixed level, so its gain (A2 about 5.2) stays put, and it lifts the signal for the latch.
 
 ## Ports
 
@@ -27,7 +27,7 @@ The bias is unchanged from the first circuit. A PMOS follower from vcm and an NM
 Vrb = vcm + Vsg - Vgs across Rb (209 kohm), so Ib = 2.1 / 2.6 / 3.2 uA (ss_cold / tt / ff_hot)
 flows into the mirror Mb (5 fingers of 10u/2u). Every current in the block is a number of
 mirror fingers: the first tail is 20 fingers (4 Ib), the second tail 40 (8 Ib), the second-stage
-sinks 2 Ib each. Resistor currents times resistor values then track Vrb and the rppd ratio over
+sinks 2.4 Ib each. Resistor currents times resistor values then track Vrb and the rppd ratio over
 the corners, which is what fixes both output common modes.
 
 ### First stage
@@ -46,9 +46,13 @@ at balance.
 
 ### Second stage
 The second pair (16u/0.6u, 9.6 um2) sits at the first stage's drains, so its operating point does
-not move with the input. Its load is a 45 kohm rppd in parallel with an NMOS sink carrying 2 Ib,
-about half the side current. The resistor then drops 0.24 V at tt while the small-signal load is
-the full resistor, so A2 is twice what a resistor alone would give at the same output level.
+not move with the input. Its load is a 56 kohm rppd (110 squares of 0.5 um) in parallel with an
+NMOS sink carrying 2.4 Ib, 0.6 of the side current. The resistor then drops 0.24 V at tt while the
+small-signal load is the full resistor, so A2 is 2.5 times what a resistor alone would give at the
+same output level. The sinks are 12 fingers of 2u/2u, mirrored from Mdn (5 of the same fingers),
+so their drain capacitance is about half of what the 4u/4u fingers of the previous circuit
+would have at this current. That keeps the output's time constant near the previous one with the
+larger resistor (see the failure notes).
 
 The tail current (8 Ib, 21 uA at tt) was set by the DAC step in reset, not by gain (see the
 failure notes): the second stage must recover from a 0.4 V step within the 35 ns reset phase.
@@ -66,23 +70,30 @@ by the same ratio. The controller sees the same code convention and needs no cha
 
 ### Gain budget
 
-| figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| gain, least over common mode 0 to 0.4 V | 13.3 | 10.8 | 8.83 |
-| gain spread over common mode | 1.7 % | 3.4 % | 6.7 % |
-| first-stage output common mode | | 0.147 V | |
-| output common mode | 0.215 V | 0.236 V | 0.253 V |
-| pair Vsd, least (common mode 0) | 0.391 V | 0.312 V | 0.229 V |
-| tail headroom at common mode 0.4 V | 0.170 V | 0.349 V | 0.536 V |
+| figure | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| gain, least over common mode 0 to 0.4 V | 14.9 | 12.1 | 9.86 | 8.38 |
+| gain spread over common mode | 1.7 % | 3.4 % | 6.7 % | 4.9 % |
+| first-stage output common mode (code 0, common mode 0.4 V) | 0.121 V | 0.143 V | 0.161 V | 0.136 V |
+| output common mode | 0.227 V | 0.240 V | 0.247 V | 0.215 V |
+| pair Vsd, least (common mode 0) | 0.391 V | 0.312 V | 0.229 V | 0.240 V |
+| tail headroom at common mode 0.4 V | 0.170 V | 0.349 V | 0.536 V | 0.309 V |
 
-The gain at ff_hot is the tight one. It falls because gm/Id falls from 23 to 15 with temperature
-in both stages while the resistor voltages stay put.
+The gain is lowest at the crossing of ff with the low supply. It falls with temperature because
+gm/Id falls from 23 to 15 in both stages while the resistor voltages stay put. At 1.08 V the
+supply current is 17 % lower than at 1.32 V (42.4 against 51.0 uA at ff, 85 C), so both resistor
+voltages drop as well, and the output common mode with them. Schematic runs,
+`signoff sim signoff/hibiscus.toml preamp --corner CORNER` and `--corner ff_hot --at vdd=1.08`,
+2026-12-25. Over the eight crossings of `benches/crossings.toml` every preamp row is met, and the
+next least gain is 9.15 at sf_hot. The comparator bench's DAC-step decisions are right at sf_cold
+and ss_bcs_1v08_cold as well.
 
 ## Offset
 
 The untrimmed sigma is summed from the kit's mismatch (PMOS dVt 2.2 mV um, NMOS 3.9 mV um, 2 nm
 of length a device, rppd measured at 0.22 % for 90 um2 and scaled with area) and each device's DC
-sensitivity. It is worked at ss_cold, where the row applies (A1 = 2.9, A2 = 4.5, Id/gm = 43 mV).
+sensitivity, except the latch, whose share was simulated (below). It is worked at ss_cold, where
+the row applies (A1 = 2.9, A2 = 5.2, Id/gm = 43 mV).
 
 | source | sigma at its own node | referred to the input |
 |---|---|---|
@@ -91,19 +102,53 @@ sensitivity. It is worked at ss_cold, where the row applies (A1 = 2.9, A2 = 4.5,
 | first-stage resistors (0.31 % a pair at 0.15 V) | 0.47 mV at d1 | 0.16 mV |
 | second pair dVt | 1.0 mV at d1 | 0.34 mV |
 | second pair length (2 nm in 0.6 um) | 0.2 mV at d1 | 0.07 mV |
-| second-stage sinks (0.44 mV dVt, gm/Id about 10, 2 Ib) | 0.1 mV at d1 | 0.03 mV |
-| second-stage resistors (0.45 % a pair at 0.22 V) | 1.0 mV at outp, 0.22 mV at d1 | 0.08 mV |
-| latch, estimated 2.8 mV at its input (below) | 0.62 mV at d1 | 0.21 mV |
-| total | 1.23 mV at d1 after the pair | 2.38 mV |
+| second-stage sinks (0.56 mV dVt, gm/Id about 10, 2.4 Ib) | 0.15 mV at d1 | 0.05 mV |
+| second-stage resistors (0.57 % a pair at 0.23 V) | 1.3 mV at outp, 0.25 mV at d1 | 0.09 mV |
+| latch, 6.0 mV at its input (simulated, below) | 1.15 mV at d1 | 0.40 mV |
+| total | 1.63 mV at d1 after the pair | 2.41 mV |
 
-Everything after the pair comes to 1.23 mV at the pair's drains, within the 1.3 mV budget, and
-the total of 2.38 mV is within 2.5 mV. Five sigma is 11.9 mV against the 13.3 mV trim range at
-ss_cold.
+Everything after the pair comes to 1.63 mV at the pair's drains, over the 1.3 mV budget, and the
+latch is the larger part of it. The total of 2.41 mV is within 2.5 mV, and five sigma is 12.1 mV
+against the 13.3 mV trim range at ss_cold. The input pair alone is 2.32 mV of it, so the total
+cannot fall much below 2.3 mV whatever is done after the pair.
 
-The latch figure is an estimate, not a simulation. The input pair (6u/0.5u) gives 1.8 mV
-directly. The regenerative pairs, now 0.4 um long (PMOS 2u/0.4u, 3.5 mV; NMOS 4u/0.4u, 4.4 mV),
-were weighted by one half and one third for the gain the input pair builds before they act.
-A run with a deliberate shift on each latch device is still to be made to confirm those weights.
+### Latch share, simulated
+We put a 10 mV gate shift on one latch device at a time in a copy of the netlist and searched the
+trip with the comparator bench at ss_cold and common mode 0.4 V (schematic, 2026-12-25, the
+preamplifier of the previous circuit, gain 13.6). The trip moved by 0.735 mV for the input pair
+M1 (that is 10 mV over the preamplifier's gain), 0.43 mV for the PMOS regeneration M3, 0.30 mV
+for the NMOS regeneration M5 and under 0.006 mV for the tail and the reset switches. At the
+latch's input the weights are thus 1, 0.59 and 0.41, and the dVt terms sum to 1.8, 2.0 and
+1.8 mV a pair, 3.2 mV together.
+
+With mismatch left on in the latch alone (mm_ok = 0 on every device of the other blocks, six
+seeds of the comparator bench's sample netlists), the trip spread was 0.44 mV rms at the input,
+or 6.0 mV at the latch's input, more than the dVt terms give. The difference is likely the
+current factor terms (2 nm of length and the mobility term) of the short, strongly driven
+devices, which this run did not separate. Six seeds say little about
+a sigma, so the 6.0 mV is known to about a third. With four times the area of M3 to M6 (4u/0.8u
+and 8u/0.8u) the same six seeds gave 0.40 mV rms, a tenth less, so the regenerative pairs were
+kept. A larger M1 would add gate capacitance to the preamplifier's outputs, which are the slow
+node after a DAC step (see the failure notes). The gain raised in the second stage cuts the
+latch's input-referred share to 0.40 mV.
+
+### Start-up seeds
+The start-up row judges the spread of the found code over 20 fixed seeds, and on those seeds the
+input pair is drawn wide. We read the kit's delvto of both input devices on each seed's netlist
+(an operating point of the start-up deck, ss_cold, schematic, 2026-12-25). Their difference has a
+standard deviation of 2.84 mV over the 20 seeds against the 2.32 mV expected. At the 0.429 mV
+step of ss_cold that is 6.62 codes from the input pair alone, over the 6.4-code row, however small
+the rest is made. Over the 20 seeds of the drawn circuit the found offset ((k - 32) x step) less
+the pair's difference has a standard deviation of 0.69 mV, which agrees with the 0.64 mV that the
+table gives for everything but the pair's dVt.
+
+The pair cannot grow within the 5 fF limit on the change of input capacitance. 4.5u/0.6u
+(2.7 um2) changed it by 6.1 fF at ss_cold and 6.7 fF at ff_hot, 1.08 V, and 6u/0.45u by 6.6 and
+7.2 fF (preamp bench, schematic, 2026-12-25). The step cannot grow either, since it is
+proportional to Id/gm of the pair, and the ratio of 1.57 between ff_hot and ss_cold leaves only
+4 % under the 0.70 mV limit at ff_hot. Meeting the row therefore needs a change outside sizes,
+for example dummy devices that cancel the input pair's change of capacitance so that a larger
+pair fits, or a trim unit whose current falls with temperature like gm/Id.
 
 ## Latch
 
@@ -119,17 +164,18 @@ matching rather than speed:
 | M5, M6 NMOS regeneration | 4u/0.4u | 1.6 um2, 4.4 mV dVt sigma, acting last |
 | M7 to M10 reset | 0.5u/0.3u | their charge at the clock edge matches between the sides |
 
-Decisions take 1.16 ns at tt and 1.67 ns at ss_cold for 0.4 mV past the trip, against 25 ns.
-Latch power is 3.6 uW at tt.
+Decisions take 1.17 ns at tt and 1.69 ns at ss_cold for 0.4 mV past the trip, against 25 ns.
+Latch power is 3.5 uW at tt. The latch's offset is 6.0 mV at its input (see the offset section),
+over the 5 mV budget. It reaches the comparator's input divided by the preamplifier's gain.
 
 ## Noise
 
-The noise row is an estimate from .noise of the preamplifier loaded by the latch in reset: 124 uV
+The noise row is an estimate from .noise of the preamplifier loaded by the latch in reset: 140 uV
 rms at tt. The latch's own noise is not in it yet. We tried a .noise run of the chain with the
 latch held in evaluation at its balanced operating point, but there the regenerative pair's
 negative conductance makes the small-signal DC gain from the input to oa/ob small (0.25), so
 dividing the integrated output noise by it gives no input-referred figure. A latch estimate
-needs the gain over the integration time instead. Divided by A1 x A2 of about 10, a latch kT/C
+needs the gain over the integration time instead. Divided by A1 x A2 of about 12, a latch kT/C
 noise near 1 mV would add about 0.1 mV rms.
 
 ## Figures
@@ -144,14 +190,21 @@ loads.
 | trim range | 13.3 mV | 17.3 mV | 20.9 mV |
 | carry error at 31 to 32 | 0.014 step | 0.006 step | 0.004 step |
 | cal half step | 0.501 step | 0.499 step | 0.497 step |
-| input capacitance (balanced) | 10.1 fF | 10.1 fF | 10.2 fF |
-| input capacitance change | 4.47 fF | 4.65 fF | 4.82 fF |
-| cal R x 4.8 pF | 87.9 ns | 52.9 ns | 46.5 ns |
+| input capacitance (balanced) | 10.4 fF | 10.4 fF | 10.5 fF |
+| input capacitance change | 4.45 fF | 4.63 fF | 4.80 fF |
+| cal R x 4.8 pF | 86.4 ns | 19.5 ns | 10.9 ns |
 | preamp and bias power | 34.1 uW | 49.0 uW | 67.3 uW |
-| noise, preamp only (.noise) | 114 uV | 124 uV | 169 uV |
-| decision time, 0.4 mV | 1.67 ns | 1.16 ns | 0.96 ns |
-| margin after a 0.4 V DAC step | 33.9 ns | 34.5 ns | 34.7 ns |
-| latch power | 2.9 uW | 3.6 uW | 4.7 uW |
+| noise, preamp only (.noise) | 111 uV | 140 uV | 164 uV |
+| decision time, 0.4 mV | 1.69 ns | 1.17 ns | 0.96 ns |
+| margin after a 0.4 V DAC step | 33.8 ns | 34.5 ns | 34.7 ns |
+| preamp output 0.3 ns before the edge after that step | -1.9 mV | -3.5 mV | |
+| latch power | 2.8 uW | 3.5 uW | 4.7 uW |
+
+The DAC-step margin counts from the output's crossing to the end of the evaluation, so it stays
+near 34 ns even when the decision is close. The closer figure is the preamplifier's output just
+before the edge that follows the 0.4 V step, with the input 0.4 mV past the trip: it should be
+-0.4 mV times the gain (-6.0 mV at ss_cold) and has settled to a third of that. The previous
+circuit had -2.1 mV at ss_cold and -3.2 mV at tt, read from the same run with its own sizes.
 
 The trimmed part of the offset moves with common mode because the pair's gm moves with it (see
 the failure note on the trim below). At a full end code the trip moves by 0.04 mV (ss_cold),
@@ -161,7 +214,8 @@ the failure note on the trim below). At a full end code the trip moves by 0.04 m
 ## Mismatch
 
 Five mismatch samples of the comparator bench at trim code 32 (untrimmed), schematic,
-`signoff sim signoff/hibiscus.toml comparator --corner CORNER --samples 5`, 2026-12-25:
+`signoff sim signoff/hibiscus.toml comparator --corner CORNER --samples 5`, 2026-12-25, with the
+previous second stage (sinks of 4u/4u fingers, Rl2 44u):
 
 | sample | ss_cold, offset at 0.4 V | ss_cold, largest change to 0.2, 0.1, 0 V | ff_hot, offset at 0.4 V | ff_hot, largest change |
 |---|---|---|---|---|
@@ -172,10 +226,21 @@ Five mismatch samples of the comparator bench at trim code 32 (untrimmed), schem
 | 5 | 0.16 mV | 0.013 mV | -0.56 mV | 0.015 mV |
 | sigma | 2.33 mV | | 2.50 mV | |
 
-The spread agrees with the 2.38 mV summed above, though five samples say little about sigma. The
+The spread agrees with the 2.41 mV summed above, though five samples say little about sigma. The
 offset moves by 0.04 mV at most with common mode, against 2.36 mV in the first circuit's worst
 seed, because the gain now changes by a few percent over common mode. These runs are untrimmed;
 the change with the found trim word comes from the start-up runs.
+
+The start-up runs on 20 seeds of the drawn circuit, `signoff sim signoff/hibiscus.toml startup
+--corner CORNER --samples 20` (schematic, 2026-12-25), give:
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| sigma of the found trim code | 6.98 codes | 4.34 codes |
+| largest change of the trimmed offset, 0.4 V to 0 V | 0.046 mV | 0.237 mV |
+
+The code spread at ss_cold is over the 6.4-code row because of the input pair's draws on these
+seeds (see the section on the start-up seeds).
 
 ## Design failures
 
@@ -202,6 +267,53 @@ are right with 34 ns of margin at every corner.
 Cause: the shorter second pair and the halved load left 7.64 at ff_hot.
 Fix: the second-stage resistor from 37 to 45 kohm, output common mode 0.24 V at tt: 8.83 at
 ff_hot.
+
+### Gain under 8 at ff, 1.08 V, 85 C
+Cause: at the low supply the bias current is 17 % lower, and the output common mode fell from
+0.253 V to 0.218 V. A2 follows the resistor's voltage, so the gain fell from 8.83 at ff_hot to
+7.44 there.
+
+The gain was raised by sending more of the side current into the sinks with a larger Rl2, which
+keeps the output common mode. A larger Rl2 slows the output after a DAC step, and that decision
+is close (see the figures), so each change was judged by the preamplifier's output 0.3 ns before
+the edge that follows the step, with the input 0.4 mV past the trip:
+
+| second stage | gain, ff 1.08 V 85 C | output before the edge, tt / ss_cold |
+|---|---|---|
+| previous: 10 sink fingers of 4u/4u (2 Ib), Rl2 44u | 7.44 | -3.2 / -2.1 mV |
+| 14 fingers of 4u/4u (2.8 Ib), Rl2 73u | 10.3 | +2.0 mV at tt, wrong |
+| 12 fingers of 4u/4u (2.4 Ib), Rl2 55u | 8.66 | -1.9 / +1.6 mV, wrong at ss_cold |
+| second tail 48 fingers, 14 fingers of 4u/4u, Rl2 44u | 7.97 | -2.7 / -0.6 mV |
+| second tail 48 fingers, 16 fingers of 2u/2u, Rl2 55u | 8.82 | -3.3 / -1.2 mV, 54 uW at tt |
+| 13 fingers of 2u/2u (2.6 Ib), Rl2 63u | 9.08 | -3.0 / -0.4 mV |
+| 12 fingers of 2u/2u (2.4 Ib), Rl2 55u | 8.38 | -3.5 / -1.9 mV |
+
+The gain is from the preamp bench. The output is from the comparator bench's deck at tt and
+ss_cold with its offset search left out (the trips set to 0, since the circuits are nominal),
+schematic, 2026-12-25.
+
+Fix: the last row. The shorter sink fingers halve the drain capacitance on the outputs, so the
+larger resistor settles about as fast as the previous one, and the power is unchanged.
+
+### Trim code spread over 6.4 codes at ss_cold (open)
+Cause: the input pair's dVt on the 20 start-up seeds, 2.84 mV against 2.32 mV expected, which is
+6.62 codes alone (see the section on the start-up seeds). The rest of the offset came to 0.69 mV
+rms over the 20 seeds.
+
+What was tried:
+
+| change | result |
+|---|---|
+| second-stage gain raised by 12 % (drawn) | 6.98 codes on 20 seeds, against 6.92 before; of seeds 1 to 6 only seed 1 moved, by one code |
+| latch M3 to M6 at four times the area | latch share 0.40 mV rms against 0.44 mV on six seeds |
+| input pair 4.5u/0.6u or 6u/0.45u (2.7 um2) | input capacitance change 6.1 to 7.2 fF |
+| input pair 3u/0.7u or 2.5u/0.8u (2.1 or 2.0 um2) | gain 6.2 and 5.5 at ff, 1.08 V; tail headroom 0.127 and 0.107 V at ss_cold; capacitance change 5.09 and 5.26 fF at ff_hot |
+
+The 20-seed run is `signoff sim signoff/hibiscus.toml startup --corner ss_cold --samples 20`,
+schematic, 2026-12-25; the pair sizes were run on the preamp bench.
+
+Fix: none within sizes. The row needs one of the changes named at the end of the section on the
+start-up seeds.
 
 ### Trimmed offset moves with common mode at ff_hot (open)
 The trim is a current into the first stage's drains, so at the trip (d1p = d1n) it is referred to
