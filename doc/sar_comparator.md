@@ -234,10 +234,10 @@ the change with the found trim word comes from the start-up runs.
 The start-up runs on 20 seeds of the drawn circuit, `signoff sim signoff/hibiscus.toml startup
 --corner CORNER --samples 20` (schematic, 2026-12-25), give:
 
-| figure | ss_cold | ff_hot |
-|---|---|---|
-| sigma of the found trim code | 6.98 codes | 4.34 codes |
-| largest change of the trimmed offset, 0.4 V to 0 V | 0.046 mV | 0.237 mV |
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| sigma of the found trim code | 6.98 codes | 5.22 codes | 4.34 codes |
+| largest change of the trimmed offset, 0.4 V to 0 V | 0.046 mV | 0.115 mV | 0.237 mV |
 
 The code spread at ss_cold is over the 6.4-code row because of the input pair's draws on these
 seeds (see the section on the start-up seeds).
