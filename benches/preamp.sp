@@ -22,6 +22,13 @@ Vt0 t0 0 0
 Xpre inp inn vcm cal pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
 Xlat pop pon clk outp outn vddl 0 sar_latch
 Xw1 pop 0 cparasitic c=5f
+
+* a second latch, held in evaluation on its own supply, for its own noise
+VDDN vddn 0 {vdd}
+Vckh ckh 0 {vdd}
+Vlnp lnp 0 dc 0.2 ac 1
+Vlnn lnn 0 dc 0.2
+Xln lnp lnn ckh lop lon vddn 0 sar_latch
 Xw2 pon 0 cparasitic c=5f
 
 .control
@@ -243,9 +250,11 @@ echo "tau_cal_ns = $&tau"
 alter vcal dc = 0
 
 * ---------------------------------------------------------------------------------------
-* noise at cm 0.4 V, code 32, balanced: output noise integrated 1 kHz..10 GHz over the DC gain
-* (an estimate from .noise of the preamp loaded by the latch in reset; the latch's own noise is
-* not in it)
+* noise at cm 0.4 V, code 32, balanced: the preamp's output noise integrated 1 kHz..10 GHz over
+* its DC gain, then the latch's own input-referred noise at the preamp's output level, integrated
+* up to 5 GHz, divided by the same gain and added in power. The latch integrates its input for less
+* than the 0.95 ns it takes to decide at the fastest corner; 5 GHz stands for 100 ps, an upper bound
+* on its noise bandwidth. Both are estimates from .noise.
 alter vip dc = 0.4005
 alter vin dc = 0.3995
 op
@@ -256,8 +265,22 @@ alter vin dc = 0.4
 op
 let g = ($d1 - (v(pop) - v(pon)))/0.5e-3
 set g = "$&g"
+let vlcm = (v(pop) + v(pon))/2
+set vlcm = "$&vlcm"
 noise v(pop,pon) vip dec 20 1e3 10e9
-let nin = onoise_total/$g*1e6
+let npre = onoise_total/$g
+set npre = "$&npre"
+alter vlnp dc = $vlcm
+alter vlnn dc = $vlcm
+op
+noise v(xln.xa,xln.xb) vlnp dec 20 1e3 5e9
+let nlat = inoise_total
+set nlat = "$&nlat"
+let nlat_uv = $nlat*1e6
+echo "noise_latch_uv_est = $&nlat_uv"
+let npre_uv = $npre*1e6
+echo "noise_preamp_uv_est = $&npre_uv"
+let nin = sqrt($npre^2 + ($nlat/$g)^2)*1e6
 echo "noise_uv_est = $&nin"
 .endc
 .end

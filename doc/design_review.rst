@@ -113,8 +113,8 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - The noise row left the latch out.
      - margin
      - More preamp gain, so the latch's share shrinks.
-     - bench preamp (noise, an estimate from .noise of the preamp alone); the latch's own noise is not in
-       the figure, which ``signoff/pending`` says (noise_latch).
+     - bench preamp (noise, an estimate from .noise of the preamp and of the latch held in evaluation,
+       its noise integrated up to 5 GHz; ``doc/sar_comparator.md``).
    * - V4
      - The reference reached the benches without its 50 ohm; vcm came from an ideal source.
      - bench

@@ -170,13 +170,22 @@ over the 5 mV budget. It reaches the comparator's input divided by the preamplif
 
 ## Noise
 
-The noise row is an estimate from .noise of the preamplifier loaded by the latch in reset: 140 uV
-rms at tt. The latch's own noise is not in it yet. We tried a .noise run of the chain with the
-latch held in evaluation at its balanced operating point, but there the regenerative pair's
-negative conductance makes the small-signal DC gain from the input to oa/ob small (0.25), so
-dividing the integrated output noise by it gives no input-referred figure. A latch estimate
-needs the gain over the integration time instead. Divided by A1 x A2 of about 12, a latch kT/C
-noise near 1 mV would add about 0.1 mV rms.
+The noise row adds two estimates from .noise in power. The preamplifier's output noise, loaded by
+the latch in reset and integrated from 1 kHz to 10 GHz, is divided by its DC gain. The latch's own
+noise is taken from a second latch held in evaluation at the preamplifier's output level, as the
+input-referred noise of the path to its integrating nodes xa and xb, integrated up to 5 GHz, and
+divided by the same gain. The latch integrates its input for a fraction of the 0.95 to 1.7 ns it
+takes to decide, so 5 GHz (the noise bandwidth of a 100 ps integration) overstates its noise. At
+the metastable point the cross-coupled devices' noise is referred through the regenerative loop,
+which also makes the figure large. A first try divided the integrated output noise of the latch by
+its small DC gain (0.25) and gave no meaningful figure, because the regenerative pair's negative
+conductance sets that gain.
+
+| estimate (preamp bench, 2026-12-25, schematic) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| preamp alone, at its input | 111 uV | 140 uV | 164 uV |
+| latch alone, at its own input, to 5 GHz | 4.23 mV | 3.64 mV | 3.66 mV |
+| total at the comparator's input (row noise) | 177 uV | 201 uV | 237 uV |
 
 ## Figures
 
@@ -194,7 +203,7 @@ loads.
 | input capacitance change | 4.45 fF | 4.63 fF | 4.80 fF |
 | cal R x 4.8 pF | 86.4 ns | 19.5 ns | 10.9 ns |
 | preamp and bias power | 34.1 uW | 49.0 uW | 67.3 uW |
-| noise, preamp only (.noise) | 111 uV | 140 uV | 164 uV |
+| noise, preamp and latch (.noise estimate) | 177 uV | 201 uV | 237 uV |
 | decision time, 0.4 mV | 1.69 ns | 1.17 ns | 0.96 ns |
 | margin after a 0.4 V DAC step | 33.8 ns | 34.5 ns | 34.7 ns |
 | preamp output 0.3 ns before the edge after that step | -1.9 mV | -3.5 mV | |
