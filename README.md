@@ -63,15 +63,31 @@ the DAC array, which is extracted from its layout; the model's rows are not buil
 | group | rows | status |
 |---|---|---|
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
-| start-up | ready, offset_trimmed (20 seeds a corner), offset_cm_trimmed, trim_code_spread | see `doc/results.md` and `signoff/pending` |
-| comparator blocks | preamp and comparator rows | met at every corner |
-| sampling switch | bootstrap rows | met but bootstrap_stress (pending, three attempts recorded) |
-| drivers and array | dacdrv, cp, top_undershoot, capdac configuration | see `doc/results.md` |
+| start-up | ready, offset_trimmed and offset_cm_trimmed (20 seeds a corner) | met at every corner |
+| untrimmed spread | trim_code_spread (sigma of the found code over 20 seeds) | missed at ss_cold (pending, three attempts recorded) |
+| comparator blocks | preamp and comparator rows, the gain at ff_hot on 1.08 V | met at every corner |
+| sampling switch | bootstrap rows, hold leakage | met but bootstrap_stress (pending, three attempts recorded) |
+| drivers and array | dacdrv, cp, top_undershoot, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
 | model, agreement, logic bench, flow | dnl, sndr, model_agreement, logic_bench, flow rows | not built (pending) |
 
 ## Run times
-RUN_TIMES
+Measured in the CI run of commit a25173b (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25), one core
+a run with eight runs at once, from each run folder's first and last file times. The budgets are the plan's.
+
+| bench | runs | a run | budget |
+|---|---|---|---|
+| startup (calibration, then the trip searched at five common modes; 10.3 us simulated, 8.4 us of it clocked) | 63 | 1.5 to 2.2 min | 1.5 min |
+| dc (whole ADC, calibration and 8 conversions) | 3 | 6.0 to 6.1 min | 6 min |
+| ripple (whole ADC, calibration and 9 conversions) | 3 | 6.1 to 6.2 min | 6 min |
+| reset (whole ADC at ss_cold) | 1 | 5.2 min | 6 min |
+| cp | 3 | 0.8 to 0.9 min | 0.5 min |
+| comparator | 3 | 0.6 min | 0.5 min |
+| preamp, bootstrap, dacdrv, ctrl_cosim, logic | 1 to 4 | under 0.5 min | 0.5 min |
+
+CI's wall time was 1344 s (22 min) against the 30 min it aims at: `signoff run` 1330 s of it, the drawn array's
+configuration (DRC, LVS, extraction, its bench and rule checks) under a minute. The benches over their budget stand
+in `signoff/pending` (run_time_budget).
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason
