@@ -146,3 +146,18 @@ Bench faults met on the way (not in the circuit):
   supplies. Fix: sar_adc includes sar_comparator.spice.
 - **The cp and ripple decks measured nodes they had not saved** (the top plates inside sar_adc; the ripple's
   undisturbed supply). Fix: the save lines name xadc.topp, xadc.topn and vdd0.
+- **The start-up deck echoed an empty figure.** The common modes of the five searches were printed straight from
+  a vector element (`$&cmv[0]`), which the control language does not expand, and signoff voided the run. Fix: each
+  element is copied into a scalar before it is printed.
+- **A whole-ADC run ran 8 minutes at tt on one core against a budget of 6.** With every other setting kept,
+  reltol 3e-4 in the dc, ripple and reset decks gave the same eight codes at tt (`signoff sim signoff/hibiscus.toml dc
+  --corner tt` and the same deck at 3e-4, 2026-12-25) in two thirds of the time; reltol 1e-3 stopped the start-up
+  deck with "timestep too small".
+
+## Cal switches against hold leakage
+- **Cause:** the 0.3u/0.5u cal switches leaked about 3 nA each into a top plate near 0 V at ff_hot, more than the
+  sampling switch, because this kit's short NMOS has the higher threshold at Vgs = 0. A 0.3u/0.13u switch cut the
+  leakage to about 0.3 nA but gave 199 ns of R x 4.8 pF at ss_cold against 125 ns (preamp bench, 2026-12-25), which
+  would have left several millivolts on the top plates at the first search decision after a reset mid-conversion.
+- **Fix:** 0.6u/0.13u, 86 ns at ss_cold; the low plate's leakage at ff_hot, switch included, is 2.36 nA (bootstrap
+  bench), and the reset bench finds the same trim word after a reset at +0.75 V (0.0034 mV left at the search).
