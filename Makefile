@@ -94,8 +94,8 @@ crossings: build
 results:
 	test -f $(BUILD)/signoff/hibiscus/spec/table.md
 	{ echo "# Results"; echo; \
-	  echo "The table that \`signoff run signoff/hibiscus.toml\` left (build/signoff/hibiscus/spec/table.md), run on commit"; \
-	  echo "$$(git rev-parse --short HEAD) on $$(date -u +%Y-%m-%d). Rows of the transistor benches are from the schematic"; \
+	  echo "Written by \`make results\` from the table that \`signoff run signoff/hibiscus.toml\` left (build/signoff/hibiscus/spec/table.md), run on commit"; \
+	  echo "$$(git rev-parse --short HEAD) on $$(date -u -r $(BUILD)/signoff/hibiscus/spec/table.md +%Y-%m-%d). Rows of the transistor benches are from the schematic"; \
 	  echo "with the DAC array extracted from its layout; model rows are not built yet."; echo; \
 	  cat $(BUILD)/signoff/hibiscus/spec/table.md; echo; \
 	  echo "## The drawn array"; echo; \

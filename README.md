@@ -72,22 +72,22 @@ the DAC array, which is extracted from its layout; the model's rows are not buil
 | model, agreement, logic bench, flow | dnl, sndr, model_agreement, logic_bench, flow rows | not built (pending) |
 
 ## Run times
-Measured in the CI run of commit a25173b (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25), one core
+Measured in the CI run of commit 64390f4 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25), one core
 a run with eight runs at once, from each run folder's first and last file times. The budgets are the plan's.
 
 | bench | runs | a run | budget |
 |---|---|---|---|
-| startup (calibration, then the trip searched at five common modes; 10.3 us simulated, 8.4 us of it clocked) | 63 | 1.5 to 2.2 min | 1.5 min |
-| dc (whole ADC, calibration and 8 conversions) | 3 | 6.0 to 6.1 min | 6 min |
-| ripple (whole ADC, calibration and 9 conversions) | 3 | 6.1 to 6.2 min | 6 min |
-| reset (whole ADC at ss_cold) | 1 | 5.2 min | 6 min |
-| cp | 3 | 0.8 to 0.9 min | 0.5 min |
-| comparator | 3 | 0.6 min | 0.5 min |
-| preamp, bootstrap, dacdrv, ctrl_cosim, logic | 1 to 4 | under 0.5 min | 0.5 min |
+| startup (calibration, then the trip searched at five common modes; 10.3 us simulated, 8.4 us of it clocked) | 63 | 1.4 to 2.0 min | 1.5 min |
+| dc (whole ADC, calibration and 8 conversions) | 3 | 5.8 to 6.2 min | 6 min |
+| ripple (whole ADC, calibration and 9 conversions) | 3 | 5.7 to 6.2 min | 6 min |
+| reset (whole ADC at ss_cold) | 1 | 5.0 min | 6 min |
+| cp | 3 | 0.8 to 1.0 min | 0.5 min |
+| comparator | 3 | 0.6 to 0.7 min | 0.5 min |
+| preamp, bootstrap, dacdrv | 3 to 4 | 0.2 to 0.5 min | 0.5 min |
 
-CI's wall time was 1344 s (22 min) against the 30 min it aims at: `signoff run` 1330 s of it, the drawn array's
-configuration (DRC, LVS, extraction, its bench and rule checks) under a minute. The benches over their budget stand
-in `signoff/pending` (run_time_budget).
+CI's wall time was 1312 s (22 min) against the 30 min it aims at: `signoff run` 1296 s of it on the two
+configurations, the drawn array's (DRC, LVS, extraction, its bench and rule checks) about half a minute. The benches
+over their budget stand in `signoff/pending` (run_time_budget). The CI run of commit a25173b before it took 1344 s.
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason
