@@ -115,3 +115,8 @@ layout: $(BUILD)/layout/sar_capdac.gds
 $(BUILD)/layout/sar_capdac.gds: layout/sar_capdac.py
 	mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/sar_capdac.py $@
+
+# The controller through the stock OpenROAD flow (build/flow/), then its timing at the slow and fast Liberty
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
