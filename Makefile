@@ -6,6 +6,7 @@ SHELL := /bin/bash
 #                prints signoff/pending and fails on SIGNOFF FAIL
 #   make capdac  check that analog/sar_capdac.spice is what analog/sar_capdac.py writes
 #   make cosim   build/sar_ctrl_cosim.so from rtl/ (Verilator through `ngspice vlnggen`)
+#   make model   build/model/Vsar_model_run, the real-number model around rtl/sar_ctrl.sv (Verilator)
 #   make tb      the controller's self-checking Icarus bench (tests/ctrl_tb.sv)
 #   make lint    Verilator lint of the RTL
 #   make layout  build/layout/sar_capdac.gds from layout/sar_capdac.py
@@ -22,9 +23,9 @@ RTL      := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 BUILD    := build
 VLFLAGS  := --top-module sar_ctrl_cosim -Wall --x-initial-edge
 
-.PHONY: build sim test capdac cosim tb lint clean crossings results
+.PHONY: build sim test capdac cosim model tb lint clean crossings results
 
-build: capdac cosim layout
+build: capdac cosim layout model
 
 # The array netlist is typed out by its script; the committed copy must be the script's output.
 capdac: $(BUILD)/capdac/sar_capdac.spice
@@ -52,6 +53,17 @@ $(BUILD)/sar_ctrl_cosim.so: $(RTL)
 	grep -v '^/\*' $(BUILD)/sar_ctrl_cosim_obj_dir/outputs.h | tr -d ' ' >> $(BUILD)/ports.txt
 	printf 'VL_DATA(8,in_v,3,0)\nVL_DATA(,out_a,16,0)\nVL_DATA(,out_b,20,0)\n' | diff - $(BUILD)/ports.txt \
 	    || (echo "vlnggen port order differs from rtl/sar_ctrl.spice"; rm -f $@; exit 1)
+
+# The model and its stimulus bench, built once and run by the model and agree benches.
+MODEL_SV := rtl/sar_ctrl.sv model/sar_afe_model.sv model/sar_adc_model.sv model/sar_model_run.sv
+
+model: $(BUILD)/model/Vsar_model_run
+
+$(BUILD)/model/Vsar_model_run: $(MODEL_SV)
+	rm -rf $(BUILD)/model
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing -O2 -Wno-fatal --top-module sar_model_run -Mdir $(BUILD)/model/obj_dir \
+	    -o ../Vsar_model_run $(MODEL_SV) > $(BUILD)/model/verilator.log 2>&1 || (cat $(BUILD)/model/verilator.log; exit 1)
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt

@@ -1,0 +1,297 @@
+"""The model and agree benches: block simulations at the run's corner and seed, then the real-number model.
+
+`python3 -m model.bench model` prints model.dnl_lsb, inl_lsb, sndr_db and the offset change with common mode;
+`python3 -m model.bench agree` runs the dc deck on transistors and the model on the same eight inputs, noise off,
+and prints code_diff_lsb. Both run inside a signoff command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+$SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit code 1.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import codes as codes_measure
+from measure import density, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODEL_BINARY = ROOT / "build" / "model" / "Vsar_model_run"
+CM_GRID = (0.4, 0.2, 0.1, 0.05, 0.0)
+TRIM_BITS = (1, 2, 4, 8, 16, 32)
+LATCH_SEED_OFFSET = 7919          # the latch deck draws its mismatch apart from the preamp deck's
+RAMP_CONVERSIONS = 22000          # about 21 hits a code: DNL to 0.05 LSB
+SINE_POINTS = 4096
+SINE_CYCLES = 2035                # 496.8 kHz at 1 MS/s
+SINE_AMPLITUDE = 0.37758          # V a side, -0.5 dBFS
+SINE_HZ = 496.8e3
+
+_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or printed something the bench can't use."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def figures(text, deck):
+    """{name: value} of the `name = number` lines a deck printed; a garbled number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"{deck}: {match[1]} is not a number: {match[2]!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{deck}: {match[1]} is not finite")
+        found[match[1]] = value
+    return found
+
+
+def need(values, name, deck):
+    if name not in values:
+        raise BenchError(f"{deck} did not print {name}")
+    return values[name]
+
+
+def run_deck(name, workdir, header, params=None):
+    """Write benches/NAME.sp into the run folder with the models and cells, run ngspice, return its figures."""
+    source = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    body = source[1:]
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param {key} = \S+$")
+        hits = [k for k, line in enumerate(body) if pattern.match(line)]
+        if len(hits) != 1:
+            raise BenchError(f"benches/{name}.sp has no single .param {key} line")
+        body[hits[0]] = f".param {key} = {value:.9g}"
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    deck = [source[0], f".include {header}", f".include {env('SIGNOFF_NETLIST')}",
+            f".include {pdk_root}/{STDCELLS}"] + body
+    path = workdir / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        raise BenchError(f"ngspice stopped on {name} (exit {status}); see {log}")
+    for line in text.splitlines():
+        if line.startswith("error:") or "Simulation interrupted" in line or "no such vector" in line:
+            raise BenchError(f"{name}: {line.strip()} (see {log})")
+    return figures(text, name)
+
+
+def seeded_header(workdir, offset):
+    """A copy of signoff's header whose mismatch seed is the run's plus offset (nominal runs have none)."""
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed:
+        text, count = re.subn(r"seed=(\d+)", lambda m: f"seed={int(m[1]) + offset}", text)
+        if count != 1:
+            raise BenchError("the header has no single seed option")
+    path = workdir / "header_latch.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    n = len(vector)
+    a = [row[:] + [vector[i]] for i, row in enumerate(matrix)]
+    for col in range(n):
+        pivot = max(range(col, n), key=lambda r: abs(a[r][col]))
+        if abs(a[pivot][col]) < 1e-30:
+            raise BenchError("the sampling fit is singular")
+        a[col], a[pivot] = a[pivot], a[col]
+        for r in range(col + 1, n):
+            f = a[r][col] / a[col][col]
+            for c in range(col, n + 1):
+                a[r][c] -= f * a[col][c]
+    x = [0.0] * n
+    for r in range(n - 1, -1, -1):
+        x[r] = (a[r][n] - sum(a[r][c] * x[c] for c in range(r + 1, n))) / a[r][r]
+    return x
+
+
+def sampling_fit(values, side):
+    """Least squares of the held error against 1, v, v^2, v^3, slope and v * slope (V, V/us) for one side."""
+    omega = 2 * math.pi * SINE_HZ
+    sign = 1 if side == "p" else -1
+    rows, errors = [], []
+    k = 0
+    while f"sample_t_{k}" in values:
+        t = values[f"sample_t_{k}"]
+        v = 0.4 + sign * SINE_AMPLITUDE * math.sin(omega * t)
+        s = sign * SINE_AMPLITUDE * omega * math.cos(omega * t) * 1e-6
+        rows.append([1.0, v, v * v, v ** 3, s, v * s])
+        errors.append(need(values, f"held_{side}_{k}", "model_sampling") - v)
+        k += 1
+    if k < 10:
+        raise BenchError(f"model_sampling printed {k} samples, at least 10 needed")
+    normal = [[sum(r[i] * r[j] for r in rows) for j in range(6)] for i in range(6)]
+    target = [sum(r[i] * e for r, e in zip(rows, errors)) for i in range(6)]
+    coefficients = solve(normal, target)
+    residual = max(abs(e - sum(c * x for c, x in zip(coefficients, r))) for r, e in zip(rows, errors))
+    return coefficients, residual
+
+
+def characterise(workdir):
+    """Every block simulation of the model; returns the parameter lines and a few figures for the log."""
+    header = env("SIGNOFF_HEADER")
+    comparator = run_deck("model_comparator", workdir, header)
+    out_cm = need(comparator, "out_cm_0", "model_comparator")
+    latch = run_deck("model_latch", workdir, seeded_header(workdir, LATCH_SEED_OFFSET), {"lcm": out_cm})
+    dac = run_deck("model_dac", workdir, header)
+    settling = run_deck("model_settling", workdir, header)
+    sampling = run_deck("model_sampling", workdir, header)
+    leakage = run_deck("model_leakage", workdir, header)
+
+    lines = [("vref", 0, float(env("SIGNOFF_VREF"))),
+             ("vcm", 0, need(comparator, "vcm_v", "model_comparator")),
+             ("temp", 0, float(env("SIGNOFF_TEMP")))]
+    for side in "pn":
+        for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):
+            lines.append((f"ratio_{side}", k, need(dac, f"ratio_{side}_{bit}", "model_dac")))
+        lines.append((f"ctop_{side}", 0, need(dac, f"ctop_{side}", "model_dac")))
+    for group in range(len(CM_GRID) + 1):
+        base = need(comparator, f"trip_{group}_0", "model_comparator")
+        lines.append(("trip_base", group, base))
+        for k, code in enumerate(TRIM_BITS):
+            lines.append(("trip_bit", group * 10 + k, need(comparator, f"trip_{group}_{code}", "model_comparator") - base))
+    for group in range(len(CM_GRID)):
+        lines.append(("gain", group, need(comparator, f"gain_{group}", "model_comparator")))
+        lines.append(("noise_pre", group, need(comparator, f"noise_{group}", "model_comparator")))
+    lines.append(("noise_latch", 0, need(latch, "noise_latch", "model_latch")))
+    lines.append(("latch_trip", 0, need(latch, "latch_trip", "model_latch")))
+    for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):
+        lines.append(("settle", k, need(settling, f"settle_{bit}", "model_settling")))
+    residuals = {}
+    for side in "pn":
+        coefficients, residuals[side] = sampling_fit(sampling, side)
+        for k, c in enumerate(coefficients):
+            lines.append((f"samp_{side}", k, c))
+    for k in range(50):
+        lines.append(("leak", k, need(leakage, f"leak_{k}", "model_leakage")))
+    return lines, residuals
+
+
+def write_params(workdir, lines):
+    path = workdir / "model_params.txt"
+    path.write_text("".join(f"{name} {index} {value:.9g}\n" for name, index, value in lines))
+    return path
+
+
+def run_model(workdir, params, stimulus, conversions, noise=True):
+    """Run the model's Verilator build; returns the found trim code and the codes."""
+    if not MODEL_BINARY.exists():
+        raise BenchError(f"{MODEL_BINARY} is missing: run make build")
+    out = workdir / f"codes_{stimulus}.txt"
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    command = [str(MODEL_BINARY), f"+model_params={params}", f"+model_seed={seed}", f"+stimulus={stimulus}",
+               f"+conversions={conversions}", f"+codes={out}"]
+    if not noise:
+        command.append("+model_noise_off")
+    log = workdir / f"model_{stimulus}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(command, cwd=workdir, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status != 0 or not out.exists():
+        raise BenchError(f"the model stopped on the {stimulus} run (exit {status}); see {log}")
+    trim, found = None, []
+    for line in out.read_text().splitlines():
+        if line.startswith("# trim "):
+            trim = int(line.split()[2])
+        elif line.strip():
+            found.append(int(line))
+    if trim is None or len(found) != conversions:
+        raise BenchError(f"the {stimulus} run wrote {len(found)} of {conversions} codes")
+    return trim, found
+
+
+def trip_at(params, group, trim):
+    table = {(name, index): value for name, index, value in params}
+    t = table[("trip_base", group)]
+    for k in range(6):
+        if trim >> k & 1:
+            t += table[("trip_bit", group * 10 + k)]
+    return t + table[("latch_trip", 0)] / table[("gain", min(group, len(CM_GRID) - 1))]
+
+
+def offset_cm_change_mv(params, trim):
+    """Largest change of the trip from 0.4 V to each decision's common mode, with the found trim word."""
+    at_vcm = trip_at(params, 0, trim)
+    return max(abs(trip_at(params, g, trim) - at_vcm) for g in range(1, len(CM_GRID))) * 1e3
+
+
+def model_bench(workdir):
+    params, residuals = characterise(workdir)
+    path = write_params(workdir, params)
+    trim, ramp = run_model(workdir, path, "ramp", RAMP_CONVERSIONS, noise=False)
+    linearity = density.ramp(ramp, resolution=0.05)
+    trim_sine, sine = run_model(workdir, path, "sine", SINE_POINTS)
+    spec = spectrum.analyse(sine, cycles=SINE_CYCLES)
+    table = {(name, index): value for name, index, value in params}
+    print(f"sampling_fit_residual_mv = {max(residuals.values()) * 1e3:.4g}")
+    print(f"trim_code = {trim}")
+    print(f"offset_cm_change_mv = {offset_cm_change_mv(params, trim):.4g}")
+    print(f"top_gain = {sum(table[('ratio_p', k)] for k in range(9)):.6g}")
+    print(f"dnl_lsb = {abs(linearity.worst_dnl):.4g}")
+    print(f"dnl_worst_code = {linearity.worst_dnl_code}")
+    print(f"inl_lsb = {abs(linearity.worst_inl):.4g}")
+    print(f"sndr_db = {spec.sndr_db:.4g}")
+    print(f"sfdr_db = {spec.sfdr_db:.4g}")
+    print(f"thd_db = {spec.thd_db:.4g}")
+    print(f"enob = {spec.enob:.4g}")
+    if trim_sine != trim:
+        raise BenchError(f"the sine run found trim {trim_sine}, the ramp run {trim}")
+
+
+def agree_bench(workdir):
+    """The dc deck on transistors against the model on the same eight inputs, noise off."""
+    source = (ROOT / "benches" / "dc.sp").read_text().splitlines()
+    body = [line.replace("../analog/", f"{ROOT}/analog/").replace("../rtl/", f"{ROOT}/rtl/") for line in source[1:]]
+    deck = [source[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+            f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{STDCELLS}"] + body
+    path = workdir / "dc.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = workdir / "dc.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"ngspice stopped on the dc deck (exit {status}); see {log}")
+    vins, transistor = codes_measure.paired(log.read_text(), "vin", "code", least=8)
+
+    params, _ = characterise(workdir)
+    params_path = write_params(workdir, params)
+    _, modelled = run_model(workdir, params_path, "dc", 16, noise=False)
+    modelled = modelled[8:]
+    for k, (vin, a, b) in enumerate(zip(vins, transistor, modelled), start=1):
+        print(f"  input {k}: {vin:+.4f} V, transistors {int(a)}, model {b}")
+    print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(transistor, modelled)):.4g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "agree"):
+        print("usage: python3 -m model.bench model|agree", file=sys.stderr)
+        return 2
+    workdir = Path(env("SIGNOFF_DIR"))
+    try:
+        (model_bench if argv[1] == "model" else agree_bench)(workdir)
+    except (BenchError, density.MeasureError if hasattr(density, "MeasureError") else BenchError) as error:
+        print(f"{argv[1]} bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
