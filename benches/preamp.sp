@@ -255,8 +255,8 @@ alter vcal dc = 0
 * up to 5 GHz, divided by the same gain and added in power. The latch integrates its input for less
 * than the 0.95 ns it takes to decide at the fastest corner; 5 GHz stands for 100 ps, an upper bound
 * on its noise bandwidth. Both are estimates from .noise.
-alter vip dc = 0.4005
-alter vin dc = 0.3995
+alter vip dc = 0.40025
+alter vin dc = 0.39975
 op
 let d1 = v(pop) - v(pon)
 set d1 = "$&d1"

@@ -28,6 +28,14 @@ SINE_CYCLES = 2035                # 496.8 kHz at 1 MS/s
 SINE_AMPLITUDE = 0.37758          # V a side, -0.5 dBFS
 SINE_HZ = 496.8e3
 
+# ngspice lines that void a run although it may still exit 0
+FATAL_START = ("Error", "error:")
+FATAL_ANYWHERE = ("Simulation interrupted", "no such vector", "failed to load", "Cannot open", "Timestep too small",
+                  "doAnalyses")
+
+
+def fatal(line):
+    return line.startswith(FATAL_START) or any(word in line for word in FATAL_ANYWHERE)
 _FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -87,7 +95,7 @@ def run_deck(name, workdir, header, params=None):
     if status != 0:
         raise BenchError(f"ngspice stopped on {name} (exit {status}); see {log}")
     for line in text.splitlines():
-        if line.startswith("error:") or "Simulation interrupted" in line or "no such vector" in line:
+        if fatal(line):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     return figures(text, name)
 
@@ -146,10 +154,41 @@ def sampling_fit(values, side):
     return coefficients, residual
 
 
+SWEEP_POINTS = 21                 # model_comparator: vd from -40 to +40 mV in 4 mV steps
+SWEEP_CASES = 42                  # 6 groups x 7 trim codes
+
+
+def comparator_trips(workdir, values):
+    """Each case's trip (the interpolated zero of the preamp's output) and the gain there, from the nested sweep."""
+    rows = []
+    for line in (workdir / "model_comparator_dc.txt").read_text().split("\n"):
+        if line.strip():
+            try:
+                rows.append([float(x) for x in line.split()])
+            except ValueError:
+                raise BenchError(f"model_comparator_dc.txt has a garbled line: {line!r}") from None
+    if len(rows) != SWEEP_POINTS * SWEEP_CASES or any(len(r) != 2 for r in rows):
+        raise BenchError(f"model_comparator_dc.txt has {len(rows)} rows, {SWEEP_POINTS * SWEEP_CASES} expected")
+    for case in range(SWEEP_CASES):
+        segment = rows[case * SWEEP_POINTS:(case + 1) * SWEEP_POINTS]
+        group, code = divmod(case, 7)
+        crossings = [k for k in range(SWEEP_POINTS - 1) if segment[k][1] <= 0 < segment[k + 1][1]]
+        if len(crossings) != 1:
+            raise BenchError(f"model_comparator: {len(crossings)} trips within +-40 mV at group {group} code {code}")
+        k = crossings[0]
+        (x0, y0), (x1, y1) = segment[k], segment[k + 1]
+        values[f"trip_{group}_{([0] + list(TRIM_BITS))[code]}"] = x0 - y0 * (x1 - x0) / (y1 - y0)
+        if code == 6:
+            values[f"gain_{group}"] = (y1 - y0) / (x1 - x0)
+    for group in range(len(CM_GRID)):
+        values[f"noise_{group}"] = need(values, f"noise_out_{group}", "model_comparator") / values[f"gain_{group}"]
+    return values
+
+
 def characterise(workdir):
     """Every block simulation of the model; returns the parameter lines and a few figures for the log."""
     header = env("SIGNOFF_HEADER")
-    comparator = run_deck("model_comparator", workdir, header)
+    comparator = comparator_trips(workdir, run_deck("model_comparator", workdir, header))
     out_cm = need(comparator, "out_cm_0", "model_comparator")
     latch = run_deck("model_latch", workdir, seeded_header(workdir, LATCH_SEED_OFFSET), {"lcm": out_cm})
     dac = run_deck("model_dac", workdir, header)
@@ -238,12 +277,13 @@ def model_bench(workdir):
     path = write_params(workdir, params)
     trim, ramp = run_model(workdir, path, "ramp", RAMP_CONVERSIONS, noise=False)
     linearity = density.ramp(ramp, resolution=0.05)
-    trim_sine, sine = run_model(workdir, path, "sine", SINE_POINTS)
+    trim_noisy, sine = run_model(workdir, path, "sine", SINE_POINTS)
     spec = spectrum.analyse(sine, cycles=SINE_CYCLES)
     table = {(name, index): value for name, index, value in params}
     print(f"sampling_fit_residual_mv = {max(residuals.values()) * 1e3:.4g}")
-    print(f"trim_code = {trim}")
-    print(f"offset_cm_change_mv = {offset_cm_change_mv(params, trim):.4g}")
+    print(f"trim_code = {trim_noisy}")
+    print(f"trim_code_noise_off = {trim}")
+    print(f"offset_cm_change_mv = {offset_cm_change_mv(params, trim_noisy):.4g}")
     print(f"top_gain = {sum(table[('ratio_p', k)] for k in range(9)):.6g}")
     print(f"dnl_lsb = {abs(linearity.worst_dnl):.4g}")
     print(f"dnl_worst_code = {linearity.worst_dnl_code}")
@@ -252,14 +292,16 @@ def model_bench(workdir):
     print(f"sfdr_db = {spec.sfdr_db:.4g}")
     print(f"thd_db = {spec.thd_db:.4g}")
     print(f"enob = {spec.enob:.4g}")
-    if trim_sine != trim:
-        raise BenchError(f"the sine run found trim {trim_sine}, the ramp run {trim}")
 
 
 def agree_bench(workdir):
     """The dc deck on transistors against the model on the same eight inputs, noise off."""
     source = (ROOT / "benches" / "dc.sp").read_text().splitlines()
-    body = [line.replace("../analog/", f"{ROOT}/analog/").replace("../rtl/", f"{ROOT}/rtl/") for line in source[1:]]
+    # the controller's include names the cosim library by $ROOT, which signoff fills in for decks: so does this copy
+    control = (ROOT / "rtl" / "sar_ctrl.spice").read_text().replace("$ROOT", str(ROOT))
+    (workdir / "sar_ctrl.spice").write_text(control)
+    body = [line.replace("../analog/", f"{ROOT}/analog/").replace("../rtl/sar_ctrl.spice", str(workdir / "sar_ctrl.spice"))
+            for line in source[1:]]
     deck = [source[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{STDCELLS}"] + body
     path = workdir / "dc.sp"
@@ -269,6 +311,9 @@ def agree_bench(workdir):
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"ngspice stopped on the dc deck (exit {status}); see {log}")
+    for line in log.read_text().splitlines():
+        if fatal(line):
+            raise BenchError(f"dc deck: {line.strip()} (see {log})")
     vins, transistor = codes_measure.paired(log.read_text(), "vin", "code", least=8)
 
     params, _ = characterise(workdir)

@@ -161,3 +161,11 @@ Bench faults met on the way (not in the circuit):
   would have left several millivolts on the top plates at the first search decision after a reset mid-conversion.
 - **Fix:** 0.6u/0.13u, 86 ns at ss_cold; the low plate's leakage at ff_hot, switch included, is 2.36 nA (bootstrap
   bench), and the reset bench finds the same trim word after a reset at +0.75 V (0.0034 mV left at the search).
+
+## Preamp bench: input-referred noise read at half
+Cause: the noise section of benches/preamp.sp took the gain from inputs 0.4005 / 0.3995 V (a 1 mV differential step)
+and divided the output change by 0.5 mV, so the gain read twice its value and the noise at the input half. The row
+noise passed at 237 uV (ff_hot) on that figure. The model bench, whose .noise is referred to a differential source,
+read 329 uV for the preamplifier alone at ff_hot where the preamp bench had 164 uV.
+Fix: a 0.5 mV step (0.40025 / 0.39975 V). The comparator's noise is 354 / 402 / 475 uV at ss_cold / tt / ff_hot
+(`signoff sim signoff/hibiscus.toml preamp`, schematic, 2026-12-25), over the row's 250 uV; the row is open.

@@ -183,9 +183,15 @@ conductance sets that gain.
 
 | estimate (preamp bench, 2026-12-25, schematic) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| preamp alone, at its input | 111 uV | 140 uV | 164 uV |
+| preamp alone, at its input | 222 uV | 280 uV | 328 uV |
 | latch alone, at its own input, to 5 GHz | 4.23 mV | 3.64 mV | 3.66 mV |
-| total at the comparator's input (row noise) | 177 uV | 201 uV | 237 uV |
+| total at the comparator's input (row noise) | 354 uV | 402 uV | 475 uV |
+
+These are twice the figures first recorded here. The bench took the preamplifier's gain for the noise from a 1 mV
+differential step divided by 0.5 mV, so every input-referred figure read half; the model bench's own .noise of the
+same circuit, referred to a differential source, showed it (doc/failures.md). The row noise (at most 250 uV, the
+comparator's share of the SNDR budget) is missed at every corner and stands in signoff/pending. The model takes
+these estimates for its decisions, and its SNDR still meets 57 dB at every corner (doc/sar_model.md).
 
 ## Figures
 
@@ -203,7 +209,7 @@ loads.
 | input capacitance change | 4.45 fF | 4.63 fF | 4.80 fF |
 | cal R x 4.8 pF | 86.4 ns | 19.5 ns | 10.9 ns |
 | preamp and bias power | 34.1 uW | 49.0 uW | 67.3 uW |
-| noise, preamp and latch (.noise estimate) | 177 uV | 201 uV | 237 uV |
+| noise, preamp and latch (.noise estimate) | 354 uV | 402 uV | 475 uV |
 | decision time, 0.4 mV | 1.69 ns | 1.17 ns | 0.96 ns |
 | margin after a 0.4 V DAC step | 33.8 ns | 34.5 ns | 34.7 ns |
 | preamp output 0.3 ns before the edge after that step | -1.9 mV | -3.5 mV | |

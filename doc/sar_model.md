@@ -1,0 +1,72 @@
+# Real-number model
+
+The model is the analog half of hibiscus-sar written in SystemVerilog reals (`model/sar_afe_model.sv`), wired to
+the real controller `rtl/sar_ctrl.sv` in `model/sar_adc_model.sv`. It works on charge, one event at a time, and
+takes every number from short simulations of the blocks at the corner and mismatch seed of the run. It builds in
+Verilator (`make model`, build/model/Vsar_model_run with the stimulus bench `model/sar_model_run.sv`) and also
+runs in Icarus, which the logic bench uses.
+
+## Pins
+
+| pin | type | meaning |
+|---|---|---|
+| clk | in | 14 MHz clock, comparator evaluates while high |
+| rst_n | in | asynchronous reset, active low; calibration runs after its release |
+| vinp, vinn | in, real (V) | the two inputs, 0.4 V common mode; full scale is +-0.8 V differential |
+| data[9:0], valid, ready | out | as the macro's pins |
+
+Plusargs: `+model_params=FILE` (the parameter file, without which the model is ideal), `+model_seed=N` (its noise
+stream) and `+model_noise_off`. An input that a testbench moves must be updated at least every 20 ns, since the
+model takes the slope between updates for the sampling error; an input that stands still for longer counts as DC.
+
+## Equations
+
+When smp falls, each top plate holds
+
+    v_held = vin + e(vin, s) + n_kTC,    e = c0 + c1 v + c2 v^2 + c3 v^3 + (d0 + d1 v) s
+
+where vin is the input extrapolated to the edge, s its slope in V/us, and n_kTC a Gaussian draw of sqrt(kT/C_top).
+While holding, each plate is
+
+    v_top = v_held + sum_k r_k (v_bot,k - vref) + integral(I_leak(v_top, vin) / C_top dt)
+
+with r_k the bit's share of the plate (its step on the plate over its own step), the bottom plate at 0 for a bit
+switched to ground and at vcm for the last unit, and I_leak stepped at every clock edge along the plate's and the
+input's voltages. At each rising edge the comparator decides
+
+    dout_p = (v_top,p - v_top,n + eps_k dv_k > V_trip(cm, trim) + n_cmp)
+
+where dv_k is the differential step of the move made at the falling edge before, eps_k the part of it still missing
+at the decision, cm = (v_top,p + v_top,n) / 2, and n_cmp a Gaussian draw of the comparator's noise at that common
+mode. The trip is the preamplifier's trip plus the latch's over the preamplifier's gain,
+
+    V_trip(cm, trim) = V_0(cm) + sum_k trim_k w_k(cm) + V_latch / A(cm)
+
+linear in cm between 0.4, 0.2, 0.1, 0.05 and 0 V. While cal = 1 both plates sit at vcm, and the trip is the one
+measured with cal = 1, which includes the half-step unit. The controller's own search finds the trim word.
+
+## Parameters
+
+Each run of the model bench (`python3 -m model.bench model`, signoff's bench model) simulates the blocks through
+signoff's models and cells, then writes `model_params.txt` into its run folder.
+
+| parameters | deck (benches/) | what is simulated |
+|---|---|---|
+| V_0, w_k, A, preamp noise | model_comparator.sp | nested DC sweep of the differential input at five common modes and at vcm with cal = 1, trim code 0 and each bit alone; .noise of the preamp loaded by the latch |
+| V_latch, latch noise | model_latch.sp | the latch clocked through the kit buffer, its trip searched in 14 decisions at the preamp's output common mode; .noise of a latch held in evaluation |
+| r_k, C_top | model_dac.sp | a 1 MHz test current into each top plate of the extracted array with the switches, the preamp and wire loads; each bottom plate's returned current |
+| eps_k | model_settling.sp | both drivers on the extracted array making the moves of a conversion at 14 MHz |
+| c, d | model_sampling.sp | both switches on the extracted array sampling the -0.5 dBFS, 496.8 kHz sine ten times at spread phases; least squares of the held error |
+| I_leak | model_leakage.sp | DC sweep of a forced plate, -0.1 to 0.8 V, at five input voltages, switch open |
+
+Mismatch comes from the kit's statistical models at the run's seed in every deck, the cap_cmim units of the array
+included (sigma 1 % over the square root of the unit's area in um^2). The latch deck runs with the seed plus 7919,
+so that its devices do not draw the same numbers as the preamp's in the other deck. The comparator's noise is an
+estimate from .noise (ngspice's devices are silent in transient), as in the preamp bench.
+
+## Figures
+
+The bench converts a slow ramp of 22000 conversions from -0.81 to +0.81 V with the noise off (about 21 hits a code,
+so DNL to 0.05 LSB) for DNL and INL (`measure/density.py`, end-point INL), and a coherent 4096-point sine of 2035
+cycles (496.8 kHz at 1 MS/s, -0.5 dBFS) with the noise on for SNDR (`measure/spectrum.py`). It prints
+offset_cm_change_mv, the trip's largest change from 0.4 V to the lower common modes with the found trim word.
