@@ -13,6 +13,7 @@ SHELL := /bin/bash
 #   make crossings  each block's shortest bench at the crossing corners of benches/crossings.toml, and the dc deck
 #                at ff, 1.08 V, 85 C (outside CI; results by hand into doc/crossings.md)
 #   make results doc/results.md from the table that the last `signoff run` left in build/signoff/
+#   make plots   the datasheet's plots in doc/ from the run folders of the last `signoff run` (matplotlib in build/venv)
 
 PYTHON   ?= python3
 NGSPICE  ?= ngspice
@@ -23,7 +24,7 @@ RTL      := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 BUILD    := build
 VLFLAGS  := --top-module sar_ctrl_cosim -Wall --x-initial-edge
 
-.PHONY: build sim test capdac cosim model tb lint clean crossings results
+.PHONY: build sim test capdac cosim model tb lint clean crossings results plots
 
 build: capdac cosim layout model
 
@@ -113,6 +114,11 @@ results:
 	  echo "## The drawn array"; echo; \
 	  echo "From \`signoff run signoff/capdac.toml\` on the same commit (extracted layout)."; echo; \
 	  cat $(BUILD)/signoff/capdac/spec/table.md; } > doc/results.md
+
+plots:
+	test -d $(BUILD)/signoff/hibiscus/spec
+	test -x $(BUILD)/venv/bin/python || { $(PYTHON) -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib; }
+	$(BUILD)/venv/bin/python -m measure.plots $(BUILD)/signoff/hibiscus
 
 clean:
 	rm -rf $(BUILD)

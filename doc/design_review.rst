@@ -78,14 +78,14 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
    * - S1
      - Leakage at midscale is differential at ff_hot and no DNL row sees it.
      - serious
-     - The model will take the leakage along the switched top-plate waveforms.
-     - not built: ``signoff/pending`` (leakage_dnl_ff_hot); bench bootstrap (bootstrap_leak) measures the
-       leakage that the model will take.
+     - The model integrates the leakage along the switched top-plate waveforms, midscale included, from a
+       DC sweep of a holding plate against its voltage and the input's (benches/model_leakage.sp).
+     - bench model (dnl, 20 seeds at ff_hot as at every corner); bench bootstrap (bootstrap_leak).
    * - S2
      - The SNDR row uses a model with no sampling switch.
      - margin
      - The sampling network with moving inputs at each corner, its error put into the model.
-     - not built: ``signoff/pending`` (sampling_in_model).
+     - bench model (sndr; benches/model_sampling.sp fits the held error against input and slope).
    * - S3
      - A plain six-bit search leaves a residual of up to one full step.
      - serious
@@ -114,7 +114,8 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - margin
      - More preamp gain, so the latch's share shrinks.
      - bench preamp (noise, an estimate from .noise of the preamp and of the latch held in evaluation,
-       its noise integrated up to 5 GHz; ``doc/sar_comparator.md``).
+       its noise integrated up to 5 GHz; ``doc/sar_comparator.md``): missed once the bench's gain step was
+       mended, open in ``signoff/pending``; bench model (sndr) takes the same estimates.
    * - V4
      - The reference reached the benches without its 50 ohm; vcm came from an ideal source.
      - bench
@@ -186,10 +187,10 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - minor
      - The row stays at 3 nA; the DNL sum with 0.28 LSB is 0.73 LSB against 0.8, and the model's DNL row
        will show the rest.
-     - bench bootstrap (bootstrap_leak); dnl waits for the model.
+     - bench bootstrap (bootstrap_leak); bench model (dnl).
    * - D3
      - The droop row holds the input still; a near-Nyquist input moving during hold gathers about 0.15 LSB
        nominal, 0.23 LSB worst of 20 seeds, against 0.3.
      - margin
      - None in the circuit (inside the budget); the model takes the droop along the input's path.
-     - ``signoff/pending`` (sampling_in_model).
+     - bench model (dnl and sndr: the leakage is taken at the input's voltage at each clock edge).

@@ -64,8 +64,9 @@ module sar_afe_model (
       ratio_n[k] = ratio_p[k];
       settle[k] = 0.0;
     end
+    // ideal: a 0.5 mV step, code 32 at zero, and the half-step unit on while cal = 1
     for (int g = 0; g <= NCM; g++) begin
-      trip_base[g] = -32 * 0.5e-3;
+      trip_base[g] = -32 * 0.5e-3 - ((g == NCM) ? 0.25e-3 : 0.0);
       for (int k = 0; k < 6; k++) trip_bit[g][k] = real'(1 << k) * 0.5e-3;
     end
     for (int g = 0; g < NCM; g++) begin

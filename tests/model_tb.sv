@@ -119,7 +119,7 @@ module model_tb;
 
   // The trim search keeps the largest code whose cal trip lies below zero (decision 1 for vd > trip, vd = 0 in
   // cal). With binary trim bits of step s: trip_base + code * s < 0, so code = ceil(-trip_base / s) - 1.
-  // The model's defaults (trip_base -16 mV, step 0.5 mV) put code 32 exactly at zero: code 31. When the vote
+  // The model's defaults (cal trip_base -16.25 mV with its half-step unit, step 0.5 mV) give code 32. When the vote
   // on trim[5] is forced, the search of the five lower bits ends at the same place, clamped to 32..63 if the
   // bit was kept and to 0..31 if it was dropped.
   int trim_expected, trim_kept, trim_dropped;
@@ -130,7 +130,7 @@ module model_tb;
     real value, base, bits [0:5];
     bit binary;
 
-    base = -32 * 0.5e-3;
+    base = -32 * 0.5e-3 - 0.25e-3;
     for (int k = 0; k < 6; k++) bits[k] = real'(1 << k) * 0.5e-3;
     if ($value$plusargs("model_params=%s", path)) begin
       fd = $fopen(path, "r");

@@ -1,0 +1,179 @@
+"""The model bench's own measurements: the comparator's trips from the nested sweep, the sampling fit, the offset
+change with common mode, and the parsing of a deck's figures."""
+
+import math
+
+import pytest
+
+from model import bench
+
+
+def write_sweep(path, trips, gains, points=bench.SWEEP_POINTS):
+    rows = []
+    for case in range(bench.SWEEP_CASES):
+        for k in range(points):
+            vd = -0.04 + 0.004 * k
+            rows.append(f"{vd:.10e} {gains[case] * (vd - trips[case]):.10e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def known_trips():
+    trips = [-0.03 + 0.0013 * case for case in range(bench.SWEEP_CASES)]
+    gains = [10.0 + 0.1 * (case // 7) for case in range(bench.SWEEP_CASES)]
+    return trips, gains
+
+
+def noise_values():
+    return {f"noise_out_{g}": 1e-3 * (g + 1) for g in range(5)}
+
+
+def test_trips_and_gains_known_answer(tmp_path):
+    trips, gains = known_trips()
+    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
+    values = bench.comparator_trips(tmp_path, noise_values())
+    codes = [0] + list(bench.TRIM_BITS)
+    for case, trip in enumerate(trips):
+        group, code = divmod(case, 7)
+        assert values[f"trip_{group}_{codes[code]}"] == pytest.approx(trip, abs=1e-12)
+    for group in range(5):
+        assert values[f"gain_{group}"] == pytest.approx(gains[7 * group + 6], rel=1e-9)
+        assert values[f"noise_{group}"] == pytest.approx(1e-3 * (group + 1) / gains[7 * group + 6], rel=1e-9)
+
+
+def test_a_trip_off_grid_is_interpolated_not_snapped(tmp_path):
+    trips, gains = known_trips()
+    trips[3] = 0.0021   # between grid points 0.000 and 0.004
+    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
+    values = bench.comparator_trips(tmp_path, noise_values())
+    assert values["trip_0_4"] == pytest.approx(0.0021, abs=1e-12)
+
+
+def test_a_swapped_sign_finds_no_trip(tmp_path):
+    trips, gains = known_trips()
+    gains[10] = -gains[10]
+    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
+    with pytest.raises(bench.BenchError, match="0 trips"):
+        bench.comparator_trips(tmp_path, noise_values())
+
+
+def test_a_trip_outside_the_sweep_fails(tmp_path):
+    trips, gains = known_trips()
+    trips[20] = 0.05
+    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
+    with pytest.raises(bench.BenchError, match="trips within"):
+        bench.comparator_trips(tmp_path, noise_values())
+
+
+def test_a_short_or_garbled_or_missing_sweep_fails(tmp_path):
+    trips, gains = known_trips()
+    path = tmp_path / "model_comparator_dc.txt"
+    write_sweep(path, trips, gains)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(bench.BenchError, match="rows"):
+        bench.comparator_trips(tmp_path, noise_values())
+    lines[5] = "0.01 nonsense"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.comparator_trips(tmp_path, noise_values())
+    path.unlink()
+    with pytest.raises(OSError):
+        bench.comparator_trips(tmp_path, noise_values())
+
+
+def test_a_missing_noise_figure_fails(tmp_path):
+    trips, gains = known_trips()
+    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
+    values = noise_values()
+    del values["noise_out_3"]
+    with pytest.raises(bench.BenchError, match="noise_out_3"):
+        bench.comparator_trips(tmp_path, values)
+
+
+def sampling_values(coefficients, side="p", count=10):
+    omega = 2 * math.pi * bench.SINE_HZ
+    sign = 1 if side == "p" else -1
+    values = {}
+    for k in range(count):
+        t = 100e-9 + 3 * 71.4e-9 + k * 4 * 71.4e-9
+        v = 0.4 + sign * bench.SINE_AMPLITUDE * math.sin(omega * t)
+        s = sign * bench.SINE_AMPLITUDE * omega * math.cos(omega * t) * 1e-6
+        terms = [1.0, v, v * v, v ** 3, s, v * s]
+        values[f"sample_t_{k}"] = t
+        values[f"held_{side}_{k}"] = v + sum(c * x for c, x in zip(coefficients, terms))
+    return values
+
+
+def test_sampling_fit_known_answer_both_sides():
+    known = [-3e-4, -9e-4, 1.5e-3, -1.1e-3, -2.0e-3, -1.0e-3]
+    for side in "pn":
+        fitted, residual = bench.sampling_fit(sampling_values(known, side), side)
+        assert fitted == pytest.approx(known, abs=1e-9)
+        assert residual < 1e-12
+
+
+def test_sampling_fit_tells_the_slope_from_the_level():
+    # a pure delay of 4 ns gives only the slope term, in V/us: -4e-3
+    fitted, _ = bench.sampling_fit(sampling_values([0, 0, 0, 0, -4e-3, 0]), "p")
+    assert fitted[4] == pytest.approx(-4e-3, rel=1e-6)
+    assert max(abs(c) for c in fitted[:4] + fitted[5:]) < 1e-9
+
+
+def test_sampling_fit_needs_ten_samples_and_each_held_value():
+    with pytest.raises(bench.BenchError, match="at least 10"):
+        bench.sampling_fit(sampling_values([0] * 6, count=9), "p")
+    values = sampling_values([0] * 6)
+    del values["held_p_4"]
+    with pytest.raises(bench.BenchError, match="held_p_4"):
+        bench.sampling_fit(values, "p")
+
+
+def trip_params(bases, latch=0.0, gains=(10.0,) * 5):
+    params = [("latch_trip", 0, latch)]
+    for group, base in enumerate(bases):
+        params.append(("trip_base", group, base))
+        params.append(("gain", group, gains[group]) if group < 5 else ("gain", 9, 0.0))
+        for k in range(6):
+            params.append(("trip_bit", group * 10 + k, (1 << k) * 0.5e-3))
+    return [p for p in params if p[1] != 9]
+
+
+def test_offset_change_picks_the_largest_either_sign_and_order():
+    base = -0.016
+    # +0.2 mV at 0.2 V, -0.25 mV at 0 V: 0.25
+    a = trip_params([base, base + 0.2e-3, base, base, base - 0.25e-3, base])
+    assert bench.offset_cm_change_mv(a, 32) == pytest.approx(0.25, abs=1e-9)
+    # the same magnitudes the other way round
+    b = trip_params([base, base - 0.25e-3, base, base, base + 0.2e-3, base])
+    assert bench.offset_cm_change_mv(b, 32) == pytest.approx(0.25, abs=1e-9)
+
+
+def test_offset_change_takes_the_trim_word_and_the_latch_over_the_gain():
+    base = -0.016
+    params = trip_params([base] * 6, latch=0.01, gains=(10.0, 10.0, 10.0, 10.0, 8.0))
+    # latch 10 mV over 10 at 0.4 V and over 8 at 0 V: 1.25 - 1.0 = 0.25 mV, whatever the word
+    assert bench.offset_cm_change_mv(params, 32) == pytest.approx(0.25, abs=1e-9)
+    params = trip_params([base] * 6)
+    params = [(n, i, v * 1.1 if (n == "trip_bit" and i == 45) else v) for n, i, v in params]
+    # bit 5 at 0 V is 10 % larger: 1.6 mV more with trim bit 5 set, nothing without it
+    assert bench.offset_cm_change_mv(params, 32) == pytest.approx(1.6, abs=1e-9)
+    assert bench.offset_cm_change_mv(params, 31) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_figures_reads_numbers_and_fails_on_garbled_ones():
+    text = "noise_0 = 2.5e-4\n  gain_1 = 12.1 \nnot a figure\n"
+    assert bench.figures(text, "deck") == {"noise_0": 2.5e-4, "gain_1": 12.1}
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.figures("gain_1 = 1.2.3\n", "deck")
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.figures("gain_1 = nan\n", "deck")
+    with pytest.raises(bench.BenchError, match="did not print"):
+        bench.need({}, "gain_1", "deck")
+
+
+def test_fatal_lines_of_ngspice():
+    assert bench.fatal("Error: measure  tv failed")
+    assert bench.fatal("Instance: a.xctl   Message: d_cosim failed to load simulation binary x.so.")
+    assert bench.fatal("doAnalyses: TRAN:  Timestep too small")
+    assert not bench.fatal("Note: Starting dynamic gmin stepping")
+    assert not bench.fatal("noise_0 = 2.5e-4")

@@ -66,7 +66,7 @@ of any trial is 0.175 mV (offset_pos, code 21), almost nine times that, so every
 
 | case | os | s | trip_base[0..4] | trip_base[5] | code | residual trip |
 |---|---|---|---|---|---|---|
-| ideal (defaults) | 0 | 0.5 mV | -16 mV | -16 mV | 31 (011111) | -0.5 mV |
+| ideal (defaults) | 0 | 0.5 mV | -16 mV | -16.25 mV | 32 (100000) | 0 mV |
 | offset_pos | +5.0 mV | 0.45 mV | -9.4 mV | -9.625 mV | 21 (010101) | +0.05 mV |
 | offset_neg | -5.9 mV | 0.6 mV | -25.1 mV | -25.4 mV | 42 (101010) | +0.1 mV |
 
@@ -74,12 +74,11 @@ For offset_pos, 9.625 / 0.45 = 21.39, so the code is 21 and the residual is 5.0 
 offset_neg, 25.4 / 0.6 = 42.33 gives 42 and -5.9 + 10 x 0.6 = 0.1 mV. The two codes have opposite signs about 32
 and alternate their bits, so each trim bit is kept in one case and dropped in the other.
 
-The model's defaults have no cal shift, and code 32 puts the cal trip exactly at zero, which decides 0. The ideal
-model therefore trims to 31 and converts with a trip of -0.5 mV (0.32 LSB). Mid-code inputs still give the exact
-code, because they lie 0.78 mV from either edge.
+The model's defaults carry the half-step cal shift too, so the ideal model trims to 32 and converts with a trip of
+0 mV. Mid-code inputs lie 0.78 mV from either edge, so a trip of up to half a step would still give the exact code.
 
 With forced votes on trim[5] the lower five bits are searched as usual, so the expected code is the formula above
-limited to 0..31 when the bit is dropped and to 32..63 when it is kept. That is 31 and 32 for the ideal run, 21 and
+limited to 0..31 when the bit is dropped and to 32..63 when it is kept. That is 31 and 32 for the ideal run (16.25 / 0.5 = 32.5), 21 and
 32 for offset_pos, 31 and 42 for offset_neg. The first forced decision (F19, the discarded one) is set opposite to
 the vote, so a controller that counted it would keep the bit on the vote of two.
 
