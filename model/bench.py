@@ -74,7 +74,11 @@ def need(values, name, deck):
 
 
 def run_deck(name, workdir, header, params=None):
-    """Write benches/NAME.sp into the run folder with the models and cells, run ngspice, return its figures."""
+    """Write benches/NAME.sp into the run folder with the models and cells, run ngspice, return its figures.
+
+    A transient that stops with 'timestep too small' is run once more with a 0.2 ns step cap, as the kit's MOS models
+    sometimes need near a latch's metastable decision; any other failure, or a second one, stops the bench.
+    """
     source = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     body = source[1:]
     for key, value in (params or {}).items():
@@ -86,17 +90,33 @@ def run_deck(name, workdir, header, params=None):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     deck = [source[0], f".include {header}", f".include {env('SIGNOFF_NETLIST')}",
             f".include {pdk_root}/{STDCELLS}"] + body
+    try:
+        return simulate(name, workdir, deck)
+    except TimestepError:
+        capped = [re.sub(r"^(\s*tran \S+ \S+ 0) \S+$", r"\1 0.2n", line) for line in deck]
+        if capped == deck:
+            raise
+        return simulate(f"{name}_capped", workdir, capped)
+
+
+class TimestepError(BenchError):
+    """ngspice stopped a transient on its least time step."""
+
+
+def simulate(name, workdir, deck):
     path = workdir / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
+    log, errors = workdir / f"{name}.log", workdir / f"{name}.err"
+    with open(log, "w") as out, open(errors, "w") as err:
+        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=err).returncode
     text = log.read_text()
-    if status != 0:
-        raise BenchError(f"ngspice stopped on {name} (exit {status}); see {log}")
-    for line in text.splitlines():
+    for line in text.splitlines() + errors.read_text().splitlines():
+        if "Timestep too small" in line or "timestep too small" in line:
+            raise TimestepError(f"{name}: {line.strip()} (see {log})")
         if fatal(line):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
+    if status != 0:
+        raise BenchError(f"ngspice stopped on {name} (exit {status}); see {log}")
     return figures(text, name)
 
 
@@ -306,14 +326,14 @@ def agree_bench(workdir):
             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{STDCELLS}"] + body
     path = workdir / "dc.sp"
     path.write_text("\n".join(deck) + "\n")
-    log = workdir / "dc.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise BenchError(f"ngspice stopped on the dc deck (exit {status}); see {log}")
-    for line in log.read_text().splitlines():
+    log, errors = workdir / "dc.log", workdir / "dc.err"
+    with open(log, "w") as out, open(errors, "w") as err:
+        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=err).returncode
+    for line in log.read_text().splitlines() + errors.read_text().splitlines():
         if fatal(line):
             raise BenchError(f"dc deck: {line.strip()} (see {log})")
+    if status != 0:
+        raise BenchError(f"ngspice stopped on the dc deck (exit {status}); see {log}")
     vins, transistor = codes_measure.paired(log.read_text(), "vin", "code", least=8)
 
     params, _ = characterise(workdir)

@@ -8,7 +8,9 @@ conversion. The DAC uses monotonic switching with top-plate sampling and a Vcm-s
 a StrongARM latch, trims its own offset with a majority-voted binary search each time it leaves reset, so no factory
 trim word is stored. The controller is synthesisable SystemVerilog and runs inside ngspice through d_cosim and
 Verilator, so the transistor benches convert with the real logic. The unit array is drawn by script and simulated
-extracted.
+extracted. A real-number SystemVerilog model of the analog half, around the same controller, serves chip
+simulations and the records too long for transistors (DNL, INL, SNDR); its parameters come from block simulations
+at each corner and seed. The datasheet is `doc/datasheet.md`.
 
 ```
  vinp --[sar_bootstrap]--+-- topp ----------------+------------------------+
@@ -53,7 +55,11 @@ prints; no release is cut while it holds a binding row.
   Icarus bench, prints `signoff/pending`, runs `signoff run` whole on both configurations, and fails on SIGNOFF FAIL.
   `.ci/run` installs what it uses and calls it.
 - `make crossings`: each block's shortest bench at the crossing corners (outside CI), results in
-  `doc/crossings.md`. `make results`: `doc/results.md` from the last `signoff run`.
+  `doc/crossings.md`. `make results`: `doc/results.md` from the last `signoff run`. `make plots`: the datasheet's
+  plots from the last `signoff run` (installs matplotlib from PyPI into build/venv).
+- `make model`: the real-number model and its stimulus bench, built with Verilator (build/model/Vsar_model_run).
+  The model also runs in Icarus (`iverilog -g2012`), which the logic bench uses. `make flow`: the controller through
+  the stock OpenROAD flow (`doc/sar_ctrl_flow.md`).
 
 ## Results
 The figures of every row at every corner are in `doc/results.md`, the table that `signoff run` itself leaves,
@@ -99,9 +105,16 @@ over their budget stand in `signoff/pending` (run_time_budget). The CI run of co
 - `rtl/`: the controller `sar_ctrl.sv`, its cosimulation wrapper `sar_ctrl_cosim.sv` (one input vector, two
   output vectors of at most 32 bits each, since ngspice's shim reads bits 31 and up of a wider port wrongly) and
   `sar_ctrl.spice`, the d_cosim instance with its bridges.
-- `benches/`: plain ngspice decks, one a bench, and `crossings.toml` (the crossing corners). `measure/`: the codes
-  read from a deck's log and the least-squares line error, with tests in `tests/test_measure.py`.
+- `benches/`: plain ngspice decks, one a bench (the model's block decks are `model_*.sp`), and `crossings.toml`
+  (the crossing corners). `measure/`: the codes read from a deck's log, the least-squares line error, SNDR by
+  coherent FFT and DNL/INL by code density, and the datasheet's plots, with tests in `tests/test_measure.py`,
+  `tests/test_spectrum.py` and `tests/test_density.py`.
+- `model/`: the real-number model (`sar_afe_model.sv`, `sar_adc_model.sv`), its stimulus bench
+  (`sar_model_run.sv`) and the model and agree benches (`bench.py`, tests in `tests/test_model_bench.py`);
+  `doc/sar_model.md`. `flow/`: the controller's OpenROAD flow script, its SDC and STA.
 - `signoff/`: the configurations, the locked limits' copy and the open items. `tests/`: cases written here
-  (`cases/`), the planted faults (`faults/`) and the controller's Icarus bench.
-- `doc/`: the review table (`design_review.rst`), a page for each block with its design failures, the older
-  design failures (`failures.md`), the crossings (`crossings.md`) and the results (`results.md`).
+  (`cases/`), the planted faults (`faults/`), the controller's Icarus bench (`ctrl_tb.sv`) and the logic bench around
+  the model (`model_tb.sv`, `doc/logic_bench.md`).
+- `doc/`: the datasheet (`datasheet.md`), the review table (`design_review.rst`), a page for each block with its
+  design failures, the model's page, the older design failures (`failures.md`), the crossings (`crossings.md`) and
+  the results (`results.md`).
