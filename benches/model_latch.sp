@@ -1,10 +1,8 @@
-model_latch: the latch's trip and its own noise for the real-number model
+model_latch: the latch's trip for the real-number model
 * The model bench runs this deck with its own seed, so that the latches draw their mismatch apart from the
 * preamp's in model_comparator. The searched latch is clocked through the kit buffer at a 20 ns period (its trip is the same as at
 * 71.4 ns within 0.03 mV) with its inputs at the preamp's output common mode lcm, which the model bench passes in.
-* After each decision the bench moves the input by s0 2^-k against it: 14 decisions to 2 uV over +-32 mV. A third
-* latch, held in evaluation, gives its input-referred noise to 5 GHz, an estimate from .noise as in the preamp bench.
-* latch whose trip is searched, and a latch held in evaluation for its noise
+* After each decision the bench moves the input by s0 2^-k against it: 14 decisions to 2 uV over +-32 mV.
 .param tper = 20n
 .param tck0 = 20n
 .param lcm = 0.25
@@ -27,19 +25,9 @@ Xls lip lin clk lop lon vddl 0 sar_latch
 Xw3 lop 0 cparasitic c=10f
 Xw4 lon 0 cparasitic c=10f
 
-VDDN vddn 0 {vdd}
-Vckh ckh 0 {vdd}
-Vlnp lnp 0 dc {lcm} ac 1
-Vlnn lnn 0 dc {lcm}
-Xln lnp lnn ckh lno lnq vddn 0 sar_latch
-
 .control
 set noaskquit
 op
-noise v(xln.xa,xln.xb) vlnp dec 20 1e3 5e9
-let x = inoise_total
-echo "noise_latch = $&x"
-destroy all
 save v(lip) v(lin)
 tran 0.05n 300n 0 0.5n
 let tr = v(lip)[length(v(lip)) - 1] - v(lin)[length(v(lin)) - 1]

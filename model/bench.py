@@ -133,6 +133,17 @@ def seeded_header(workdir, offset):
     return str(path)
 
 
+def nominal_header(workdir):
+    """A copy of signoff's header at the same corner without mismatch (each model library's section, less _mismatch)."""
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    text = re.sub(r"^(\.lib \S+ \w+?)_mismatch$", r"\1", text, flags=re.MULTILINE)
+    if "_mismatch" in text:
+        raise BenchError("the header has a mismatch library this bench can't turn nominal")
+    path = workdir / "header_nominal.spice"
+    path.write_text(text)
+    return str(path)
+
+
 def solve(matrix, vector):
     """Gaussian elimination with partial pivoting."""
     n = len(vector)
@@ -211,6 +222,7 @@ def characterise(workdir):
     comparator = comparator_trips(workdir, run_deck("model_comparator", workdir, header))
     out_cm = need(comparator, "out_cm_0", "model_comparator")
     latch = run_deck("model_latch", workdir, seeded_header(workdir, LATCH_SEED_OFFSET), {"lcm": out_cm})
+    latch_noise = run_deck("model_latch_noise", workdir, nominal_header(workdir), {"lcm": out_cm})
     dac = run_deck("model_dac", workdir, header)
     settling = run_deck("model_settling", workdir, header)
     sampling = run_deck("model_sampling", workdir, header)
@@ -231,7 +243,7 @@ def characterise(workdir):
     for group in range(len(CM_GRID)):
         lines.append(("gain", group, need(comparator, f"gain_{group}", "model_comparator")))
         lines.append(("noise_pre", group, need(comparator, f"noise_{group}", "model_comparator")))
-    lines.append(("noise_latch", 0, need(latch, "noise_latch", "model_latch")))
+    lines.append(("noise_latch", 0, need(latch_noise, "noise_latch", "model_latch_noise")))
     lines.append(("latch_trip", 0, need(latch, "latch_trip", "model_latch")))
     for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):
         lines.append(("settle", k, need(settling, f"settle_{bit}", "model_settling")))

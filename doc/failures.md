@@ -169,3 +169,14 @@ noise passed at 237 uV (ff_hot) on that figure. The model bench, whose .noise is
 read 329 uV for the preamplifier alone at ff_hot where the preamp bench had 164 uV.
 Fix: a 0.5 mV step (0.40025 / 0.39975 V). The comparator's noise is 354 / 402 / 475 uV at ss_cold / tt / ff_hot
 (`signoff sim signoff/hibiscus.toml preamp`, schematic, 2026-12-25), over the row's 250 uV; the row is open.
+
+## Model bench: the latch's noise on a seed with an offset
+Cause: the latch's own noise came from .noise of a latch held in evaluation with both inputs equal, in the deck
+that also searched the latch's trip, so it had mismatch. With an offset, a latch held in evaluation regenerates to
+one side, its gain to xa and xb vanishes, and .noise referred 1.6 V rms to its input on three seeds of 60 (tt seeds
+3, 4 and 15, ff_hot seed 3 in the CI run of commit 81b04c2). The model's decisions then went random: SNDR 15.8 dB,
+and a noisy trim search that found code 25 where the noise-free one found 32. The SNDR row, judged on the nominal
+runs, did not see it; the DNL runs, noise off, were right.
+Fix: the latch's noise has a deck of its own (benches/model_latch_noise.sp), run at the same corner without
+mismatch. The least SNDR over 20 seeds is now 58.55 / 59.17 / 57.79 dB at tt / ss_cold / ff_hot (`signoff sim signoff/hibiscus.toml model
+--samples 20`, 2026-12-25), and row sndr_seeds holds it at 57 dB on every seed.

@@ -53,7 +53,8 @@ signoff's models and cells, then writes `model_params.txt` into its run folder.
 | parameters | deck (benches/) | what is simulated |
 |---|---|---|
 | V_0, w_k, A, preamp noise | model_comparator.sp | nested DC sweep of the differential input at five common modes and at vcm with cal = 1, trim code 0 and each bit alone; .noise of the preamp loaded by the latch |
-| V_latch, latch noise | model_latch.sp | the latch clocked through the kit buffer, its trip searched in 14 decisions at the preamp's output common mode; .noise of a latch held in evaluation |
+| V_latch | model_latch.sp | the latch clocked through the kit buffer, its trip searched in 14 decisions at the preamp's output common mode |
+| latch noise | model_latch_noise.sp | .noise of a latch held in evaluation at the preamp's output common mode, at the corner without mismatch |
 | r_k, C_top | model_dac.sp | a 1 MHz test current into each top plate of the extracted array with the switches, the preamp and wire loads; each bottom plate's returned current |
 | eps_k | model_settling.sp | both drivers on the extracted array making the moves of a conversion at 14 MHz |
 | c, d | model_sampling.sp | both switches on the extracted array sampling the -0.5 dBFS, 496.8 kHz sine ten times at spread phases; least squares of the held error |
@@ -61,8 +62,14 @@ signoff's models and cells, then writes `model_params.txt` into its run folder.
 
 Mismatch comes from the kit's statistical models at the run's seed in every deck, the cap_cmim units of the array
 included (sigma 1 % over the square root of the unit's area in um^2). The latch deck runs with the seed plus 7919,
-so that its devices do not draw the same numbers as the preamp's in the other deck. The comparator's noise is an
+so that its devices do not draw the same numbers as the preamp's in the other deck. The latch's noise deck runs
+without mismatch, since a latch with an offset held in evaluation sits away from its balance, where .noise gives no
+meaningful input-referred figure (doc/failures.md). The comparator's noise is an
 estimate from .noise (ngspice's devices are silent in transient), as in the preamp bench.
+
+The latch's search ends within microvolts of its trip, where the kit's MOS models now and then stop a transient on
+its least time step (one seed in 60 in the first CI run). The bench then runs that deck once more with a 0.2 ns step
+cap (on that seed, caps of 0.2 and 1 ns gave trips 0.5 uV apart); any other failure stops the bench.
 
 ## Figures
 

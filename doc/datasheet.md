@@ -1,0 +1,112 @@
+# hibiscus-sar datasheet
+
+hibiscus-sar is a 10-bit, 1 MS/s differential successive-approximation ADC for the analog inputs of a
+microcontroller on IHP SG13G2. It runs from the MCU core's 1.2 V supply and a 0.8 V reference, samples on the top
+plates of a 2 x 256-unit cap_cmim array with bootstrapped switches, and uses monotonic switching with a Vcm-switched
+last unit. Its comparator trims its own offset each time reset is released, so there is no trim word to store.
+
+Every figure below names where it comes from. "Transistors" means a schematic-level ngspice run of every block with
+the controller in d_cosim and the DAC array extracted from its layout. "Model" means the real-number model
+(`doc/sar_model.md`), whose parameters come from block simulations at the same corner and seed. Unless a line says
+otherwise, the figures are from the CI run of commit 81b04c2 (`bash .ci/run` on a clean clone, 2026-12-25); the
+whole table of rows is `doc/results.md`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinn | analog in | differential input, 0.4 V common mode, +-0.8 V full scale |
+| vref | supply | 0.8 V reference |
+| vdd, vss | supply | 1.2 V core supply and ground |
+| clk | in | 14 MHz conversion clock, 50 % duty cycle |
+| rst_n | in | asynchronous reset, active low |
+| data[9:0] | out | last result, offset binary: code = 512 + vin / 1.5625 mV |
+| valid | out | high for one clock cycle when data is new, once every 14 cycles |
+| ready | out | high once the comparator's trim is done, until the next reset |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| reference vref | 0.8 V, driven through at most 50 ohm |
+| input common mode | 0.4 V |
+| full scale | +-0.8 V differential, one LSB 1.5625 mV |
+| clock | 14 MHz (one conversion every 14 cycles: 1 MS/s) |
+| reset | release at least 2 us after vdd and vref are valid |
+
+After reset is released the controller waits 16 cycles with the comparator's inputs shorted to vcm, searches the
+6-bit trim word, and raises ready 54 cycles after the release (53.3 cycles from the release's edge in the
+transistor runs, 80 allowed). Conversions then run back to back. Asserting reset mid-conversion stops it at once and
+recalibrates on release.
+
+## Results at each corner
+
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), resistors, capacitors
+and HBTs at their worst and best cases with the MOS corner.
+
+| figure | ss_cold | tt | ff_hot | source |
+|---|---|---|---|---|
+| code error of eight DC inputs, +-0.75 V (LSB) | 6 | 6 | 7 | transistors |
+| distance from the fitted line (LSB) | 0.43 | 0.42 | 0.0003 | transistors |
+| gain error (slope against 1 / LSB) | +1.15 % | +1.23 % | +1.35 % | transistors |
+| code shift under 30 mV supply ripple (LSB) | 0 | 0 | 0 | transistors |
+| ready (cycles after release) | 53.3 | 53.3 | 53.3 | transistors |
+| trimmed offset at vcm, 20 seeds (mV) | -0.29 to +0.21 | -0.26 to +0.26 | -0.32 to +0.30 | transistors |
+| trimmed offset change, 0.4 V to 0 V common mode, 20 seeds (mV) | 0.05 | 0.11 | 0.24 | transistors |
+| untrimmed offset, sigma over 20 seeds (mV) | 2.93 | 2.88 | 2.90 | transistors (found trim codes) |
+| trim step (mV) | 0.43 | 0.56 | 0.67 | schematic (preamp bench) |
+| DNL, worst of 20 seeds (LSB) | 0.19 | 0.19 | 0.38 | model |
+| INL, worst of 20 seeds (LSB) | 0.25 | 0.28 | 0.35 | model |
+| SNDR, 496.8 kHz at -0.5 dBFS (dB) | 59.3 | 58.8 | 57.8 | model, noise an estimate from .noise |
+| SNDR, least of 20 seeds (dB) | 59.2 | 58.6 | 57.8 | model |
+| SFDR (dB) | 83.6 | 82.4 | 82.4 | model |
+| ENOB (bits) | 9.56 | 9.48 | 9.31 | model |
+| model against transistors, eight DC codes (LSB) | 0 | 1 | 0 | both |
+| comparator noise at its input (uV rms) | 354 | 402 | 475 | .noise estimate, schematic |
+| analog power while converting (uW) | 46 | 63 | 84 | transistors, vdd and vref |
+
+The gain error is positive because the array's top-plate parasitic (1.1 to 1.3 % of the plate with the switches
+and the comparator's input) shrinks the DAC's steps and not the sampled input: the model's plate gain a is 0.987 to
+0.989, and full scale is +-0.8 a V. A -0.5 dBFS sine stays inside it. The untrimmed offset is the trip at trim code
+32 worked back from each seed's found code and its residual, (32 - code) x step + residual. At ss_cold its 5 sigma
+(14.6 mV) is slightly over the trim range (13.3 mV), so about six parts in a million may not trim fully there (4.5 sigma)
+(row trim_code_spread, open in `signoff/pending`).
+
+The analog power limit is 180 uW at tt: 62.7 uW. The controller draws 98 uW at 14 MHz by its OpenROAD flow's power
+report (typical Liberty, assumed activity), most of it in the flops and their clock; it is reported apart, with no
+limit.
+
+## Plots
+
+![DNL and INL](model_dnl_inl.png)
+
+DNL and INL of the seed with the worst DNL over all corners, from the model's noise-free ramp of 22000 conversions.
+
+![spectrum](model_spectrum.png)
+
+Spectrum of the 4096-point near-Nyquist sine at the corner with the least SNDR (model, noise on).
+
+![offset](offset_seeds.png)
+
+The comparator's offset at vcm over the 20 start-up seeds at each corner, untrimmed (worked back from the found
+code) and trimmed, against the +-1 mV limit (transistors).
+
+![array](sar_capdac.png)
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| DAC array, 512 units and 68 dummies a side | 187.7 x 108.4 um (0.0203 mm2) | drawn (`make layout`), DRC and LVS clean |
+| controller | 100.8 x 102.1 um core, 7045 um2 of cells (142 x 146 um with its power ring) | OpenROAD flow (`doc/sar_ctrl_flow.md`) |
+| switches, drivers, vcm, comparator | not drawn; 5560 um2 of devices (gates 2076, cap_cmim 3214, rppd 272) | sum over the schematics |
+
+The blocks that are not drawn will add their wiring and spacing to the device area. We expect the macro to come
+to about 0.05 mm2, an estimate until they are drawn.
+
+## The drawn array
+
+From `signoff run signoff/capdac.toml` in the same CI run (extracted layout): every bit's weight within 0.02 units
+of 2^k, and the array's own top-plate parasitic 0.74 % of its capacitance at the worse side.
