@@ -109,7 +109,7 @@ results:
 	{ echo "# Results"; echo; \
 	  echo "Written by \`make results\` from the table that \`signoff run signoff/hibiscus.toml\` left (build/signoff/hibiscus/spec/table.md), run on commit"; \
 	  echo "$$(git rev-parse --short HEAD) on $$(date -u -r $(BUILD)/signoff/hibiscus/spec/table.md +%Y-%m-%d). Rows of the transistor benches are from the schematic"; \
-	  echo "with the DAC array extracted from its layout; model rows are not built yet."; echo; \
+	  echo "with the DAC array extracted from its layout; model rows come from the real-number model."; echo; \
 	  cat $(BUILD)/signoff/hibiscus/spec/table.md; echo; \
 	  echo "## The drawn array"; echo; \
 	  echo "From \`signoff run signoff/capdac.toml\` on the same commit (extracted layout)."; echo; \

@@ -63,37 +63,46 @@ prints; no release is cut while it holds a binding row.
 
 ## Results
 The figures of every row at every corner are in `doc/results.md`, the table that `signoff run` itself leaves,
-with the commit and date of the run that made it. The transistor benches simulate the schematic of every block but
-the DAC array, which is extracted from its layout; the model's rows are not built yet. In short:
+with the commit and date of the run that made it, and the datasheet (`doc/datasheet.md`) gathers them by corner.
+The transistor benches simulate the schematic of every block but the DAC array, which is extracted from its layout;
+the model's rows come from the real-number model with parameters from block simulations at each corner and seed.
+In short:
 
 | group | rows | status |
 |---|---|---|
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
 | start-up | ready, offset_trimmed and offset_cm_trimmed (20 seeds a corner) | met at every corner |
 | untrimmed spread | trim_code_spread (sigma of the found code over 20 seeds) | missed at ss_cold (pending, three attempts recorded) |
-| comparator blocks | preamp and comparator rows, the gain at ff_hot on 1.08 V | met at every corner |
+| comparator blocks | preamp and comparator rows, the gain at ff_hot on 1.08 V | met at every corner but noise (pending) |
 | sampling switch | bootstrap rows, hold leakage | met but bootstrap_stress (pending, three attempts recorded) |
 | drivers and array | dacdrv, cp, top_undershoot, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
-| model, agreement, logic bench, flow | dnl, sndr, model_agreement, logic_bench, flow rows | not built (pending) |
+| model | dnl (20 seeds a corner), sndr, sndr_seeds, model_offset_cm; stretch rows inl_stretch (met), sndr_stretch (missed) | met at every corner |
+| agreement | model_agreement (the dc deck against the model, noise off) | met at every corner |
+| logic | logic_bench (around the model), logic_reset (Icarus), the controller in ngspice | met |
+| flow | flow_routed, flow_setup, flow_hold; controller_power reported | met |
+| planted faults | preamp_trim_msb, bootstrap_cap_small, ctrl_vote_threshold, capdac_centre_bit | four of four caught |
 
 ## Run times
-Measured in the CI run of commit 64390f4 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25), one core
+Measured in the CI run of commit cfccfc1 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25), one core
 a run with eight runs at once, from each run folder's first and last file times. The budgets are the plan's.
 
 | bench | runs | a run | budget |
 |---|---|---|---|
-| startup (calibration, then the trip searched at five common modes; 10.3 us simulated, 8.4 us of it clocked) | 63 | 1.4 to 2.0 min | 1.5 min |
-| dc (whole ADC, calibration and 8 conversions) | 3 | 5.8 to 6.2 min | 6 min |
-| ripple (whole ADC, calibration and 9 conversions) | 3 | 5.7 to 6.2 min | 6 min |
-| reset (whole ADC at ss_cold) | 1 | 5.0 min | 6 min |
-| cp | 3 | 0.8 to 1.0 min | 0.5 min |
-| comparator | 3 | 0.6 to 0.7 min | 0.5 min |
-| preamp, bootstrap, dacdrv | 3 to 4 | 0.2 to 0.5 min | 0.5 min |
+| startup (calibration, then the trip searched at five common modes; 10.3 us simulated, 8.4 us of it clocked) | 63 | 1.35 to 1.60 min | 1.5 min |
+| model (seven block decks, then the model's ramp and sine) | 63 | 0.37 to 0.57 min | 0.5 min |
+| dc (whole ADC, calibration and 8 conversions) | 3 | 4.5 to 4.6 min | 6 min |
+| ripple (whole ADC, calibration and 9 conversions) | 3 | 5.5 to 5.6 min | 6 min |
+| agree (the dc deck, then the model's block decks and eight conversions) | 3 | 5.6 to 6.0 min | 6 min |
+| reset (whole ADC at ss_cold) | 1 | 4.7 min | 6 min |
+| flow (the controller through OpenROAD, STA at two corners) | 1 | 1.9 min | |
+| cp | 3 | 0.9 to 1.0 min | 0.5 min |
+| comparator | 3 | 0.6 min | 0.5 min |
+| preamp, bootstrap, dacdrv, logic, ctrl_cosim | 1 to 4 | 0.0 to 0.4 min | 0.5 min |
 
-CI's wall time was 1312 s (22 min) against the 30 min it aims at: `signoff run` 1296 s of it on the two
-configurations, the drawn array's (DRC, LVS, extraction, its bench and rule checks) about half a minute. The benches
-over their budget stand in `signoff/pending` (run_time_budget). The CI run of commit a25173b before it took 1344 s.
+CI's wall time was 1575 s (26 min) against the 30 min it aims at: `signoff run` 1549 s of it on the two
+configurations, the drawn array's about half a minute. The CI run of commit 81b04c2 before it took 1418 s with the
+same benches but one model deck fewer. The benches over their budget stand in `signoff/pending` (run_time_budget).
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason

@@ -8,8 +8,8 @@ last unit. Its comparator trims its own offset each time reset is released, so t
 Every figure below names where it comes from. "Transistors" means a schematic-level ngspice run of every block with
 the controller in d_cosim and the DAC array extracted from its layout. "Model" means the real-number model
 (`doc/sar_model.md`), whose parameters come from block simulations at the same corner and seed. Unless a line says
-otherwise, the figures are from the CI run of commit 81b04c2 (`bash .ci/run` on a clean clone, 2026-12-25); the
-whole table of rows is `doc/results.md`.
+otherwise, the figures are from the CI run of commit cfccfc1 (`bash .ci/run` on a clean clone, 2026-12-25); the
+whole table of rows is `doc/results.md`, and the plots were drawn from that run's folders by `make plots`.
 
 ## Pins
 
@@ -63,7 +63,7 @@ and HBTs at their worst and best cases with the MOS corner.
 | SNDR, least of 20 seeds (dB) | 59.2 | 58.6 | 57.8 | model |
 | SFDR (dB) | 83.6 | 82.4 | 82.4 | model |
 | ENOB (bits) | 9.56 | 9.48 | 9.31 | model |
-| model against transistors, eight DC codes (LSB) | 0 | 1 | 0 | both |
+| model against transistors, eight DC codes, noise off (LSB) | 0 | 1 | 0 | both |
 | comparator noise at its input (uV rms) | 354 | 402 | 475 | .noise estimate, schematic |
 | analog power while converting (uW) | 46 | 63 | 84 | transistors, vdd and vref |
 
@@ -71,8 +71,8 @@ The gain error is positive because the array's top-plate parasitic (1.1 to 1.3 %
 and the comparator's input) shrinks the DAC's steps and not the sampled input: the model's plate gain a is 0.987 to
 0.989, and full scale is +-0.8 a V. A -0.5 dBFS sine stays inside it. The untrimmed offset is the trip at trim code
 32 worked back from each seed's found code and its residual, (32 - code) x step + residual. At ss_cold its 5 sigma
-(14.6 mV) is slightly over the trim range (13.3 mV), so about six parts in a million may not trim fully there (4.5 sigma)
-(row trim_code_spread, open in `signoff/pending`).
+(14.6 mV) is slightly over the trim range (13.3 mV), so about six parts in a million (beyond 4.5 sigma)
+may not trim fully there. Row trim_code_spread stands open in `signoff/pending` for it.
 
 The analog power limit is 180 uW at tt: 62.7 uW. The controller draws 98 uW at 14 MHz by its OpenROAD flow's power
 report (typical Liberty, assumed activity), most of it in the flops and their clock; it is reported apart, with no

@@ -1,8 +1,8 @@
 # Results
 
 Written by `make results` from the table that `signoff run signoff/hibiscus.toml` left (build/signoff/hibiscus/spec/table.md), run on commit
-64390f4 on 2026-12-25. Rows of the transistor benches are from the schematic
-with the DAC array extracted from its layout; model rows are not built yet.
+cfccfc1 on 2026-12-25. Rows of the transistor benches are from the schematic
+with the DAC array extracted from its layout; model rows come from the real-number model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -13,17 +13,17 @@ with the DAC array extracted from its layout; model rows are not built yet.
 | largest distance of a code from the line fitted through the codes of eight DC inputs across +-0.75 V (transistors, extracted DAC) | at most 2 | 0.42829 | LSB | ss_cold | 0.000278 | 0.42829 | met on the schematic |
 | largest code change of DC inputs under 30 mV p-p, 7 MHz, 1 ns-edge square ripple on the supply (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | power of the analog blocks from supply and reference while converting at 1 MS/s (transistors) | at most 180 | 62.729 | uW | tt | 62.729 | 62.729 | met on the schematic |
-| largest \|DNL\| over 20 mismatch seeds at each corner, the worst of which the specification names (model, extracted DAC, the kit's capacitor statistics) | at most 0.8 |  | LSB |  |  |  | not measured |
-| largest \|INL\| over 20 mismatch seeds at each corner (model, extracted DAC) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 57 |  | dB |  |  |  | not measured |
-| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 59.5 |  | dB |  |  |  | not measured (stretch) |
-| largest difference between model and transistor codes of the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| largest \|DNL\| over 20 mismatch seeds at each corner, the worst of which the specification names (model, extracted DAC, the kit's capacitor statistics) | at most 0.8 | 0.3794 | LSB | ff_hot sample 3 | 0.09397 | 0.3794 | met on the schematic |
+| largest \|INL\| over 20 mismatch seeds at each corner (model, extracted DAC) | at most 0.5 | 0.3479 | LSB | ff_hot sample 16 | 0.124 | 0.3479 | met on the schematic (stretch) |
+| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 57 | 57.84 | dB | ff_hot | 57.84 | 59.32 | met on the schematic |
+| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 59.5 | 57.84 | dB | ff_hot | 57.84 | 59.32 | missed on the schematic (stretch) |
+| largest difference between model and transistor codes of the eight DC inputs | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| violations left by the detailed router | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| controller power from its OpenROAD flow at 14 MHz (reported) | no limit |  | uW |  |  |  | not measured (stretch) |
+| violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 4.01 | ns | tt | 4.01 | 4.01 | met |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
+| controller power from its OpenROAD flow at 14 MHz (reported) | no limit | 98.09 | uW | tt | 98.09 | 98.09 | measured (stretch) |
 | largest change of the trimmed offset from common mode 0.4 V to 0.2, 0.1, 0.05 and 0 V, each trip searched (transistors, 20 seeds) | at most 0.3 | 0.23736 | mV | ff_hot sample 3 | 0.0037 | 0.23736 | met on the schematic |
 | sigma of the trim code found over 20 seeds (a coarse check of the untrimmed spread against the trim range) | at most 6.4 | 6.9772 | codes | ss_cold, sigma of 20 samples | 4.3359 | 6.9772 | missed on the schematic |
 | least top-plate voltage while converting (a DAC move must not send a top plate below ground) | at least -0.1 | -0.048977 | V | ff_hot | -0.048977 | -0.026416 | met on the schematic |
@@ -59,7 +59,7 @@ with the DAC array extracted from its layout; model rows are not built yet.
 | input capacitance of inp at 1 MHz, balanced and with either side fully on (1 % of Ctot) | at most 48 | 10.513 | fF | ff_hot | 10.382 | 10.513 | met on the schematic |
 | change of the input capacitance between the two decision states (vid = +-0.4 V) | at most 5 | 4.7979 | fF | ff_hot | 4.4532 | 4.7979 | met on the schematic |
 | cal switch on-resistance at vcm times 4.8 pF | at most 125 | 86.375 | ns | ss_cold | 10.912 | 86.375 | met on the schematic |
-| input-referred noise, an estimate from .noise: the preamp, plus the latch's own noise up to 5 GHz over the preamp's gain | at most 250 | 237.29 | uV rms | ff_hot | 177.14 | 237.29 | met on the schematic |
+| input-referred noise, an estimate from .noise: the preamp, plus the latch's own noise up to 5 GHz over the preamp's gain | at most 250 | 474.55 | uV rms | ff_hot | 354.25 | 474.55 | missed on the schematic |
 | preamp and bias power from vdd | at most 70 | 48.96 | uW | tt | 48.96 | 48.96 | met on the schematic |
 | clock to output for 0.4 mV past the trip, worst of common mode 0, 0.1, 0.2, 0.4 V and both signs | at most 25 | 1.694 | ns | ss_cold | 0.9619 | 1.694 | met on the schematic |
 | largest change of the offset from input common mode 0.4 V to 0.2, 0.1 and 0 V, each searched (2 uV last step, about 0.05 mV numerical scatter) | at most 0.3 | 0.0070372 | mV | ff_hot | 0.00070035 | 0.0070372 | met on the schematic |
@@ -68,6 +68,8 @@ with the DAC array extracted from its layout; model rows are not built yet.
 | latch power at 14 MHz with a decision change every period | at most 15 | 3.5047 | uW | tt | 3.5047 | 3.5047 | met on the schematic |
 | failed checks of the controller's reset, trim search and conversion frame inside ngspice | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | clock cycles from reset release to ready in the controller logic check | at most 80 | 54 | cycles | tt | 54 | 54 | met |
+| largest offset change from common mode 0.4 V to 0.2, 0.1, 0.05 and 0 V with the found trim word, 20 seeds (model's block runs: schematic comparator) | at most 0.3 | 0.1738 | mV | ff_hot sample 7 | 0.0008413 | 0.1738 | met on the schematic |
+| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s, over 20 mismatch seeds (model; noise is an estimate from .noise) | at least 57 | 57.79 | dB | ff_hot sample 5 | 57.79 | 59.56 | met on the schematic |
 
 ## The drawn array
 
