@@ -191,7 +191,7 @@ These are twice the figures first recorded here. The bench took the preamplifier
 differential step divided by 0.5 mV, so every input-referred figure read half; the model bench's own .noise of the
 same circuit, referred to a differential source, showed it (doc/failures.md). The row noise (at most 250 uV, the
 comparator's share of the SNDR budget) is missed at every corner and stands in signoff/pending. The model takes
-these estimates for its decisions, and its SNDR still meets 57 dB at every corner (doc/sar_model.md).
+these estimates for its decisions, and its SNDR still meets 57 dB at every corner (doc/datasheet.md).
 
 ## Figures
 

@@ -68,7 +68,7 @@ meaningful input-referred figure (doc/failures.md). The comparator's noise is an
 estimate from .noise (ngspice's devices are silent in transient), as in the preamp bench.
 
 The latch's search ends within microvolts of its trip, where the kit's MOS models now and then stop a transient on
-its least time step (one seed in 60 in the first CI run). The bench then runs that deck once more with a 0.2 ns step
+its least time step (tt seed 11 of the 60 in the CI run of commit c7f52dc). The bench then runs that deck once more with a 0.2 ns step
 cap (on that seed, caps of 0.2 and 1 ns gave trips 0.5 uV apart); any other failure stops the bench.
 
 ## Figures
@@ -77,3 +77,4 @@ The bench converts a slow ramp of 22000 conversions from -0.81 to +0.81 V with t
 so DNL to 0.05 LSB) for DNL and INL (`measure/density.py`, end-point INL), and a coherent 4096-point sine of 2035
 cycles (496.8 kHz at 1 MS/s, -0.5 dBFS) with the noise on for SNDR (`measure/spectrum.py`). It prints
 offset_cm_change_mv, the trip's largest change from 0.4 V to the lower common modes with the found trim word.
+The figures at each corner are in doc/datasheet.md and doc/results.md (CI run of commit cfccfc1).
