@@ -102,7 +102,9 @@ a run with eight runs at once, from each run folder's first and last file times.
 
 CI's wall time was 1575 s (26 min) against the 30 min it aims at: `signoff run` 1549 s of it on the two
 configurations, the drawn array's about half a minute. The CI run of commit 81b04c2 before it took 1418 s with the
-same benches but one model deck fewer. The benches over their budget stand in `signoff/pending` (run_time_budget).
+same benches but one model deck fewer. The three CI runs after it, with the benches unchanged, took 1575 s, 1763 s
+(commit ddbb9a5) and 1826 s (commit 061b5bd, a clone with nothing beside it), the last over the 30 min. The benches
+over their budget and CI's time stand in `signoff/pending` (run_time_budget).
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason
