@@ -180,3 +180,18 @@ runs, did not see it; the DNL runs, noise off, were right.
 Fix: the latch's noise has a deck of its own (benches/model_latch_noise.sp), run at the same corner without
 mismatch. The least SNDR over 20 seeds is now 58.55 / 59.17 / 57.79 dB at tt / ss_cold / ff_hot (`signoff sim signoff/hibiscus.toml model
 --samples 20`, 2026-12-25), and row sndr_seeds holds it at 57 dB on every seed.
+
+## Agree bench: the transistor codes all 0
+Cause: the agree bench copies the dc deck into its run folder, but the controller's include names its cosimulation
+library as $ROOT/build/sar_ctrl_cosim.so, which signoff fills in only for decks. ngspice could not load it, left the
+controller's outputs low, and still exited 0, so every transistor code read 0 (tt, 2026-12-25).
+Fix: the bench writes its own copy of rtl/sar_ctrl.spice with $ROOT filled in, and any line of ngspice's output
+that says a library failed to load, an analysis stopped or a measure failed now stops the bench. Codes then agree
+within 1 LSB.
+
+## Model bench: a figure lost in ngspice's interleaved output
+Cause: stdout and stderr of ngspice went to one log, and a "Note: Starting dynamic gmin stepping" line landed in
+the middle of `noise_out_2 = ...`, so the bench could not find that figure (ff_hot seed 8 in the CI run of commit
+c7f52dc). In the same run the latch's trip search on tt seed 11 stopped on ngspice's least time step.
+Fix: stdout and stderr are kept in separate files, figures are read from stdout only, and both are checked for
+errors. A transient that stops on its least time step is run once more with a 0.2 ns step cap (doc/sar_model.md).

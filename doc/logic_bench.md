@@ -94,7 +94,7 @@ controller's own bench (tests/ctrl_tb.sv) has a noiseless comparator and passes 
 
     signoff sim signoff/hibiscus.toml logic --corner tt
 
-prints reset_unknowns and failures. The three runs of tests/model_tb.sv take 0.03 s to 0.08 s each, and the whole
+prints reset_unknowns and failures. In that run (2026-12-25) the three runs of tests/model_tb.sv took 0.03 s to 0.08 s each, and the whole
 command with both compilations takes under a second.
 
 ## Not covered
