@@ -26,7 +26,7 @@ Xdrp dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu vre
 Xdrn dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu vref vcm vdd vss sar_dacdrv
 
 Xvcm vref vcm vss sar_vcm
-Xcmp topp topn vcm cal clkc dout_p dout_n trim5 trim4 trim3 trim2 trim1 trim0 vdd vss sar_comparator
+Xcmp topp topn vcm vref cal clkc dout_p dout_n trim5 trim4 trim3 trim2 trim1 trim0 vdd vss sar_comparator
 
 * Estimated wire loads outside the leaves (until drawn): top-plate routing from the array to the switches and the
 * comparator (about 150 um of Metal4), the reference and vcm nets to both drivers, and the clock net.

@@ -1,5 +1,5 @@
 * sar_preamp: two-stage comparator preamplifier with offset trim and cal shorts (IHP SG13G2)
-.subckt sar_preamp inp inn vcm cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt sar_preamp inp inn vcm vref cal eq outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ---- logic inputs, each through an inverter pair (b = inverted, q = buffered)
 XIc1 calb cal vdd vss sg13g2_inv_1

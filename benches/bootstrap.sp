@@ -35,7 +35,7 @@ Vasn swn topn 0
 * preamp on the plates as in the comparator, cal = 0 and trim code 0, on its own supply so that the
 * power figure stays the switches' own. Its cal switches from vcm are the other off devices on a plate.
 Xvcm vref vcm 0 sar_vcm
-Xpre prp prn vcm 0 pop pon 0 0 0 0 0 0 vddp 0 sar_preamp
+Xpre prp prn vcm vref 0 0 pop pon 0 0 0 0 0 0 vddp 0 sar_preamp
 Vapp prp topp 0
 Vapn prn topn 0
 Xwo1 pop 0 cparasitic c=5f

@@ -51,7 +51,7 @@ Rsn srcn inn 500
 XCtp inp 0 cap_cmim w=56u l=56u
 XCtn inn 0 cap_cmim w=56u l=56u
 
-Xcmp inp inn vcm 0 clk outp outn vdd 0 0 0 0 0 vdd 0 sar_comparator
+Xcmp inp inn vcm vref 0 clk outp outn vdd 0 0 0 0 0 vdd 0 sar_comparator
 Xlp outp 0 cparasitic c=10f
 Xln outn 0 cparasitic c=10f
 

@@ -29,7 +29,7 @@ Bt3 t3 0 V = {vdd}*(abs(v(ci) - 4) < 0.5)
 Bt4 t4 0 V = {vdd}*(abs(v(ci) - 5) < 0.5)
 Bt5 t5 0 V = {vdd}*(abs(v(ci) - 6) < 0.5)
 Vck0 ck0 0 0
-Xpre inp inn vcm cal pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
+Xpre inp inn vcm vref cal 0 pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
 Xw1 pop 0 cparasitic c=5f
 Xw2 pon 0 cparasitic c=5f
 Xlat pop pon ck0 lrp lrn vddl 0 sar_latch

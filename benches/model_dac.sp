@@ -32,7 +32,7 @@ Vinp vinp 0 0.4
 Vinn vinn 0 0.4
 Xswp vinp topp smp vdd 0 sar_bootstrap
 Xswn vinn topn smp vdd 0 sar_bootstrap
-Xpre topp topn vcm 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
+Xpre topp topn vcm vref 0 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
 Xw1 pop 0 cparasitic c=5f
 Xw2 pon 0 cparasitic c=5f
 Xwtp topp 0 cparasitic c=15f

@@ -12,7 +12,7 @@ Vin vin 0 0.4
 Vtop top 0 0.4
 Vtn topn 0 0.4
 Xsw vin top smp vdd 0 sar_bootstrap
-Xpre top topn vcm 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
+Xpre top topn vcm vref 0 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
 
 .control
 set noaskquit

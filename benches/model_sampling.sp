@@ -23,7 +23,7 @@ Rinn vinns vinn 50
 Vsmp smp 0 pulse(0 {vdd} {td} 0.1n 0.1n {3*tper - 0.1n} {4*tper})
 Xswp vinp topp smp vdd 0 sar_bootstrap
 Xswn vinn topn smp vdd 0 sar_bootstrap
-Xpre topp topn vcm 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
+Xpre topp topn vcm vref 0 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
 Xw1 pop 0 cparasitic c=5f
 Xw2 pon 0 cparasitic c=5f
 Xwtp topp 0 cparasitic c=15f

@@ -39,7 +39,7 @@ Rinp vinps vinp 50
 Rinn vinns vinn 50
 Xswp vinp topp smp vdd 0 sar_bootstrap
 Xswn vinn topn smp vdd 0 sar_bootstrap
-Xpre topp topn vcm 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
+Xpre topp topn vcm vref 0 0 pop pon vdd 0 0 0 0 0 vdd 0 sar_preamp
 Xw1 pop 0 cparasitic c=5f
 Xw2 pon 0 cparasitic c=5f
 Xwtp topp 0 cparasitic c=15f

@@ -19,7 +19,7 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xpre inp inn vcm cal pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
+Xpre inp inn vcm vref cal 0 pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
 Xlat pop pon clk outp outn vddl 0 sar_latch
 Xw1 pop 0 cparasitic c=5f
 

@@ -58,7 +58,7 @@ Xck1 clkb1 clk vdd 0 sg13g2_buf_2
 Xck2 clkc clkb1 vdd 0 sg13g2_buf_4
 Xdac topp topn bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn 0 sar_capdac
 Xvcm vref vcm 0 sar_vcm
-Xcmp topp topn vcm cal clkc dout_p dout_n trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 sar_comparator
+Xcmp topp topn vcm vref cal clkc dout_p dout_n trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 sar_comparator
 Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_ctrl
 
