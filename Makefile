@@ -12,7 +12,8 @@ SHELL := /bin/bash
 #   make layout  build/layout/sar_capdac.gds from layout/sar_capdac.py
 #   make crossings  each block's shortest bench at the crossing corners of benches/crossings.toml, and the dc deck
 #                at ff, 1.08 V, 85 C (outside CI; results by hand into doc/crossings.md)
-#   make results doc/results.md from the table that the last `signoff run` left in build/signoff/
+#   make results doc/results.md from the table that the last `signoff run` left in build/signoff/, with its CPU minutes
+#   make cputime the CPU minutes of the last `signoff run`, by bench, from its run folders
 #   make plots   the datasheet's plots in doc/ from the run folders of the last `signoff run` (matplotlib in build/venv)
 
 PYTHON   ?= python3
@@ -24,7 +25,7 @@ RTL      := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 BUILD    := build
 VLFLAGS  := --top-module sar_ctrl_cosim -Wall --x-initial-edge
 
-.PHONY: build sim test capdac cosim model tb lint clean crossings results plots
+.PHONY: build sim test capdac cosim model tb lint clean crossings results plots cputime
 
 build: capdac cosim layout model
 
@@ -91,7 +92,15 @@ test: build
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory cputime || echo "CPU minutes: not measured (the run folders could not be read, see above)"; \
 	exit $$status
+
+# One thread a run, so a run folder's span from its first file to its last is that run's CPU time.
+cputime:
+	@for config in $(CONFIGS); do \
+	  echo "== CPU minutes of signoff run $$config, from its run folders =="; \
+	  $(PYTHON) -m measure.runtime $(BUILD)/signoff/$$(basename $$config .toml) || exit 1; \
+	done
 
 JOBS ?= 8
 CROSSINGS := ff_1v08_hot,ss_1v32_cold,ss_bcs_1v08_cold,ff_wcs_1v32_hot,sf_cold,sf_hot,fs_cold,fs_hot
@@ -106,6 +115,8 @@ crossings: build
 # The results table that signoff leaves for datasheets, with the commit and date of the run that made it.
 results:
 	test -f $(BUILD)/signoff/hibiscus/spec/table.md
+	$(PYTHON) -m measure.runtime $(BUILD)/signoff/hibiscus > $(BUILD)/cpu.hibiscus.md
+	$(PYTHON) -m measure.runtime $(BUILD)/signoff/capdac > $(BUILD)/cpu.capdac.md
 	{ echo "# Results"; echo; \
 	  echo "Written by \`make results\` from the table that \`signoff run signoff/hibiscus.toml\` left (build/signoff/hibiscus/spec/table.md), run on commit"; \
 	  echo "$$(git rev-parse --short HEAD) on $$(date -u -r $(BUILD)/signoff/hibiscus/spec/table.md +%Y-%m-%d). Rows of the transistor benches are from the schematic"; \
@@ -113,7 +124,11 @@ results:
 	  cat $(BUILD)/signoff/hibiscus/spec/table.md; echo; \
 	  echo "## The drawn array"; echo; \
 	  echo "From \`signoff run signoff/capdac.toml\` on the same commit (extracted layout)."; echo; \
-	  cat $(BUILD)/signoff/capdac/spec/table.md; } > doc/results.md
+	  cat $(BUILD)/signoff/capdac/spec/table.md; echo; \
+	  echo "## CPU minutes"; echo; \
+	  echo "Each run's span from its first file to its last in its run folder, one thread a run (\`make cputime\`)."; echo; \
+	  grep -v '^cpu_minutes' $(BUILD)/cpu.hibiscus.md; echo; \
+	  grep -v '^cpu_minutes' $(BUILD)/cpu.capdac.md; } > doc/results.md
 
 plots:
 	test -d $(BUILD)/signoff/hibiscus/spec

@@ -2,7 +2,9 @@
 * Phases: 0-200 ns supply ramp and hold; 200-570 ns track with a 20 uA load on each top plate and
 * the inputs in steps of 0.1 V (Ron); then six 1 us cycles (250 ns track, 750 ns hold) at 1 MS/s with
 * the inputs at 0.775/0.025 V both ways and the top plates moved to 0.4, 0.2, 0 V by their bottom
-* plates. The last two cycles give the hold leakage into a plate at 0 V.
+* plates. Cycles 4 and 5 give the hold leakage into a plate at 0 V. Cycles 6 and 7 repeat them with each
+* input pin moved 0.1 V past its range (-0.1 V and 0.9 V) during the hold, as when the MCU's multiplexer
+* moves to the next channel right after sampling.
 
 * supplies, ramped
 Vdd vdd 0 pwl(0 0 2n {vdd})
@@ -14,7 +16,8 @@ Rref vref_src vref 50
 Vinp vinp_src 0 pwl(0 0 200n 0 240n 0.0 241n 0.1 280n 0.1 281n 0.2 320n 0.2 321n 0.3 360n 0.3
 + 361n 0.4 400n 0.4 401n 0.5 440n 0.5 441n 0.6 480n 0.6 481n 0.7 520n 0.7 521n 0.8 560n 0.8
 + 561n 0.775 1000n 0.775 1001n 0.775 2000n 0.775 2001n 0.025 3000n 0.025 3001n 0.775
-+ 4000n 0.775 4001n 0.025 5000n 0.025 5001n 0.775 6000n 0.775 6001n 0.025)
++ 4000n 0.775 4001n 0.025 5000n 0.025 5001n 0.775 6000n 0.775 6001n 0.025 7000n 0.025 7001n 0.775
++ 7258n 0.775 7260n 0.9 8000n 0.9 8001n 0.025 8258n 0.025 8260n -0.1)
 Binn vinn_src 0 v = 0.8 - v(vinp_src)
 Rinp vinp_src vinp 50
 Rinn vinn_src vinn 50
@@ -24,7 +27,8 @@ Rinn vinn_src vinn 50
 Vsmp smp 0 pwl(0 0 200n 0 200.1n {vdd} 570n {vdd} 570.1n 0 1000n 0 1000.1n {vdd} 1250n {vdd}
 + 1250.1n 0 2000n 0 2000.1n {vdd} 2250n {vdd} 2250.1n 0 3000n 0 3000.1n {vdd} 3250n {vdd}
 + 3250.1n 0 4000n 0 4000.1n {vdd} 4250n {vdd} 4250.1n 0 5000n 0 5000.1n {vdd} 5250n {vdd}
-+ 5250.1n 0 6000n 0 6000.1n {vdd} 6250n {vdd} 6250.1n 0)
++ 5250.1n 0 6000n 0 6000.1n {vdd} 6250n {vdd} 6250.1n 0 7000n 0 7000.1n {vdd} 7250n {vdd}
++ 7250.1n 0 8000n 0 8000.1n {vdd} 8250n {vdd} 8250.1n 0)
 
 * switches, each reaching its plate through a 0 V source that reads its current
 X1 vinp swp smp vdd 0 sar_bootstrap
@@ -53,12 +57,14 @@ Vbp botp 0 pwl(0 {vref} 1255n {vref} 1256n {vref-0.375} 2000n {vref-0.375} 2001n
 + 2255n {vref} 2256n {vref+0.375} 3000n {vref+0.375} 3001n {vref} 3255n {vref}
 + 3256n {vref-0.575} 4000n {vref-0.575} 4001n {vref} 4255n {vref} 4256n {vref+0.175}
 + 5000n {vref+0.175} 5001n {vref} 5255n {vref} 5256n {vref-0.775} 6000n {vref-0.775}
-+ 6001n {vref} 6255n {vref} 6256n {vref-0.025} 7000n {vref-0.025} 7001n {vref})
++ 6001n {vref} 6255n {vref} 6256n {vref-0.025} 7000n {vref-0.025} 7001n {vref} 7255n {vref}
++ 7256n {vref-0.775} 8000n {vref-0.775} 8001n {vref} 8255n {vref} 8256n {vref-0.025} 9000n {vref-0.025})
 Vbn botn 0 pwl(0 {vref} 1255n {vref} 1256n {vref+0.375} 2000n {vref+0.375} 2001n {vref}
 + 2255n {vref} 2256n {vref-0.375} 3000n {vref-0.375} 3001n {vref} 3255n {vref}
 + 3256n {vref+0.175} 4000n {vref+0.175} 4001n {vref} 4255n {vref} 4256n {vref-0.575}
 + 5000n {vref-0.575} 5001n {vref} 5255n {vref} 5256n {vref-0.025} 6000n {vref-0.025}
-+ 6001n {vref} 6255n {vref} 6256n {vref-0.775} 7000n {vref-0.775} 7001n {vref})
++ 6001n {vref} 6255n {vref} 6256n {vref-0.775} 7000n {vref-0.775} 7001n {vref} 7255n {vref}
++ 7256n {vref-0.025} 8000n {vref-0.025} 8001n {vref} 8255n {vref} 8256n {vref-0.775} 9000n {vref-0.775})
 
 * 20 uA drawn from each top plate while Ron is measured
 Iltp topp 0 pwl(0 0 201n 0 202n 20u 565n 20u 566n 0)
@@ -70,7 +76,7 @@ save v(vinp) v(vinn) v(topp) v(topn) v(smp) i(vdd) v(vdd)
 + v(x1.g) v(x1.ctop) v(x1.cbot) v(x1.x) v(x1.n1) v(x1.m) v(x1.m2) v(x1.s1) v(x1.s1d) v(x1.s2)
 + v(x2.g) v(x2.ctop) v(x2.cbot) v(x2.x) v(x2.n1) v(x2.m) v(x2.m2) v(x2.s1) v(x2.s1d) v(x2.s2)
 + i(vasp) i(vasn) i(vapp) i(vapn)
-tran 0.1n 7000n 0 1n
+tran 0.1n 9000n 0 1n
 let t = time
 let vd = v(vdd)
 
@@ -125,11 +131,13 @@ end
 
 * hold leakage into a plate at 0 V (cycles 4 and 5: each plate once beside 0.775 V and once beside
 * 0.025 V at its input), averaged over the same 0.7 us of hold: the switch's share, the preamp's
-* (its cal switch from vcm and the gate of its input transistor) and the plate's own drift
+* (its cal switch from vcm and the gate of its input transistor) and the plate's own drift; cycles 6 and
+* 7 with the pins past their range
 let leak_low_na = 0
 let drift_low_lsb = 0
+let leak_overrange_na = 0
 let k = 4
-while k < 6
+while k < 8
   let t0 = 1000n + k*1000n
   let w = (t ge (t0 + 268n)) * (t le (t0 + 968n))
   let w1 = (t ge (t0 + 268n)) * (t le (t0 + 270n))
@@ -143,16 +151,21 @@ while k < 6
   let dp = (mean(v(topp) * w2) / mean(w2) - mean(v(topp) * w1) / mean(w1)) / lsb
   let dn = (mean(v(topn) * w2) / mean(w2) - mean(v(topn) * w1) / mean(w1)) / lsb
   echo "cycle $&k leakage into topp: switch $&isp nA, preamp $&ipp nA, drift $&dp LSB; topn: switch $&isn nA, preamp $&ipn nA, drift $&dn LSB"
-  let leak_low_na = max(leak_low_na, max(lp, ln))
-  let drift_low_lsb = max(drift_low_lsb, max(abs(dp), abs(dn)))
+  if k < 6
+    let leak_low_na = max(leak_low_na, max(lp, ln))
+    let drift_low_lsb = max(drift_low_lsb, max(abs(dp), abs(dn)))
+  else
+    let leak_overrange_na = max(leak_overrange_na, max(lp, ln))
+  end
   let k = k + 1
 end
 
 * largest voltage across gate-source, gate-drain, drain-source of every MOS and across the
-* capacitors (cb, cbot and x to vss), kit cells at their pins, for the sampling switch on either side;
-* voltages to the bulk are printed apart as vmax_substrate_v
+* capacitors (cb, cbot and x to vss), kit cells at their pins, for the sampling switch on either side,
+* while the pins are within their range (to 7 us); voltages to the bulk are printed apart as vmax_substrate_v
 let vmax_dev_v = 0
 let vmax_bulk_v = 0
+let wst = t lt 7000n
 let k = 1
 while k < 3
   if k = 1
@@ -185,53 +198,53 @@ while k < 3
     let s2 = v(x2.s2)
     let s1d = v(x2.s1d)
   end
-  let a = vecmax(abs(vi - g)) 
-  let a = max(a, vecmax(abs(vo - g)))
-  let a = max(a, vecmax(abs(vi - vo)))
-  let a = max(a, vecmax(abs(ct - cb)))
-  let a = max(a, vecmax(abs(ct - g)))
-  let a = max(a, vecmax(abs(g - vd)))
-  let a = max(a, vecmax(abs(ct - vd)))
-  let a = max(a, vecmax(abs(cb - s1)))
-  let a = max(a, vecmax(abs(cb)))
-  let a = max(a, vecmax(abs(s1)))
-  let a = max(a, vecmax(abs(vi - cb)))
-  let a = max(a, vecmax(abs(g - cb)))
-  let a = max(a, vecmax(abs(g - x)))
-  let a = max(a, vecmax(abs(g - n1)))
-  let a = max(a, vecmax(abs(x - n1)))
-  let a = max(a, vecmax(abs(ct - n1)))
-  let a = max(a, vecmax(abs(cb - n1)))
-  let a = max(a, vecmax(abs(vd - n1)))
-  let a = max(a, vecmax(abs(x - ct)))
-  let a = max(a, vecmax(abs(x - s2)))
-  let a = max(a, vecmax(abs(x - vd)))
-  let a = max(a, vecmax(abs(x)))
-  let a = max(a, vecmax(abs(s2 - g)))
-  let a = max(a, vecmax(abs(s2 - vd)))
-  let a = max(a, vecmax(abs(x - cb)))
-  let a = max(a, vecmax(abs(s2 - cb)))
-  let a = max(a, vecmax(abs(g - m)))
-  let a = max(a, vecmax(abs(ct - m)))
-  let a = max(a, vecmax(abs(vd - m)))
-  let a = max(a, vecmax(abs(m - m2)))
-  let a = max(a, vecmax(abs(vd - m2)))
-  let a = max(a, vecmax(abs(m2 - s1)))
-  let a = max(a, vecmax(abs(m2)))
+  let a = vecmax(wst*abs(vi - g)) 
+  let a = max(a, vecmax(wst*abs(vo - g)))
+  let a = max(a, vecmax(wst*abs(vi - vo)))
+  let a = max(a, vecmax(wst*abs(ct - cb)))
+  let a = max(a, vecmax(wst*abs(ct - g)))
+  let a = max(a, vecmax(wst*abs(g - vd)))
+  let a = max(a, vecmax(wst*abs(ct - vd)))
+  let a = max(a, vecmax(wst*abs(cb - s1)))
+  let a = max(a, vecmax(wst*abs(cb)))
+  let a = max(a, vecmax(wst*abs(s1)))
+  let a = max(a, vecmax(wst*abs(vi - cb)))
+  let a = max(a, vecmax(wst*abs(g - cb)))
+  let a = max(a, vecmax(wst*abs(g - x)))
+  let a = max(a, vecmax(wst*abs(g - n1)))
+  let a = max(a, vecmax(wst*abs(x - n1)))
+  let a = max(a, vecmax(wst*abs(ct - n1)))
+  let a = max(a, vecmax(wst*abs(cb - n1)))
+  let a = max(a, vecmax(wst*abs(vd - n1)))
+  let a = max(a, vecmax(wst*abs(x - ct)))
+  let a = max(a, vecmax(wst*abs(x - s2)))
+  let a = max(a, vecmax(wst*abs(x - vd)))
+  let a = max(a, vecmax(wst*abs(x)))
+  let a = max(a, vecmax(wst*abs(s2 - g)))
+  let a = max(a, vecmax(wst*abs(s2 - vd)))
+  let a = max(a, vecmax(wst*abs(x - cb)))
+  let a = max(a, vecmax(wst*abs(s2 - cb)))
+  let a = max(a, vecmax(wst*abs(g - m)))
+  let a = max(a, vecmax(wst*abs(ct - m)))
+  let a = max(a, vecmax(wst*abs(vd - m)))
+  let a = max(a, vecmax(wst*abs(m - m2)))
+  let a = max(a, vecmax(wst*abs(vd - m2)))
+  let a = max(a, vecmax(wst*abs(m2 - s1)))
+  let a = max(a, vecmax(wst*abs(m2)))
 * the input gates: smp -> s1 (inverter), s1 -> s1d (kit delay cell), s1 and s1d -> s2 (kit NAND)
-  let a = max(a, vecmax(abs(vd - s1)))
-  let a = max(a, vecmax(abs(s2)))
-  let a = max(a, vecmax(abs(s1 - s2)))
-  let a = max(a, vecmax(abs(s1d - s2)))
-  let a = max(a, vecmax(abs(vd - s1d)))
-  let a = max(a, vecmax(abs(s1d)))
-  let a = max(a, vecmax(abs(sm - s1)))
-  let a = max(a, vecmax(abs(sm)))
-  let a = max(a, vecmax(abs(vd - sm)))
+  let a = max(a, vecmax(wst*abs(vd - s1)))
+  let a = max(a, vecmax(wst*abs(s2)))
+  let a = max(a, vecmax(wst*abs(s1 - s2)))
+  let a = max(a, vecmax(wst*abs(s1d - s2)))
+  let a = max(a, vecmax(wst*abs(vd - s1d)))
+  let a = max(a, vecmax(wst*abs(s1d)))
+  let a = max(a, vecmax(wst*abs(sm - s1)))
+  let a = max(a, vecmax(wst*abs(sm)))
+  let a = max(a, vecmax(wst*abs(vd - sm)))
   echo "switch $&k: largest gate, drain-source or capacitor voltage $&a V"
   let vmax_dev_v = max(vmax_dev_v, a)
 * to the substrate (NMOS bulk): g and ctop are the nodes above vdd; ctop's n-well and MS's gate
-  let b = max(vecmax(abs(g)), vecmax(abs(ct)))
+  let b = max(vecmax(wst*abs(g)), vecmax(wst*abs(ct)))
   let vmax_bulk_v = max(vmax_bulk_v, b)
   let k = k + 1
 end
@@ -250,6 +263,7 @@ echo "droop_max_lsb = $&droop_max_lsb"
 echo "pedestal_max_lsb = $&ped_max_lsb"
 echo "leak_low_na = $&leak_low_na"
 echo "drift_low_lsb = $&drift_low_lsb"
+echo "leak_overrange_na = $&leak_overrange_na"
 echo "vmax_dev_v = $&vmax_dev_v"
 echo "stress_ratio = $&stress_ratio"
 echo "vmax_substrate_v = $&vmax_bulk_v"

@@ -4,7 +4,8 @@ model_comparator: the preamp's trips, gains and noise for the real-number model
 * 0 V with cal = 0, g = 5 is vcm with cal = 1, and c = 0..6 is trim code 0, 1, 2, 4, 8, 16, 32. The sweep goes to
 * model_comparator_dc.txt, where the model bench interpolates each trip (outp = outn) and its gain. .noise
 * gives the preamp's output noise at each common mode with trim code 32, which the bench refers to the input over
-* the DC gain there, an estimate from .noise. The latch, held in reset, is the load.
+* the DC gain there, an estimate from .noise. The latch, held in reset, is the load. The reference pin's voltage,
+* after the 50 ohm source and the loads on it, is the model's vref.
 VDDP vddp 0 {vdd}
 VDDL vddl 0 {vdd}
 VREF vrefs 0 {vref}
@@ -40,6 +41,8 @@ set noaskquit
 op
 let x = v(vcm)
 echo "vcm_v = $&x"
+let x = v(vref)
+echo "vref_v = $&x"
 dc vvd -0.04 0.04 0.004 vsel 0 41 1
 let vo = v(pop) - v(pon)
 wrdata model_comparator_dc.txt vo

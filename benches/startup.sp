@@ -2,9 +2,11 @@ startup: calibration of the comparator, then its trip searched at five input com
 * The comparator, the whole array as its input load (bottom plates driven by the bench, standing in for the drivers),
 * sar_vcm fed from the reference through 50 ohm, the kit clock buffers and the controller in d_cosim.
 * After ready the bench runs its own binary search of the trip on the top plates: at each falling edge it moves the
-* top-plate difference against the decision just held, by a step that halves every cycle (10 decisions, last step
-* under 8 uV). It searches at common mode 0.4 V, then moves both bottom plates together to 0.2, 0.1, 0.05 and 0 V and
-* searches again from the last trip.
+* top-plate difference against the decision just held, by a step that halves every cycle. At common mode 0.4 V it
+* starts at the trim's residual with a 1 mV step (7 decisions, reach +-2 mV, last step 16 uV). Then it moves both
+* bottom plates together to 0.2, 0.1, 0.05 and 0 V and searches each from the last trip with a 0.5 mV step (6
+* decisions, reach +-1 mV, last step 16 uV). Both reaches are twice the limits they serve, so a trip past a limit
+* still reads past it.
 
 .include ../analog/sar_comparator.spice
 .include ../rtl/sar_ctrl.spice
@@ -16,10 +18,9 @@ startup: calibration of the comparator, then its trip searched at five input com
 .param tck = {1/14e6}
 .param t0 = 20n
 .param trel = {t0 + 30*tck + tck/4}
-* first search decision at rising edge 86, one segment of 12 cycles a common mode
+* first search decision at rising edge 86; a segment a common mode: its decisions, then the move and a settling cycle
 .param ts0 = {t0 + 86*tck}
-.param nseg = 12
-.param tstop = {ts0 + (4*nseg + 10)*tck + 5n}
+.param tstop = {ts0 + 40*tck}
 * top-plate share of a bottom-plate move (Cp about 1.5 %)
 .param ashare = 0.985
 
@@ -34,18 +35,19 @@ Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 Rrst rsts rst_n 50
 
-* trip search: one step a cycle in the low phase, against the held decision
+* trip search: one step a cycle in the low phase, against the held decision. Cycle c of the search: segment 0 is
+* c = 0..8, segment j = 1..4 is c = 9 + 8 (j - 1) .. 8 + 8 j
 Vwin win 0 PULSE(0 1 {ts0 + tck/2 + 3n} 0.1n 0.1n 9.9n {tck})
-Bstep stp 0 V = (time > {ts0}) * (floor((time - {ts0})/{tck}) < {5*nseg})
-+ * ((floor((time - {ts0})/{tck}) - {nseg}*floor(floor((time - {ts0})/{tck})/{nseg})) < 10)
-+ * (time < {ts0 + nseg*tck} ? 4e-3 : 2e-3)
-+ * pow(0.5, floor((time - {ts0})/{tck}) - {nseg}*floor(floor((time - {ts0})/{tck})/{nseg}))
+Bcyc cyc 0 V = (time > {ts0}) ? floor((time - {ts0})/{tck}) : -1
+Bidx idx 0 V = v(cyc) - 9 - 8*floor((v(cyc) - 9)/8 + 1e-6)
+Bstep stp 0 V = (v(cyc) > -0.5) * (v(cyc) < 40.5) * ((v(cyc) < 6.5) * 1e-3 * pow(0.5, max(v(cyc), 0))
++ + (v(cyc) > 8.5) * (v(idx) < 5.5) * 0.5e-3 * pow(0.5, max(v(idx), 0)))
 Bsearch 0 srch I = v(win) * v(stp) * (v(dout_p) > {vdd/2} ? -1 : 1) / 10n
 Csearch srch 0 1
 Rsearch srch 0 1e12
 
-* common-mode steps of the bottom plates, in the low phase of cycle 10 of each segment
-.func tm(j) {ts0 + (j*nseg + 10)*tck + tck/2 + 2n}
+* common-mode steps of the bottom plates, in the low phase of the cycle after each segment's last decision
+.func tm(j) {ts0 + (j*8 + 7)*tck + tck/2 + 2n}
 Vcms cms 0 PWL(0 0 {tm(0)} 0 {tm(0) + 20n} {0.2/ashare} {tm(1)} {0.2/ashare} {tm(1) + 20n} {0.3/ashare}
 + {tm(2)} {0.3/ashare} {tm(2) + 20n} {0.35/ashare} {tm(3)} {0.35/ashare} {tm(3) + 20n} {0.4/ashare})
 Bbp bps 0 V = v(vrefs) - v(cms) + v(srch)/(2*{ashare})
@@ -74,8 +76,7 @@ let tck = 1/14e6
 let t0 = 20n
 let trel = t0 + 30*tck + tck/4
 let ts0 = t0 + 86*tck
-let nseg = 12
-let tstop = ts0 + (4*nseg + 10)*tck + 5n
+let tstop = ts0 + 40*tck
 tran 0.5n $&tstop
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
@@ -100,7 +101,7 @@ let trip = vector(5)
 let cmv = vector(5)
 let j = 0
 while j < 5
-  let tq = ts0 + (j*nseg + 10)*tck - 2n
+  let tq = ts0 + (j*8 + 7)*tck - 2n
   meas tran vtp find v(topp) at=$&tq
   meas tran vtn find v(topn) at=$&tq
   let trip[j] = (vtp - vtn)*1000

@@ -228,7 +228,7 @@ def characterise(workdir):
     sampling = run_deck("model_sampling", workdir, header)
     leakage = run_deck("model_leakage", workdir, header)
 
-    lines = [("vref", 0, float(env("SIGNOFF_VREF"))),
+    lines = [("vref", 0, need(comparator, "vref_v", "model_comparator")),
              ("vcm", 0, need(comparator, "vcm_v", "model_comparator")),
              ("temp", 0, float(env("SIGNOFF_TEMP")))]
     for side in "pn":

@@ -1,42 +1,8 @@
 // sar_ctrl: successive-approximation controller of hibiscus-sar (10 bit, 1 MS/s, 14 MHz clock).
-//
-// Every flop is clocked on the FALLING edge of clk, so every output changes only on a falling edge
-// (or at once when rst_n falls). clk is the comparator clock taken after the same kit buffers that
-// clock the comparator: high = comparator evaluates, low = comparator resets. The decision taken at
-// a falling edge is dout_p as held by the comparator's SR latch (1: p top plate above n); dout_n is
-// its complement and is not used by the logic.
-//
-// Outputs: dp[k]/dn[k] = 1 puts the bottom plate of weight 2^k of side p/n at ground (0: vref);
-// dpu/dnu = 1 moves that side's last unit from vref to vcm; smp = 1 tracks (sampling switches on);
-// cal = 1 shorts both top plates to vcm; trim[5:0] is the comparator's offset trim word.
-//
-// Reset (rst_n = 0, asynchronous assert): cal = 1, smp = 0, dp = dn = dpu = dnu = 0 (bottom plates
-// at vref), trim = 0, ready = 0, valid = 0, data = 0. Release passes a two-flop synchroniser.
-//
-// Start-up timing, counted in falling edges F1, F2, ... after rst_n rises:
-//   F1, F2      synchroniser (the state machine leaves reset after F2)
-//   F3..F18     wait 16 cycles with cal = 1 (the cal switches settle the top plates)
-//   F18         trim[5] = 1
-//   F19         decision discarded (trim settling)
-//   F20..F24    five decisions; at F24 trim[5] kept if at least three were 1, and trim[4] = 1
-//   ...         6 cycles a bit: trim[4] decided at F30, [3] F36, [2] F42, [1] F48, [0] F54
-//   F54         ready = 1 (held until reset), cal = 0, smp = 1: the first conversion tracks.
-//   ready rises 54 cycles after release (limit 80).
-//
-// Conversion frame, 14 cycles, back to back. Cycle k runs from rising edge Rk to R(k+1); the
-// comparator evaluates in its high half and its decision is taken at its falling edge Fk.
-//   F13 (prev)  data[9:0] = {D9..D0}, valid = 1, smp = 1, every bottom plate back to vref
-//   F0          valid = 0
-//   F1          (tracking)
-//   F2          smp = 0: top plates hold (tracking F13..F2 = 3 T)
-//   F3          D9 taken; dp7 = 1 if D9 = 1 else dn7 = 1       (weight 128 on the higher side to ground)
-//   F4..F10     D8..D2 taken; dp6/dn6 .. dp0/dn0 likewise      (weights 64 .. 1)
-//   F11         D1 taken; dpu = 1 if D1 = 1 else dnu = 1       (last unit vref -> vcm)
-//   F12         D0 taken (nothing moves)
-//   F13         as above: result out, valid for one cycle, tracking again
-// Each DAC move happens at the falling edge, while the comparator resets; the comparator evaluates
-// the settled DAC in the next high half. Code = 512 + vin / LSB: D9 = 1 for vinp > vinn.
-// A reset asserted mid-conversion returns at once to the reset state and calibrates again.
+// After reset it holds the comparator's inputs at vcm, searches the 6-bit offset trim word by a majority of five
+// decisions a bit and raises ready; then it converts back to back, one 14-cycle frame a result. Every flop runs
+// on the falling edge of the comparator's own clock, so the DAC moves only while the comparator resets.
+// The frame and start-up tables are in doc/sar_ctrl.md.
 
 `timescale 1ns / 1ps
 

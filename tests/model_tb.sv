@@ -8,6 +8,7 @@ module model_tb;
   localparam real LSB = 1.5625e-3;          // V
   localparam int  READY_EDGES = 54;
   localparam int  FRAME = 14;
+  localparam int  TRACK_EDGES = 3;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -54,6 +55,7 @@ module model_tb;
 
   // ---- frame monitor, sampled just after every falling edge while converting ----
   int valid_long = 0, frame_wrong = 0, data_moved = 0, unknown = 0, frames = 0;
+  int track_wrong = 0, hold_wrong = 0, track_edges = 0, hold_edges = 0;
   int edges_since = -1;
   bit valid_seen = 1'b0;
   logic [9:0] data_seen;
@@ -63,7 +65,19 @@ module model_tb;
     if (rst_n !== 1'b1 || ready !== 1'b1) begin
       edges_since = -1;
       valid_seen = 1'b0;
+      track_edges = 0;
+      hold_edges = 0;
     end else begin
+      // track 3 cycles, hold 11: a shorter track leaves the top plates short of the input
+      if (adc.ctrl.smp === 1'b1) begin
+        if (hold_edges != 0 && hold_edges != FRAME - TRACK_EDGES) hold_wrong++;
+        hold_edges = 0;
+        track_edges++;
+      end else begin
+        if (track_edges != 0 && track_edges != TRACK_EDGES) track_wrong++;
+        track_edges = 0;
+        hold_edges++;
+      end
       edges_since = (edges_since < 0) ? 0 : edges_since + 1;
       rose = valid && !valid_seen;
       if (valid && valid_seen) valid_long++;
@@ -265,6 +279,10 @@ module model_tb;
     if (data_moved != 0) fail($sformatf("data changed without a new valid %0d times", data_moved));
     if (unknown != 0) fail($sformatf("unknown output bits at %0d falling edges while converting", unknown));
     if (ready_dropped != 0) fail($sformatf("ready fell without a reset %0d times", ready_dropped));
+    if (track_wrong != 0)
+      fail($sformatf("smp high for other than %0d cycles %0d times", TRACK_EDGES, track_wrong));
+    if (hold_wrong != 0)
+      fail($sformatf("smp low for other than %0d cycles %0d times", FRAME - TRACK_EDGES, hold_wrong));
     if (frames < 10) fail($sformatf("only %0d frames converted", frames));
 
     $display("%0s: %0d frames, trim %0d expected at start-up", run_name, frames, trim_expected);
