@@ -1,9 +1,11 @@
-"""The model and agree benches: block simulations at the run's corner and seed, then the real-number model.
+"""The command benches: block simulations at the run's corner and seed, then the real-number model.
 
 `python3 -m model.bench model` prints model.dnl_lsb, inl_lsb, sndr_db and the offset change with common mode;
 `python3 -m model.bench agree` runs the dc deck on transistors and the model on the same eight inputs, noise off,
-and prints code_diff_lsb. Both run inside a signoff command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-$SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit code 1.
+and prints code_diff_lsb; `python3 -m model.bench trim_temp` trims the comparator at one end of the temperature
+range and reads it at the other, both ways. They run inside a signoff command bench: $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
+code 1.
 """
 
 import math
@@ -80,7 +82,7 @@ def run_deck(name, workdir, header, params=None):
     sometimes need near a latch's metastable decision; any other failure, or a second one, stops the bench.
     """
     source = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    body = source[1:]
+    body = [line.replace(".include ../analog/", f".include {ROOT}/analog/") for line in source[1:]]
     for key, value in (params or {}).items():
         pattern = re.compile(rf"^\.param {key} = \S+$")
         hits = [k for k, line in enumerate(body) if pattern.match(line)]
@@ -357,13 +359,39 @@ def agree_bench(workdir):
     print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(transistor, modelled)):.4g}")
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; the first of equal ones."""
+    if not values:
+        raise BenchError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def trim_temp_figures(values):
+    """Both ways' trim codes and residuals, and the worse residual with its sign."""
+    out = {}
+    for way, name in enumerate(("cold_to_hot", "hot_to_cold")):
+        out[f"trim_code_{name}"] = need(values, f"trim_code_{way}", "trim_temp")
+        out[f"residual_{name}_mv"] = need(values, f"residual_{way}_mv", "trim_temp")
+    out["residual_temp_mv"] = worst_signed([out["residual_cold_to_hot_mv"], out["residual_hot_to_cold_mv"]])
+    return out
+
+
+def trim_temp_bench(workdir):
+    """The comparator trimmed at -40 C and read at 85 C, and the other way round, at the corner's process and supply."""
+    for name, value in trim_temp_figures(run_deck("trim_temp", workdir, env("SIGNOFF_HEADER"))).items():
+        print(f"{name} = {value:.6g}")
+
+
+BENCHES = {"model": model_bench, "agree": agree_bench, "trim_temp": trim_temp_bench}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "agree"):
-        print("usage: python3 -m model.bench model|agree", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m model.bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     workdir = Path(env("SIGNOFF_DIR"))
     try:
-        (model_bench if argv[1] == "model" else agree_bench)(workdir)
+        BENCHES[argv[1]](workdir)
     except (BenchError, density.MeasureError if hasattr(density, "MeasureError") else BenchError) as error:
         print(f"{argv[1]} bench: {error}", file=sys.stderr)
         return 1

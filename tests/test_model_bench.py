@@ -177,3 +177,19 @@ def test_fatal_lines_of_ngspice():
     assert bench.fatal("doAnalyses: TRAN:  Timestep too small")
     assert not bench.fatal("Note: Starting dynamic gmin stepping")
     assert not bench.fatal("noise_0 = 2.5e-4")
+
+
+def test_trim_temp_picks_the_worse_residual_with_its_sign_either_way():
+    for a, b, worst in ((0.3, -0.8, -0.8), (-0.8, 0.3, -0.8), (0.9, -0.2, 0.9), (-0.2, 0.9, 0.9)):
+        values = {"trim_code_0": 33, "residual_0_mv": a, "trim_code_1": 35, "residual_1_mv": b}
+        out = bench.trim_temp_figures(values)
+        assert out["residual_temp_mv"] == worst
+        assert out["residual_cold_to_hot_mv"] == a and out["residual_hot_to_cold_mv"] == b
+        assert out["trim_code_cold_to_hot"] == 33 and out["trim_code_hot_to_cold"] == 35
+
+
+def test_trim_temp_missing_residual_fails():
+    with pytest.raises(bench.BenchError):
+        bench.trim_temp_figures({"trim_code_0": 33, "residual_0_mv": 0.1, "trim_code_1": 35})
+    with pytest.raises(bench.BenchError):
+        bench.worst_signed([])
