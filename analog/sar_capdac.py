@@ -3,7 +3,9 @@
 
 UNIT_UM = 3.5          # 3.5 x 3.5 um cap_cmim: about 19 fF, kit mismatch sigma about 0.29 % (architecture)
 WEIGHTS = [128, 64, 32, 16, 8, 4, 2, 1]   # bit 7 .. bit 0, then one unit capacitor switched to vcm
-DUMMIES = 18 * 18 - 256   # ring of the 18 x 18 drawn grid around each side's 16 x 16 units
+ACTIVE = 16            # a side's units drawn as 16 x 16 (256 units)
+GRID = 18              # and a ring of dummies around them (the layout script draws the same grid)
+DUMMIES = GRID * GRID - ACTIVE * ACTIVE
 
 
 def side(name, top, bottoms):

@@ -1,7 +1,7 @@
 model_sampling: the sampling network's error against input and slope, and the hold leakage, for the real-number model
 * Both bootstrapped switches on the extracted array (bottom plates at the 50 ohm reference, as the drivers hold them
 * while tracking), the preamp on the top plates, wire loads as in sar_adc. The inputs are the near-Nyquist sine of
-* the SNDR test (496.8 kHz, -0.5 dBFS, 0.4 V common mode) from 50 ohm sources. The switches track for 3 periods of
+* the SNDR test from 50 ohm sources, about 0.4 V (the model bench passes its fin and amp). The switches track for 3 periods of
 * the 14 MHz clock and hold for 1, ten times after a first hold that charges the bootstrap capacitors, so that
 * the samples fall at spread phases of the sine. Each held
 * value, 20 ns after the switch opens, against the source voltage at the falling edge of smp, is one sample's error;

@@ -6,8 +6,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "analog"))
+from sar_capdac import ACTIVE, GRID, UNIT_UM  # noqa: E402  the netlist's unit and grid
+
 PITCH = 5.2            # unit pitch; Metal5 plates 4.7 um, so 0.5 um apart
-GRID = 18              # 16 x 16 active units and a ring of dummies
 SIDE_GAP = 1.0         # extra space between the p and n arrays
 TRACK_WIDTH = 0.3      # Metal4 bottom-plate tracks, nine under each column
 TRACK_PITCH = 0.52
@@ -45,8 +47,8 @@ QUADRANT = [
 def centroid_map():
     """Bit name for each active (row, col) of one 16 x 16 side."""
     grid = {}
-    for row in range(16):
-        for col in range(16):
+    for row in range(ACTIVE):
+        for col in range(ACTIVE):
             i = row if row < 8 else 15 - row
             j = col if col < 8 else 15 - col
             grid[row, col] = QUADRANT[i][j]
@@ -61,7 +63,7 @@ def unit_cell(layout):
     sys.path += [base, os.path.join(base, "pycell4klayout-api/source/python")]
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-    pcell = layout.create_cell("cmim", "SG13_dev", {"w": "3.5u", "l": "3.5u"})
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": f"{UNIT_UM}u", "l": f"{UNIT_UM}u"})
     unit = layout.create_cell("capdac_unit")
     unit.copy_tree(pcell)
     pcell.delete()
@@ -107,7 +109,7 @@ def draw_side(drawing, unit, x0, prefix, grid, label_left):
         if col + 1 < GRID and (row, col + 1) in ring:
             drawing.box("Metal5", x + 4.1, y - 0.6, x + PITCH - 0.6, y + 4.1)
             drawing.box("TopMetal1", x + STRIP[1], y + STRIP[0], x + PITCH + STRIP[0], y + STRIP[1])
-            drawing.via("TopVia1", x + 3.5 + (PITCH - 3.5) / 2, y + 1.75, 0.42)
+            drawing.via("TopVia1", x + UNIT_UM + (PITCH - UNIT_UM) / 2, y + UNIT_UM / 2, 0.42)
         if row + 1 < GRID and (row + 1, col) in ring:
             drawing.box("Metal5", x - 0.6, y + 4.1, x + 4.1, y + PITCH - 0.6)
             drawing.box("TopMetal1", x + STRIP[0], y + STRIP[1], x + STRIP[1], y + PITCH + STRIP[0])
@@ -115,11 +117,11 @@ def draw_side(drawing, unit, x0, prefix, grid, label_left):
     # top plates: a TopMetal1 strip a row, joined by a TopMetal2 spine up the middle
     x_first, _ = at(0, 1)
     x_last, _ = at(0, GRID - 2)
-    spine = x0 + (GRID / 2 - 0.5) * PITCH + 1.75
+    spine = x0 + (GRID / 2 - 0.5) * PITCH + UNIT_UM / 2
     for row in range(1, GRID - 1):
         _, y = at(row, 0)
-        drawing.box("TopMetal1", x_first - STRIP_END, y + STRIP[0], x_last + 3.5 + STRIP_END, y + STRIP[1])
-        drawing.via("TopVia2", spine, y + 1.75, 0.9)
+        drawing.box("TopMetal1", x_first - STRIP_END, y + STRIP[0], x_last + UNIT_UM + STRIP_END, y + STRIP[1])
+        drawing.via("TopVia2", spine, y + UNIT_UM / 2, 0.9)
     _, y_top = at(GRID - 1, 0)
     half = (STRIP[1] - STRIP[0]) / 2
     drawing.box("TopMetal2", spine - half, PITCH + STRIP[0], spine + half, y_top + PITCH + 3.0)

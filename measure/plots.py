@@ -6,7 +6,6 @@ doc/model_spectrum.png and doc/offset_seeds.png. Needs matplotlib, which `make p
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,21 +15,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from measure import density, spectrum  # noqa: E402
+from measure import figures as figure_lines  # noqa: E402
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
-_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def figures(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = _VALUE.match(line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return found
+    return figure_lines.read(Path(path).read_text(), path)
 
 
 def codes(path):

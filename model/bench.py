@@ -17,6 +17,7 @@ from pathlib import Path
 
 from measure import codes as codes_measure
 from measure import density, spectrum
+from measure import figures as figure_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -25,10 +26,13 @@ CM_GRID = (0.4, 0.2, 0.1, 0.05, 0.0)
 TRIM_BITS = (1, 2, 4, 8, 16, 32)
 LATCH_SEED_OFFSET = 7919          # the latch deck draws its mismatch apart from the preamp deck's
 RAMP_CONVERSIONS = 22000          # about 21 hits a code: DNL to 0.05 LSB
+SAMPLE_RATE = 1e6
+FULL_SCALE = 0.8                  # V, differential peak
 SINE_POINTS = 4096
-SINE_CYCLES = 2035                # 496.8 kHz at 1 MS/s
-SINE_AMPLITUDE = 0.37758          # V a side, -0.5 dBFS
-SINE_HZ = 496.8e3
+SINE_CYCLES = 2035                # coherent with SINE_POINTS: 496.8 kHz at 1 MS/s
+SINE_DBFS = -0.5
+SINE_HZ = SINE_CYCLES / SINE_POINTS * SAMPLE_RATE
+SINE_AMPLITUDE = FULL_SCALE * 10 ** (SINE_DBFS / 20) / 2      # V a side
 
 # ngspice lines that void a run although it may still exit 0
 FATAL_START = ("Error", "error:")
@@ -38,7 +42,6 @@ FATAL_ANYWHERE = ("Simulation interrupted", "no such vector", "failed to load", 
 
 def fatal(line):
     return line.startswith(FATAL_START) or any(word in line for word in FATAL_ANYWHERE)
-_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -54,19 +57,10 @@ def env(name):
 
 def figures(text, deck):
     """{name: value} of the `name = number` lines a deck printed; a garbled number fails."""
-    found = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"{deck}: {match[1]} is not a number: {match[2]!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{deck}: {match[1]} is not finite")
-        found[match[1]] = value
-    return found
+    try:
+        return figure_lines.read(text, deck)
+    except figure_lines.FigureError as error:
+        raise BenchError(str(error)) from None
 
 
 def need(values, name, deck):
@@ -227,7 +221,7 @@ def characterise(workdir):
     latch_noise = run_deck("model_latch_noise", workdir, nominal_header(workdir), {"lcm": out_cm})
     dac = run_deck("model_dac", workdir, header)
     settling = run_deck("model_settling", workdir, header)
-    sampling = run_deck("model_sampling", workdir, header)
+    sampling = run_deck("model_sampling", workdir, header, {"fin": SINE_HZ, "amp": SINE_AMPLITUDE})
     leakage = run_deck("model_leakage", workdir, header)
 
     lines = [("vref", 0, need(comparator, "vref_v", "model_comparator")),
@@ -273,6 +267,8 @@ def run_model(workdir, params, stimulus, conversions, noise=True):
     seed = os.environ.get("SIGNOFF_SEED") or "1"
     command = [str(MODEL_BINARY), f"+model_params={params}", f"+model_seed={seed}", f"+stimulus={stimulus}",
                f"+conversions={conversions}", f"+codes={out}"]
+    if stimulus == "sine":
+        command += [f"+sine_cycles={SINE_CYCLES}", f"+sine_dbfs={SINE_DBFS}"]
     if not noise:
         command.append("+model_noise_off")
     log = workdir / f"model_{stimulus}.log"

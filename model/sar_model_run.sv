@@ -1,5 +1,6 @@
 // sar_model_run: drives sar_adc_model for the model bench and writes each code to +codes=FILE.
-// +stimulus=ramp, sine or dc selects the input; +conversions=N the number of codes kept.
+// +stimulus=ramp, sine or dc selects the input; +conversions=N the number of codes kept. The sine's cycles in
+// those N conversions and its level come from the model bench (+sine_cycles=K, +sine_dbfs=X).
 
 `timescale 1ns / 1fs
 
@@ -8,7 +9,6 @@ module sar_model_run;
   localparam real PERIOD = 1000.0 / 14.0;     // ns, 14 MHz
   localparam real FRAME = 14 * PERIOD;        // ns a conversion
   localparam real FULL_SCALE = 0.8;           // V, differential peak
-  localparam int  SINE_CYCLES = 2035;         // coherent with 4096 points: 496.8 kHz at 1 MS/s
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -26,12 +26,14 @@ module sar_model_run;
   integer conversions = 4096, fd, kept = 0;
   real vdc [0:7];
   real t_first = 0.0;
+  integer sine_cycles = 0;
+  real sine_dbfs = 0.0;
 
   function automatic real diff_input(input int k, input real t);
     case (mode)
       RAMP: return -0.81 + 1.62 * (k + 0.5) / conversions;
-      SINE: return FULL_SCALE * 10.0 ** (-0.5 / 20.0)
-                     * $sin(6.283185307179586 * SINE_CYCLES / (4096.0 * FRAME) * (t - t_first));
+      SINE: return FULL_SCALE * 10.0 ** (sine_dbfs / 20.0)
+                     * $sin(6.283185307179586 * sine_cycles / (conversions * FRAME) * (t - t_first));
       default: return vdc[k % 8];
     endcase
   endfunction
@@ -41,7 +43,11 @@ module sar_model_run;
     if ($value$plusargs("codes=%s", path)) ;
     if ($value$plusargs("conversions=%d", conversions)) ;
     if (stimulus == "ramp") mode = RAMP;
-    else if (stimulus == "sine") mode = SINE;
+    else if (stimulus == "sine") begin
+      mode = SINE;
+      if (!$value$plusargs("sine_cycles=%d", sine_cycles) || !$value$plusargs("sine_dbfs=%f", sine_dbfs))
+        $fatal(1, "sar_model_run: a sine needs +sine_cycles and +sine_dbfs");
+    end
     else if (stimulus == "dc") mode = DC;
     else $fatal(1, "sar_model_run: unknown stimulus %0s", stimulus);
     for (int k = 0; k < 8; k++) vdc[k] = -0.75 + k * 1.5 / 7;

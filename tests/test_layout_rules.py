@@ -7,6 +7,8 @@ import sys
 import klayout.db as db
 import pytest
 
+from measure import figures as figure_lines
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rule_check.py"
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -27,11 +29,7 @@ def draw(path, boxes):
 
 def figures(path):
     run = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, check=True)
-    values = {}
-    for line in run.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = int(value)
-    return values
+    return {name: int(value) for name, value in figure_lines.read(run.stdout, SCRIPT.name).items()}
 
 
 def tie(x, y):
