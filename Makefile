@@ -12,7 +12,8 @@ SHELL := /bin/bash
 #   make layout  build/layout/sar_capdac.gds from layout/sar_capdac.py
 #   make crossings  each block's shortest bench at the crossing corners of benches/crossings.toml, and the dc deck
 #                at ff, 1.08 V, 85 C (outside CI; results by hand into doc/crossings.md)
-#   make results doc/results.md from the table that the last `signoff run` left in build/signoff/, with its CPU minutes
+#   make results doc/results.md from the table that the last `signoff run` left in build/signoff/, with its CPU minutes,
+#                and the datasheet's table of results by corner
 #   make cputime the CPU minutes of the last `signoff run`, by bench, from its run folders
 #   make plots   the datasheet's plots in doc/ from the run folders of the last `signoff run` (matplotlib in build/venv)
 
@@ -129,6 +130,8 @@ results:
 	  echo "Each run's span from its first file to its last in its run folder, one thread a run (\`make cputime\`)."; echo; \
 	  grep -v '^cpu_minutes' $(BUILD)/cpu.hibiscus.md; echo; \
 	  grep -v '^cpu_minutes' $(BUILD)/cpu.capdac.md; } > doc/results.md
+	$(PYTHON) -m measure.datasheet $(BUILD)/signoff/hibiscus doc/datasheet.md $$(git rev-parse --short HEAD) \
+	    $$(date -u -r $(BUILD)/signoff/hibiscus/spec/table.md +%Y-%m-%d)
 
 plots:
 	test -d $(BUILD)/signoff/hibiscus/spec
