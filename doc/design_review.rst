@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R10), twice more on paper (S1 to S4, and W1 to W5 on
 the revised comparator plan), and the first circuit was reviewed from its netlists and waveforms (V1 to V10).
-Removing the dummy sampling switches had a review of its own (D1 to D3). Each case below names the failing
+Removing the dummy sampling switches had a review of its own (D1 to D3). The built specification was reviewed from
+its runs (X1 to X8), and the plan's next steps on paper (Y1 to Y5). Each case below names the failing
 case, its severity, the fix or the reason for none, and the bench row or run that covers it. Figures of the
 rows are in ``doc/results.md``, the table that ``signoff run`` leaves, which says for each row whether it
 comes from the schematic or the extracted array.
@@ -194,3 +195,83 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - margin
      - None in the circuit (inside the budget); the model takes the droop along the input's path.
      - bench model (dnl and sndr: the leakage is taken at the input's voltage at each clock edge).
+   * - X1
+     - The latch's share of the noise row came from .noise of a latch held at a static point, which grows with the
+       band and has no meaning for a StrongARM; the preamp alone was 280 uV at tt and 328 uV at ff_hot.
+     - serious
+     - The latch's decision noise from an S-curve of a clocked transient with seeded noise sources on its input
+       pair; a quieter first stage; the row adds both at every corner.
+     - bench preamp (noise, with the latch's S-curve); bench model (sndr, sndr_seeds take the same figures).
+   * - X2
+     - After the MSB move at ss_cold a decision 0.25 mV past the trip came out toward the last one, because the
+       preamp's outputs were still recovering from a 0.6 V swing.
+     - margin
+     - Both stages' outputs equalised from the falling edge by a pulse made in the comparator from its clock.
+     - bench comparator (comparator_memory: 0.156 mV on the adverse side after a 0.4 V step).
+   * - X3
+     - The trim step followed kT/q while the offset did not: trimmed at -40 C and read at 85 C, a residual drifts
+       by about 0.29 of the untrimmed offset, past 1 mV for about one part in six.
+     - serious
+     - The trim unit current from a replica of the input pair driven by a fixed fraction of vref.
+     - bench trim_temp (trim_temperature, 20 seeds each way at each corner's process and supply).
+   * - X4
+     - The step's window of 0.39 to 0.70 mV was the plan's own and too narrow for the untrimmed spread.
+     - margin
+     - The step 0.5 to 0.8 mV at every corner.
+     - bench preamp (trim_step); bench startup (trim_code_spread, offset_trimmed).
+   * - X5
+     - The model took the source's 0.8 V for vref, not the pin's 0.79959 V after the 50 ohm, which was the agree
+       row's 1 LSB at tt.
+     - bench
+     - The model bench reads v(vref) from its own block deck.
+     - bench agree (model_agreement at every corner).
+   * - X6
+     - With smp falling a cycle early the controller's own testbench failed 176 checks while the logic row, which
+       summed only the runs around the model, read zero.
+     - bench
+     - The logic row counts the controller's own testbench too, and the bench around the model checks the track
+       length.
+     - bench logic (logic_bench); planted fault ctrl_smp_short.
+   * - X7
+     - CI's simulations took about 144 CPU minutes on an idle machine and about 190 on a loaded one, most of the
+       120 minutes a run gets on 2 cores.
+     - serious
+     - Simulations within 180 CPU minutes, faults included, measured from the run folders; the start-up trip
+       search starts from the residual and takes fewer decisions.
+     - ``make cputime``; the README's table by bench.
+   * - X8
+     - An input pin at -0.075 V during the hold leaks about 8 nA into the held plate near 0 V at ff_hot (0.56 LSB by
+       the last decision).
+     - minor
+     - The switch is not changed. The datasheet states that the pins stay within 0 to 0.8 V while a conversion
+       holds, with the figure at 0.1 V past either end.
+     - bench bootstrap (bootstrap_leak_overrange, reported at every corner).
+   * - Y1
+     - Standby with the clock running: the latch fires every cycle, a supply-side bias switch turns every mirror
+       on, the replica's divider stays on.
+     - serious
+     - Belongs to the power-down mode of a later step, which is not built yet.
+     - None yet.
+   * - Y2
+     - rst_n released during pd leaves a trim word never searched.
+     - serious
+     - Belongs to the power-down mode of a later step, which is not built yet.
+     - None yet.
+   * - Y3
+     - An equaliser released a few ns after the edge leaves the memory, since the top plates are still moving and
+       the preamp clips again.
+     - serious
+     - The equaliser held until the top plates have settled, by a delay that tracks the drivers; first-stage gm,
+       not a bandwidth limit, as the noise lever; the gain at the decision instant kept at least 8.
+     - bench comparator (comparator_memory); bench preamp (gain_decision).
+   * - Y4
+     - The replica's noise reaches the loads at the end codes, where .noise at mid-code can't see it.
+     - margin
+     - An RC filter on the unit mirror's gate line, a mirror near 1:1, the noise row at codes 0, 32 and 63.
+     - bench preamp (noise).
+   * - Y5
+     - The 180 CPU minutes can't hold if the temperature row is made of whole start-up decks.
+     - serious
+     - The temperature row is a short trim search of its own; the start-up runs are shortened first; no fault aims
+       at the temperature row.
+     - bench trim_temp; ``make cputime``.
