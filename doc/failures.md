@@ -39,33 +39,28 @@ Fix: s2 is a NAND of s1 and s1 through a kit delay cell: it falls about 0.2 ns l
 below vdd.
 
 ## sar_bootstrap: leakage into the low plate at ff_hot (9 nA)
-A whole-ADC run put the low plate's drift at about
-1.9 mV/us at ff_hot. Cause: the 3 um switch, a cross-coupled dummy of the same size and the preamp's
+A whole-ADC run put the low plate's drift at about 1.9 mV/us at ff_hot. Cause: the 3 um switch, a cross-coupled dummy of the same size and the preamp's
 cal switch all leaked into the plate at 0 V, and the dummy only added to it. Fix: the dummies removed,
-the switch narrowed to 1.8 um. The row now reads 4.56 nA at ff_hot, and the rest is the cal switch in
-sar_preamp (see above).
+the switch narrowed to 1.8 um. The row then read 4.56 nA at ff_hot, the rest being the preamp's cal switch,
+which the next change of the cal switches brought to 2.35 nA (below, "Cal switches against hold leakage").
 
 ## sar_bootstrap: gate ahead of the top plate after narrowing the switch
-With 1.6 um and MP2B at l = 2 um, the gate
-rose faster than the top plate followed a 0.75 V step, and stress rose from 1.104 to 1.140 at ss_cold.
+With 1.6 um and MP2B at l = 2 um, the gate rose faster than the top plate followed a 0.75 V step, and stress rose from 1.104 to 1.140 at ss_cold.
 Fix: MP2B at l = 4 um.
 
 ## sar_bootstrap: stress, attempt 1: damping caps on the kit outputs
-Runs at ss_cold only, 1.6 um switch. The kit
-delay cell's output s1d rose 0.10 vdd above vdd when s2 rose, through the NAND's other input, and s2
+Runs at ss_cold only, 1.6 um switch. The kit delay cell's output s1d rose 0.10 vdd above vdd when s2 rose, through the NAND's other input, and s2
 rose 0.07 vdd above vdd at the start of hold. Tried: cap_cmim of 3 x 3 um from s1d and from s2 to vss,
 and MP2B at l = 4 um. Result: 1.037 at ss_cold, from 1.140. The kit outputs now stay within 0.03 vdd of
 the rails, and the worst pairs moved to the gate discharge.
 
 ## sar_bootstrap: stress, attempt 2: more damping on s1 and s1d
-Tried: 4 x 4 um on s1d, 2 x 2 um on s1, 3 x 3 um on s2,
-with the 1.8 um switch. Result: 1.023 at tt, 1.036 at ss_cold and 1.021 at ff_hot (the runs above). This
-is the circuit as it stands. s1d overshoots by only 2.5 % now. What remains is g below vss against x
+Tried: 4 x 4 um on s1d, 2 x 2 um on s1, 3 x 3 um on s2, with the 1.8 um switch. Result: 1.023 at tt,
+1.036 at ss_cold and 1.021 at ff_hot (bootstrap bench, schematic). This is the circuit as it stands. s1d overshoots by only 2.5 % now. What remains is g below vss against x
 above vdd as tracking starts.
 
 ## sar_bootstrap: stress, attempt 3: slower track edge
-Tried, at ss_cold: the input inverter's NMOS at 0.15/0.5 um
-and 0.15/1 um, so that s1 falls slowly, with 3 x 3 um on x. The undershoot of g grew, giving 1.037 and
+Tried, at ss_cold: the input inverter's NMOS at 0.15/0.5 um and 0.15/1 um, so that s1 falls slowly, with 3 x 3 um on x. The undershoot of g grew, giving 1.037 and
 1.042. A 2 x 2 um cap on m2 instead gave 1.030. None of them removes the undershoot of g. Neither was kept.
 The row stays unmet with its best figure, 1.036 at ss_cold.
 
