@@ -1,4 +1,4 @@
-* bootstrap: two sar_bootstrap switches on 4.8 pF top plates, with the comparator's preamp on the plates
+bootstrap: two sar_bootstrap switches on 4.8 pF top plates, with the comparator's preamp on the plates
 * Phases: 0-200 ns supply ramp and hold; 200-570 ns track with a 20 uA load on each top plate and
 * the inputs in steps of 0.1 V (Ron); then six 1 us cycles (250 ns track, 750 ns hold) at 1 MS/s with
 * the inputs at 0.775/0.025 V both ways and the top plates moved to 0.4, 0.2, 0 V by their bottom
@@ -6,12 +6,14 @@
 * input pin moved 0.1 V past its range (-0.1 V and 0.9 V) during the hold, as when the MCU's multiplexer
 * moves to the next channel right after sampling.
 
+* supplies
 * supplies, ramped
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vddp vddp 0 pwl(0 0 2n {vdd})
 Vref vref_src 0 {vref}
 Rref vref_src vref 50
 
+* stimulus
 * inputs from 50 ohm sources; vinn = 0.8 V - vinp
 Vinp vinp_src 0 pwl(0 0 200n 0 240n 0.0 241n 0.1 280n 0.1 281n 0.2 320n 0.2 321n 0.3 360n 0.3
 + 361n 0.4 400n 0.4 401n 0.5 440n 0.5 441n 0.6 480n 0.6 481n 0.7 520n 0.7 521n 0.8 560n 0.8
@@ -30,6 +32,7 @@ Vsmp smp 0 pwl(0 0 200n 0 200.1n {vdd} 570n {vdd} 570.1n 0 1000n 0 1000.1n {vdd}
 + 5250.1n 0 6000n 0 6000.1n {vdd} 6250n {vdd} 6250.1n 0 7000n 0 7000.1n {vdd} 7250n {vdd}
 + 7250.1n 0 8000n 0 8000.1n {vdd} 8250n {vdd} 8250.1n 0)
 
+* device
 * switches, each reaching its plate through a 0 V source that reads its current
 X1 vinp swp smp vdd 0 sar_bootstrap
 X2 vinn swn smp vdd 0 sar_bootstrap
@@ -70,6 +73,7 @@ Vbn botn 0 pwl(0 {vref} 1255n {vref} 1256n {vref+0.375} 2000n {vref+0.375} 2001n
 Iltp topp 0 pwl(0 0 201n 0 202n 20u 565n 20u 566n 0)
 Iltn topn 0 pwl(0 0 201n 0 202n 20u 565n 20u 566n 0)
 
+* analysis
 .control
 let lsb = 1.5625m
 save v(vinp) v(vinn) v(topp) v(topn) v(smp) i(vdd) v(vdd)

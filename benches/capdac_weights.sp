@@ -4,11 +4,13 @@ capdac_weights: each bit's weight and the top-plate parasitic of the array alone
 * top plate by vref x Cbit / (Ctot + Cp), so the sum of the steps gives Cp / Ctot, and each step over the mean
 * unit step gives the bit's weight in units.
 
+* supplies
 Vref vref 0 {vref}
 Vmid mid 0 0.4
 Rtp topp mid 1T
 Rtn topn mid 1T
 
+* stimulus
 Vbp7 bp7 0 PWL(0 0 100n 0 101n {vref})
 Vbp6 bp6 0 PWL(0 0 200n 0 201n {vref})
 Vbp5 bp5 0 PWL(0 0 300n 0 301n {vref})
@@ -28,8 +30,10 @@ Vbn1 bn1 0 PWL(0 0 1700n 0 1701n {vref})
 Vbn0 bn0 0 PWL(0 0 1800n 0 1801n {vref})
 Vbnu bnu 0 PWL(0 0 1900n 0 1901n {vref})
 
+* device
 Xdut topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu 0 sar_capdac
 
+* analysis
 .control
 save topp topn vref
 tran 1n 2000n

@@ -7,11 +7,16 @@ cp: top-plate parasitic against the array on the assembled node, and each bit's 
 * Each bit's step is printed in LSB of 1.5625 mV (ideal: 256, 128, ... 2, 1 times a).
 .include ../analog/sar_adc.spice
 
+* supplies
 Vdd vdd 0 PWL(0 0 100n {vdd})
 Vref vrefs 0 PWL(0 0 100n {vref})
 Rref vrefs vref 50
+
+* clock and reset
 Vclk clks 0 0
 Rclk clks clk 50
+
+* stimulus
 Vinp inps 0 PWL(0 0.8 1300n 0.8 1301n 0)
 Vinn inns 0 PWL(0 0 1300n 0 1301n 0.8)
 Rinp inps vinp 50
@@ -45,9 +50,11 @@ Vdn1 dn1 0 PWL(0 0 2300n 0 2300.1n {vdd})
 Vdn0 dn0 0 PWL(0 0 2400n 0 2400.1n {vdd})
 Vdnu dnu 0 PWL(0 0 2500n 0 2500.1n {vdd})
 
+* device
 Xadc vinp vinn clk clkc dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu vref vdd 0 sar_adc
 
+* analysis
 .control
 save xadc.topp xadc.topn vref
 tran 0.2n 2600n

@@ -12,18 +12,25 @@ ctrl_cosim: logic check of sar_ctrl (d_cosim, Verilator) inside ngspice
 .param T=71.4n
 .include ../rtl/sar_ctrl.spice
 
+* supplies
 Vdd vdd 0 {vdd}
+
+* clock and reset
 Vclk clk 0 pulse(0 {vdd} {T/2} 100p 100p {T/2-100p} {T})
 Vrst rst_n 0 pwl(0 0 {4.3*T} 0 {4.3*T+100p} {vdd} {92.3*T} {vdd} {92.3*T+100p} 0
 + {96.3*T} 0 {96.3*T+100p} {vdd})
+
+* stimulus
 * placeholders: the decision pattern is written into both PWLs in .control
 Vdp dout_p 0 pwl(0 0 1 0)
 Vdn dout_n 0 pwl(0 0 1 0)
 
+* device
 Xctrl clk rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu
 + ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_ctrl
 
+* analysis
 .control
 save vdd clk rst_n dout_p smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu

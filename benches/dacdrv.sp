@@ -1,4 +1,4 @@
-* dacdrv: one sar_dacdrv on a lumped array for settling and power, and both sides' drivers on the drawn array
+dacdrv: one sar_dacdrv on a lumped array for settling and power, and both sides' drivers on the drawn array
 * for the least top-plate voltage over a full-scale and a midscale conversion
 * Settling and power: lumped cap_cmim per weight (2^k units of 3.5 x 3.5 um) to a common top plate, with 100 fF of
 * comparator input and routing on the top plate.
@@ -9,9 +9,12 @@
 * their energy over 1 us is the power of both sides' drivers.
 * Both reference nets come through 50 ohm, as the ADC's does.
 
+* supplies
 Vdd vdd 0 pwl(0 0 2n {vdd})
 Vref vrefs 0 {vref}
 Rref vrefs vref 50
+
+* stimulus
 * vcm as sar_vcm makes it: two 50 kohm from vref (25 kohm Thevenin) and 4 pF of decap
 Vcms vcm_src 0 0.4
 Rcm vcm_src vcm 25k
@@ -28,6 +31,7 @@ Vi1 in1 0 pwl(0 0 700n 0 700.1n {vdd} 750n {vdd} 750.1n 0 1670n 0 1670.1n {vdd} 
 Vi0 in0 0 pwl(0 0 800n 0 800.1n {vdd} 850n {vdd} 850.1n 0 2740n 0 2740.1n {vdd} 3000n {vdd} 3000.1n 0)
 Viu inu 0 pwl(0 0 900n 0 900.1n {vdd} 950n {vdd} 950.1n 0 1810n 0 1810.1n {vdd} 2000n {vdd} 2000.1n 0)
 
+* device
 X1 in7 in6 in5 in4 in3 in2 in1 in0 inu bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botu vref vcm vdd 0
 + sar_dacdrv
 
@@ -92,6 +96,7 @@ Xdac topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu bn7 bn6 bn5 bn4 bn3 bn2 bn1 b
 Xdrp dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu vrefa vcma vdda 0 sar_dacdrv
 Xdrn dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu vrefa vcma vdda 0 sar_dacdrv
 
+* analysis
 .control
 let lsb = 1.5625m
 save v(top) i(vdd) i(vref) i(vcms) v(vdd) v(vrefs) v(vcm_src) v(bot7) v(botu) topp topn

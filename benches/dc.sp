@@ -19,14 +19,19 @@ dc: the whole ADC with its controller converts eight DC inputs from -0.75 V to +
 * its hold, while its decisions run, so that it has settled long before the next track.
 .func tk(k) {tf(60 + 14*(k - 1))}
 
+* supplies
 Vdd vdd 0 PWL(0 0 100n {vdd})
 Vref vrefs 0 PWL(0 0 100n {vref})
 Rref vrefs vref 50
+
+* clock and reset
 * clock held low through the reset wait; it starts four cycles before release
 Vclk clks 0 PULSE(0 {vdd} {t0 + 26*tck} 1n 1n {tck/2 - 1n} {tck})
 Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 Rrst rsts rst_n 50
+
+* stimulus
 Vinp inps 0 PWL(0 {0.4 + vin(1)/2} {tk(1)} {0.4 + vin(1)/2} {tk(1) + 1n} {0.4 + vin(2)/2}
 + {tk(2)} {0.4 + vin(2)/2} {tk(2) + 1n} {0.4 + vin(3)/2} {tk(3)} {0.4 + vin(3)/2} {tk(3) + 1n} {0.4 + vin(4)/2}
 + {tk(4)} {0.4 + vin(4)/2} {tk(4) + 1n} {0.4 + vin(5)/2} {tk(5)} {0.4 + vin(5)/2} {tk(5) + 1n} {0.4 + vin(6)/2}
@@ -38,11 +43,13 @@ Vinn inns 0 PWL(0 {0.4 - vin(1)/2} {tk(1)} {0.4 - vin(1)/2} {tk(1) + 1n} {0.4 - 
 Rinp inps vinp 50
 Rinn inns vinn 50
 
+* device
 Xadc vinp vinn clk clkc dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu vref vdd 0 sar_adc
 Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_ctrl
 
+* analysis
 .control
 save vdd vref i(vdd) i(vref) ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vinp vinn xadc.topp xadc.topn
 * The same times as the .param and .func lines above (the control language can't call them).

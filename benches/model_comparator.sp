@@ -1,4 +1,6 @@
 model_comparator: the preamp's trips, gains and noise for the real-number model
+
+* supplies
 * One nested DC sweep: the differential input vd over +-40 mV in 4 mV steps (inner), and a selector sel = 0..41
 * (outer) that sets the common mode and trim word: sel = 7 g + c, where g = 0..4 is common mode 0.4, 0.2, 0.1, 0.05,
 * 0 V with cal = 0, g = 5 is vcm with cal = 1, and c = 0..6 is trim code 0, 1, 2, 4, 8, 16, 32. The sweep goes to
@@ -13,6 +15,7 @@ Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
 Xwvc vcm 0 cparasitic c=40f
 
+* stimulus
 * selector, common mode, cal and trim from sel; inp and inn about the common mode
 Vsel sel 0 0
 Vvd vd 0 dc 0 ac 1
@@ -30,12 +33,15 @@ Bt3 t3 0 V = {vdd}*(abs(v(ci) - 4) < 0.5)
 Bt4 t4 0 V = {vdd}*(abs(v(ci) - 5) < 0.5)
 Bt5 t5 0 V = {vdd}*(abs(v(ci) - 6) < 0.5)
 Vck0 ck0 0 0
+
+* device
 Xpre inp inn vcm vref cal 0 pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
 Xw1 pop 0 cparasitic c=5f
 Xw2 pon 0 cparasitic c=5f
 Xlat pop pon ck0 lrp lrn vddl 0 sar_latch
 
 
+* analysis
 .control
 set noaskquit
 op

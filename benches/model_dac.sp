@@ -1,4 +1,6 @@
 model_dac: each bit's step on the assembled top plates and their capacitance, for the real-number model
+
+* supplies
 * The extracted array with both bootstrapped switches (off), the preamp (biased, cal = 0, trim code 32) and the top
 * plates' wire loads, as in sar_adc. A 1 uA test current at 1 MHz into one top plate, with every bottom plate held
 * by its source: the current that returns through bottom plate k is that bit's share of everything on the plate
@@ -8,6 +10,8 @@ VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
+
+* device
 Xdac topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu 0 sar_capdac
 Vbp7 bp7 0 {vref}
 Vbp6 bp6 0 {vref}
@@ -43,6 +47,7 @@ Rtn topn tb 10meg
 Itp 0 topp dc 0 ac 0
 Itn 0 topn dc 0 ac 0
 
+* analysis
 .control
 set noaskquit
 foreach side p n

@@ -7,12 +7,18 @@ model_latch: the latch's trip for the real-number model
 .param tck0 = 20n
 .param lcm = 0.25
 .param s0 = 16m
+
+* supplies
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}
+
+* clock and reset
 Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {tper/2 - 1n} {tper})
 Rck ckraw ckin 50
 Xwck ckin 0 cparasitic c=50f
 Xckb clk ckin vddb 0 sg13g2_buf_4
+
+* stimulus
 Vw win 0 pulse(0 1 {tck0 + tper/2 + 1.5n} 0.5n 0.5n 4n {tper})
 Bsr 0 vsr I = -{s0}/4.5n*pow(2, -max(time - {tck0} - {tper/2} - 1.5n, 0)/{tper})*v(win)*(v(lop) - v(lon))/{vdd}
 Csr vsr 0 1
@@ -21,10 +27,13 @@ Blp lip 0 V = {lcm} + 0.5*v(vsr)
 Bln lin 0 V = {lcm} - 0.5*v(vsr)
 Xw1 lip 0 cparasitic c=5f
 Xw2 lin 0 cparasitic c=5f
+
+* device
 Xls lip lin clk lop lon vddl 0 sar_latch
 Xw3 lop 0 cparasitic c=10f
 Xw4 lon 0 cparasitic c=10f
 
+* analysis
 .control
 set noaskquit
 op

@@ -10,11 +10,15 @@ model_sampling: the sampling network's error against input and slope, and the ho
 .param amp = 0.37758
 .param tper = 71.4n
 .param td = 100n
+
+* supplies
 VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
 Xwvr vref 0 cparasitic c=60f
+
+* device
 Xdac topp topn vref vref vref vref vref vref vref vref vref vref vref vref vref vref vref vref vref vref 0 sar_capdac
 Vinp vinps 0 sin(0.4 {amp} {fin})
 Vinn vinns 0 sin(0.4 {-amp} {fin})
@@ -29,6 +33,7 @@ Xw2 pon 0 cparasitic c=5f
 Xwtp topp 0 cparasitic c=15f
 Xwtn topn 0 cparasitic c=15f
 
+* analysis
 .control
 set noaskquit
 save v(topp) v(topn) v(vinps) v(vinns)

@@ -1,4 +1,6 @@
 model_settling: the DAC's settling at each decision, for the real-number model
+
+* supplies
 * Both sar_dacdrv on the extracted array, with the bootstrapped switches, the preamp on the top plates, sar_vcm and the
 * 50 ohm reference, as in sar_adc. The plates track 0.4 V until 100 ns; then the drivers make the moves of a conversion
 * of an input just above zero (weight 128 on the p side, then 64 to 1 and the last unit on the n side), one at each
@@ -11,6 +13,8 @@ Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
 Xwvr vref 0 cparasitic c=60f
 Xwvc vcm 0 cparasitic c=40f
+
+* device
 Xdac topp topn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu 0 sar_capdac
 Xdrp dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpu vref vcm vdd 0 sar_dacdrv
 Xdrn dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnu vref vcm vdd 0 sar_dacdrv
@@ -45,6 +49,7 @@ Xw2 pon 0 cparasitic c=5f
 Xwtp topp 0 cparasitic c=15f
 Xwtn topn 0 cparasitic c=15f
 
+* analysis
 .control
 set noaskquit
 save v(topp) v(topn)

@@ -20,29 +20,34 @@ reset: a reset asserted in the middle of a +0.75 V conversion, then calibration 
 * the input turns to -0.75 V in the hold of the first conversion after the second calibration
 .param tneg = {tf(132)}
 
+* supplies
 * supplies and reference
 Vdd vdd 0 PWL(0 0 100n {vdd})
 Vref vrefs 0 PWL(0 0 100n {vref})
 Rref vrefs vref 50
 
+* clock and reset
 * clock held low through the first reset wait; reset, then reset again mid-conversion
 Vclk clks 0 PULSE(0 {vdd} {t0 + 26*tck} 1n 1n {tck/2 - 1n} {tck})
 Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd} {tassert} {vdd} {tassert + 1n} 0 {trel2} 0 {trel2 + 1n} {vdd})
 Rrst rsts rst_n 50
 
+* stimulus
 * input
 Vinp inps 0 PWL(0 0.775 {tneg} 0.775 {tneg + 1n} 0.025)
 Vinn inns 0 PWL(0 0.025 {tneg} 0.025 {tneg + 1n} 0.775)
 Rinp inps vinp 50
 Rinn inns vinn 50
 
+* device
 * device and controller
 Xadc vinp vinn clk clkc dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu vref vdd 0 sar_adc
 Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_ctrl
 
+* analysis
 .control
 save vdd ready valid cal d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 trim5 trim4 trim3 trim2 trim1 trim0 xadc.topp xadc.topn
 let tck = 1/14e6

@@ -24,6 +24,7 @@ ripple: codes of three DC inputs without and with 30 mV p-p, 7 MHz square ripple
 .param vb = 0.3948
 .param vc = -0.3948
 
+* supplies
 Vdc vdd0 0 PWL(0 0 100n {vdd})
 * Ripple gate: 0 quiet, +1 ripple, -1 ripple inverted, frame by frame (quiet, +, -) for each input.
 Vgate gate 0 PWL(0 0 {fs(2)} 0 {fs(2) + 1n} 1 {fs(3)} 1 {fs(3) + 1n} -1 {fs(4)} -1 {fs(4) + 1n} 0
@@ -33,21 +34,27 @@ Vsq sq 0 PULSE(-15m 15m {t0 - 0.5n} 1n 1n {tck - 1n} {2*tck})
 Bdd vdd 0 V = v(vdd0) + v(sq)*v(gate)
 Vref vrefs 0 PWL(0 0 100n {vref})
 Rref vrefs vref 50
+
+* clock and reset
 * clock held low through the reset wait; it starts four cycles before release
 Vclk clks 0 PULSE(0 {vdd} {t0 + 26*tck} 1n 1n {tck/2 - 1n} {tck})
 Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 Rrst rsts rst_n 50
+
+* stimulus
 Vinp inps 0 PWL(0 {0.4 + va/2} {tk(1)} {0.4 + va/2} {tk(1) + 1n} {0.4 + vb/2} {tk(2)} {0.4 + vb/2} {tk(2) + 1n} {0.4 + vc/2})
 Vinn inns 0 PWL(0 {0.4 - va/2} {tk(1)} {0.4 - va/2} {tk(1) + 1n} {0.4 - vb/2} {tk(2)} {0.4 - vb/2} {tk(2) + 1n} {0.4 - vc/2})
 Rinp inps vinp 50
 Rinn inns vinn 50
 
+* device
 Xadc vinp vinn clk clkc dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu vref vdd 0 sar_adc
 Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dpu dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dnu ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar_ctrl
 
+* analysis
 .control
 save vdd vdd0 ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 let tck = 1/14e6

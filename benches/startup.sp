@@ -24,17 +24,20 @@ startup: calibration of the comparator, then its trip searched at five input com
 * top-plate share of a bottom-plate move (Cp about 1.5 %)
 .param ashare = 0.985
 
+* supplies
 * supplies and reference
 Vdd vdd 0 PWL(0 0 100n {vdd})
 Vref vrefs 0 PWL(0 0 100n {vref})
 Rref vrefs vref 50
 
+* clock and reset
 * clock held low through the reset wait; it starts four cycles before release
 Vclk clks 0 PULSE(0 {vdd} {t0 + 26*tck} 1n 1n {tck/2 - 1n} {tck})
 Rclk clks clk 50
 Vrst rsts 0 PWL(0 0 {trel} 0 {trel + 1n} {vdd})
 Rrst rsts rst_n 50
 
+* stimulus
 * trip search: one step a cycle in the low phase, against the held decision. Cycle c of the search: segment 0 is
 * c = 0..8, segment j = 1..4 is c = 9 + 8 (j - 1) .. 8 + 8 j
 Vwin win 0 PULSE(0 1 {ts0 + tck/2 + 3n} 0.1n 0.1n 9.9n {tck})
@@ -70,6 +73,7 @@ Xwtn topn 0 cparasitic c=15f
 Xwck clkc 0 cparasitic c=20f
 Xwvc vcm 0 cparasitic c=40f
 
+* analysis
 .control
 save vdd ready topp topn trim5 trim4 trim3 trim2 trim1 trim0
 let tck = 1/14e6

@@ -6,19 +6,19 @@ trim_temp: the comparator trimmed at one end of the temperature range and read a
 * Each decision is a short transient from the operating point: clk low (reset), then high, outp read 30 ns later.
 .include ../analog/sar_comparator.spice
 
-* supplies and reference
+* supplies
 VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
 Xwvc vcm 0 cparasitic c=40f
 
-* clock: reset until 10 ns, then evaluate
+* clock and reset
 Vck ckraw 0 pulse(0 {vdd} 10n 1n 1n 100n 200n)
 Rck ckraw ckin 50
 Xckb clk ckin vdd 0 sg13g2_buf_4
 
-* stimulus: vd about vcm, cal and the trim word
+* stimulus
 Vvd vd 0 0
 Bip inp 0 V = v(vcm) + 0.5*v(vd)
 Bin inn 0 V = v(vcm) - 0.5*v(vd)
@@ -35,6 +35,7 @@ Xcmp inp inn vcm vref cal clk outp outn t5 t4 t3 t2 t1 t0 vdd 0 sar_comparator
 Xlp outp 0 cparasitic c=10f
 Xln outn 0 cparasitic c=10f
 
+* analysis
 .control
 set noaskquit
 set tcold = -40
