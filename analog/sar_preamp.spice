@@ -16,6 +16,8 @@ XIt4a t4b trim4 vdd vss sg13g2_inv_1
 XIt4b t4q t4b vdd vss sg13g2_inv_1
 XIt5a t5b trim5 vdd vss sg13g2_inv_1
 XIt5b t5q t5b vdd vss sg13g2_inv_1
+XIe1 eqb eq vdd vss sg13g2_inv_1
+XIe2 eqq eqb vdd vss sg13g2_inv_1
 
 * ---- cal switches: short, since this kit's short NMOS leaks least at Vgs = 0 (0.3u/0.5u leaked about
 * 3 nA into a low top plate at ff_hot); 0.6u for 18 kohm at ss_cold (86 ns with 4.8 pF)
@@ -44,11 +46,17 @@ XMt tail pb vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=20
 XMip d1n inp tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 XMin d1p inn tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
-* ---- first-stage loads: 93 squares of 1u-wide rppd, about 24 kohm; 5.3 uA of the pair and about
-* 0.9 uA of trim current put the drains near 0.15 V, A1 = gm x Rl = 2.3 at tt.
-* 93 um2 each: 0.2 % mismatch a resistor, 0.4 mV at the drains
-XRlp d1p vss vss rppd w=1u l=46u b=1
-XRln d1n vss vss rppd w=1u l=46u b=1
+* ---- first-stage loads: rppd in parallel with an NMOS sink that takes 1.2 Ib (0.6 of the side
+* current), so the resistor is twice the plain load's at the same 0.15 V and A1 about 3.4 at tt
+* 190 squares of 1u (49 kohm), 188 um2: 0.2 % a resistor
+XRlp d1p vss vss rppd w=1u l=94u b=1
+XRln d1n vss vss rppd w=1u l=94u b=1
+* sink bias: 6 mirror fingers (1.2 Ib) into a diode of the sinks' own size
+XMp1 nd1 pb vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+XMd1 nd1 nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
+* 192 um2, W/L 6: saturated at 0.12 V, and 0.28 mV of dVt a sink
+XMs1p d1p nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
+XMs1n d1n nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
 
 * ---- second stage: PMOS pair at the first stage's fixed output common mode
 * Mt2: tail, 40 fingers of the mirror unit (8 x Ib): the current sets how fast the stage recovers
@@ -68,21 +76,47 @@ XMdn nd nd vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2
 * 12 fingers of Mdn's 2u/2u unit (2.4 x Ib), 48 um2: little drain capacitance for the larger Rl2
 XMsp outp nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMsn outn nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* 2 x 10 fF across the outputs, one each way so that the bottom plates load both sides alike:
+* the output pole near 60 MHz, still 3x the first stage's, cuts the second stage's wideband noise
+XCo1 outp outn cap_cmim w=2.6u l=2.6u
+XCo2 outn outp cap_cmim w=2.6u l=2.6u
 
-* ---- trim reference: one finger of the PMOS mirror (Ib/5) into an NMOS pair in strong inversion
-* (0.5u/10u: little DIBL, so the copy holds over the corners although the two drains differ),
-* then into Mpd2, 27 fingers of 0.3u/10u (strong inversion, gm/Id about 9, 3 um2 each).
-* Mpt is half a mirror finger (Ib/10); a trim unit is 2 fingers: Iu = Ib/10 x 2/27 = Itail/540
-* (19 nA at tt), step = 2 Iu / gm = 0.43 / 0.55 / 0.67 mV
-XMpt nt pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMdt nt nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMnt pd2 nt vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpd2 pd2 pd2 vdd vdd sg13_lv_pmos w=8.1u l=10u ng=27 as=1.584p ad=1.584p ps=18.96u pd=18.96u
+* ---- equaliser: one NMOS across each pair of nodes, on while eq = 1. Its channel charge at the
+* release splits evenly between two like nodes, so it moves the common mode and not the difference
+XEq1 d1p eqq d1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEq2 outp eqq outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- trim units (bit i = 2^(i+1) fingers) and their NMOS steering switches
+* ---- trim reference: a replica of the input pair at its current density, driven by vref/26
+* (30.8 mV), whose current difference sets the unit. Then Iu / Id follows the replica's
+* tanh(Vd gm / 2 Id) / (gm / Id) and the step 2 Iu / gm stays within a few % over temperature.
+* divider: 26 segments of 80 squares (21 kohm), 1.5 uA from vref, replica gates at 0.28 and 0.31 V
+XRd1 vref rhi vss rppd w=0.5u l=40u b=15
+XRd2 rhi rlo vss rppd w=0.5u l=40u b=0
+XRd3 rlo vss vss rppd w=0.5u l=40u b=8
+* replica tail Ib/10 (half a mirror finger); each device Ib/20 on 2u/7.2u, the input pair's
+* 2 Ib on 4.5u/0.4u scaled by 1/40 in W/L; 14 um2 for 0.8 mV of pair dVt, 3 % of the drive
+XMrt rt pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMr1 ra rlo rt rt sg13_lv_pmos w=2u l=7.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2 rb rhi rt rt sg13_lv_pmos w=2u l=7.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* difference: Ia sunk at x by Mca, Ib sourced into x by Mpy, the rest (Ia - Ib) drawn from Mpd2.
+* Both replica drains sit on like diodes. Mirrors 2u/8u (16 um2, about 1 % each)
+XMda ra ra vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMca x ra vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdb rb rb vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcb py rb vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpx py py vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpy x py vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Mpd2: 6 fingers of the unit's 0.3u/10u, so Iu = 1/3 of the difference (about 25 nA at tt)
+XMpd2 x x vdd vdd sg13_lv_pmos w=1.8u l=10u ng=6 as=0.432p ad=0.342p ps=5.28u pd=4.08u
+* gate-line filter: 250 kohm and 150 fF with Mpd2's 1/gm (about 1.3 Mohm) put the pole near
+* 0.7 MHz, so the replica's noise stays off the loads where a code leaves the units unbalanced
+XRtf x pd2 vss rppd w=0.5u l=48u b=9
+XCtf pd2 vdd cap_cmim w=10u l=10u
+
+* ---- trim units (bit i = 2^(i+1) fingers of Mpd2) and their steering switches
 * Code k puts k units toward d1n and 63 - k toward d1p, and the fixed unit always goes to d1p, so
 * outp = 1 when (inp - inn) + Vos - (k - 32) x step (+ step/2 while cal = 1) > 0, step = 2 Iu / gm.
-* (0.3u/0.13u: a few hundred ohms against microamps; bit = 1 steers toward d1n)
+* (switches 0.3u/0.13u: a few hundred ohms against tens of nA; bit = 1 steers toward d1n)
 XMu0 u0 pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XMu1 u1 pd2 vdd vdd sg13_lv_pmos w=1.2u l=10u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 XMu2 u2 pd2 vdd vdd sg13_lv_pmos w=2.4u l=10u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u

@@ -1,4 +1,4 @@
-preamp: DC operating points, trim, input capacitance and .noise of sar_preamp with the latch as its load
+preamp: DC operating points, trim, input capacitance, equaliser and .noise of sar_preamp with the latch as its load
 * The preamp and the latch (held in reset, clk = 0) have separate supplies so that the preamp's
 * power is its own. The inner wire loads are those of sar_comparator (5 fF on each output), and
 * vcm comes from sar_vcm on the 50 ohm reference.
@@ -9,9 +9,11 @@ VDDL vddl 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
-Vip inp 0 dc 0.4 ac 1
+Vip inp ips dc 0.4 ac 1
+Vstep ips 0 dc 0 pulse(0 0 5n 1n 1n 1 2)
 Vin inn 0 dc 0.4
 Vcal cal 0 0
+Veq eq 0 dc 0 pulse(0 0 5n 50p 50p 10n 1)
 Vclk clk 0 0
 Vt5 t5 0 0
 Vt4 t4 0 0
@@ -19,16 +21,9 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xpre inp inn vcm vref cal 0 pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
+Xpre inp inn vcm vref cal eq pop pon t5 t4 t3 t2 t1 t0 vddp 0 sar_preamp
 Xlat pop pon clk outp outn vddl 0 sar_latch
 Xw1 pop 0 cparasitic c=5f
-
-* a second latch, held in evaluation on its own supply, for its own noise
-VDDN vddn 0 {vdd}
-Vckh ckh 0 {vdd}
-Vlnp lnp 0 dc 0.2 ac 1
-Vlnn lnn 0 dc 0.2
-Xln lnp lnn ckh lop lon vddn 0 sar_latch
 Xw2 pon 0 cparasitic c=5f
 
 .control
@@ -68,8 +63,10 @@ foreach cmi 0 1 2 4
     alter vt4 dc = $&x
     let x = b5*$vddv
     alter vt5 dc = $&x
-    * trip point: four Newton steps on vid, the slope taken at each step (the gain at the trip)
-    set t = 0
+    * trip point: four Newton steps on vid from (code - 32) x 0.6 mV, the slope taken at each step
+    * (the gain at the trip), each step at most 5 mV so that a clipped start does not throw it off
+    let tg = ($code - 32)*0.6e-3
+    set t = "$&tg"
     foreach it 1 2 3 4
       let x = $cm + $t/2
       alter vip dc = $&x
@@ -85,7 +82,9 @@ foreach cmi 0 1 2 4
       op
       let g = (v(pop) - v(pon) - $d0)/0.5e-3
       set g = "$&g"
-      let t = $t - $d0/$g
+      let dt = 0 - $d0/$g
+      let dt = dt - (dt gt 5e-3)*(dt - 5e-3) - (dt lt -5e-3)*(dt + 5e-3)
+      let t = $t + dt
       set t = "$&t"
     end
     let x = $cm + $t/2
@@ -158,7 +157,8 @@ foreach code 31 32
   foreach calv 0 1
     let x = $calv*$vddv
     alter vcal dc = $&x
-    set t = 0
+    let tg = ($code - 32)*0.6e-3
+    set t = "$&tg"
     foreach it 1 2 3 4
       let x = 0.4 + $t/2
       alter vip dc = $&x
@@ -174,10 +174,13 @@ foreach code 31 32
       op
       let g = (v(pop) - v(pon) - $d0)/0.5e-3
       set g = "$&g"
-      let t = $t - $d0/$g
+      let dt = 0 - $d0/$g
+      let dt = dt - (dt gt 5e-3)*(dt - 5e-3) - (dt lt -5e-3)*(dt + 5e-3)
+      let t = $t + dt
       set t = "$&t"
     end
     set trip_c{$calv}_{$code} = "$t"
+    set gain_c{$calv}_{$code} = "$g"
   end
 end
 alter vcal dc = 0
@@ -250,37 +253,160 @@ echo "tau_cal_ns = $&tau"
 alter vcal dc = 0
 
 * ---------------------------------------------------------------------------------------
-* noise at cm 0.4 V, code 32, balanced: the preamp's output noise integrated 1 kHz..10 GHz over
-* its DC gain, then the latch's own input-referred noise at the preamp's output level, integrated
-* up to 5 GHz, divided by the same gain and added in power. The latch integrates its input for less
-* than the 0.95 ns it takes to decide at the fastest corner; 5 GHz stands for 100 ps, an upper bound
-* on its noise bandwidth. Both are estimates from .noise.
-alter vip dc = 0.40025
-alter vin dc = 0.39975
-op
-let d1 = v(pop) - v(pon)
-set d1 = "$&d1"
-alter vip dc = 0.4
-alter vin dc = 0.4
-op
-let g = ($d1 - (v(pop) - v(pon)))/0.5e-3
-set g = "$&g"
-let vlcm = (v(pop) + v(pon))/2
-set vlcm = "$&vlcm"
-noise v(pop,pon) vip dec 20 1e3 10e9
-let npre = onoise_total/$g
-set npre = "$&npre"
-alter vlnp dc = $vlcm
-alter vlnn dc = $vlcm
-op
-noise v(xln.xa,xln.xb) vlnp dec 20 1e3 5e9
-let nlat = inoise_total
-set nlat = "$&nlat"
-let nlat_uv = $nlat*1e6
-echo "noise_latch_uv_est = $&nlat_uv"
-let npre_uv = $npre*1e6
-echo "noise_preamp_uv_est = $&npre_uv"
-let nin = sqrt($npre^2 + ($nlat/$g)^2)*1e6
-echo "noise_uv_est = $&nin"
+* trip at cm 0 V, code 32, for the equaliser runs (code 32 is still set from the carry check)
+set t = 0
+foreach it 1 2 3 4
+  let x = $t/2
+  alter vip dc = $&x
+  let x = -$t/2
+  alter vin dc = $&x
+  op
+  let d0 = v(pop) - v(pon)
+  set d0 = "$&d0"
+  let x = $t/2 + 0.25e-3
+  alter vip dc = $&x
+  let x = -$t/2 - 0.25e-3
+  alter vin dc = $&x
+  op
+  let g = (v(pop) - v(pon) - $d0)/0.5e-3
+  set g = "$&g"
+  let dt = 0 - $d0/$g
+  let dt = dt - (dt gt 5e-3)*(dt - 5e-3) - (dt lt -5e-3)*(dt + 5e-3)
+  let t = $t + dt
+  set t = "$&t"
+end
+set trip_0_32 = "$t"
+set gain_0_32 = "$g"
+set trip_4_32 = "$trip_c0_32"
+set gain_4_32 = "$gain_c0_32"
+
+* ---------------------------------------------------------------------------------------
+* equaliser: a falling clock edge at 5 ns, eq high for the next 10 ns, the decision at the rising
+* edge 35.7 ns after the falling one. Three runs at each common mode, code 32:
+*   1) the input at the trip throughout: what is left at the decision is the release's own offset
+*   2) 50 mV on the other side of the trip before the edge (the preamp clipped), 0.5 mV past it after
+*   3) as 2 with eq held low, for comparison
+set gdec_min = 1e3
+set eqshift_max = 0
+foreach cmi 4 0
+  let cmv = $cmi/10
+  set cm = "$&cmv"
+  if $cmi = 4
+    set tr = "$trip_4_32"
+    set gdc = "$gain_4_32"
+  else
+    set tr = "$trip_0_32"
+    set gdc = "$gain_0_32"
+  end
+  let x = $cm + $tr/2
+  alter vip dc = $&x
+  let x = $cm - $tr/2
+  alter vin dc = $&x
+  foreach run 1 2 3
+    * the transient starts from the source's dc value, so it is set to the pulse's first level
+    if $run = 1
+      alter vstep dc = 0
+      alter @vstep[pulse] = [ 0 0 5n 1n 1n 1 2 ]
+    else
+      alter vstep dc = -50e-3
+      alter @vstep[pulse] = [ -50e-3 0.5e-3 5n 1n 1n 1 2 ]
+    end
+    if $run = 3
+      alter @veq[pulse] = [ 0 0 5n 50p 50p 10n 1 ]
+    else
+      alter @veq[pulse] = [ 0 $vddv 5n 50p 50p 10n 1 ]
+    end
+    tran 0.1n 40.7n 0 0.2n
+    let vd = v(pop) - v(pon)
+    let vend = vd[length(vd) - 1]
+    set vd_{$run} = "$&vend"
+    destroy all
+  end
+  let gd = ($vd_2 - $vd_1)/0.5e-3
+  let gc = ($vd_3 - $vd_1)/0.5e-3
+  let sh = 0 - $vd_1/$gdc*1e3
+  echo "  cm $cm: gain at the decision $&gd (eq held low $&gc, DC $gdc), release offset $&sh mV"
+  if gd < $gdec_min
+    set gdec_min = "$&gd"
+  end
+  if abs(sh) > $eqshift_max
+    let x = abs(sh)
+    set eqshift_max = "$&x"
+  end
+end
+echo "gain_decision_min = $gdec_min"
+echo "eq_offset_shift_mv = $eqshift_max"
+alter vstep dc = 0
+alter @vstep[pulse] = [ 0 0 5n 1n 1n 1 2 ]
+alter @veq[pulse] = [ 0 0 5n 50p 50p 10n 1 ]
+
+* ---------------------------------------------------------------------------------------
+* noise at cm 0.4 V and trim codes 0, 32 and 63, each at its own trip: the output noise from
+* 1 kHz to 10 GHz over the DC gain there. At the end codes the units sit on one side, so the
+* noise of their gate line reaches the difference.
+set npre_max = 0
+set gnoise_min = 1e3
+foreach code 0 32 63
+  let c = $code
+  let b0 = c - 2*floor(c/2)
+  let b1 = floor(c/2) - 2*floor(c/4)
+  let b2 = floor(c/4) - 2*floor(c/8)
+  let b3 = floor(c/8) - 2*floor(c/16)
+  let b4 = floor(c/16) - 2*floor(c/32)
+  let b5 = floor(c/32) - 2*floor(c/64)
+  let x = b0*$vddv
+  alter vt0 dc = $&x
+  let x = b1*$vddv
+  alter vt1 dc = $&x
+  let x = b2*$vddv
+  alter vt2 dc = $&x
+  let x = b3*$vddv
+  alter vt3 dc = $&x
+  let x = b4*$vddv
+  alter vt4 dc = $&x
+  let x = b5*$vddv
+  alter vt5 dc = $&x
+  if $code = 0
+    set tr = "$trip_4_0"
+  end
+  if $code = 32
+    set tr = "$trip_4_32"
+  end
+  if $code = 63
+    set tr = "$trip_4_63"
+  end
+  let x = 0.4 + $tr/2 + 0.25e-3
+  alter vip dc = $&x
+  let x = 0.4 - $tr/2 - 0.25e-3
+  alter vin dc = $&x
+  op
+  let d1 = v(pop) - v(pon)
+  set d1 = "$&d1"
+  let x = 0.4 + $tr/2 - 0.25e-3
+  alter vip dc = $&x
+  let x = 0.4 - $tr/2 + 0.25e-3
+  alter vin dc = $&x
+  op
+  let g = ($d1 - (v(pop) - v(pon)))/1e-3
+  set g = "$&g"
+  let x = 0.4 + $tr/2
+  alter vip dc = $&x
+  let x = 0.4 - $tr/2
+  alter vin dc = $&x
+  op
+  noise v(pop,pon) vip dec 10 1e3 10e9
+  let n = onoise_total/$g*1e6
+  echo "noise_preamp_code{$code}_uv = $&n"
+  echo "noise_gain_code{$code} = $g"
+  if n > $npre_max
+    set npre_max = "$&n"
+  end
+  if $g < $gnoise_min
+    set gnoise_min = "$g"
+  end
+  destroy all
+end
+echo "noise_preamp_uv_est = $npre_max"
+echo "noise_gain_min = $gnoise_min"
 .endc
 .end
