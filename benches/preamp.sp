@@ -2,7 +2,7 @@ preamp: DC operating points, trim, input capacitance, equaliser and .noise of sa
 * The preamp and the latch (held in reset, clk = 0) have separate supplies so that the preamp's
 * power is its own. The inner wire loads are those of sar_comparator (5 fF on each output), and
 * vcm comes from sar_vcm on the 50 ohm reference.
-* Every DC figure is taken at the trip point (outp = outn), found by four Newton steps on the
+* Every DC figure is taken at the trip point (outp = outn), found by three Newton steps on the
 * differential input, since that is where the comparator decides.
 VDDP vddp 0 {vdd}
 VDDL vddl 0 {vdd}
@@ -63,11 +63,11 @@ foreach cmi 0 1 2 4
     alter vt4 dc = $&x
     let x = b5*$vddv
     alter vt5 dc = $&x
-    * trip point: four Newton steps on vid from (code - 32) x 0.6 mV, the slope taken at each step
+    * trip point: three Newton steps on vid from (code - 32) x 0.6 mV, the slope taken at each step
     * (the gain at the trip), each step at most 5 mV so that a clipped start does not throw it off
     let tg = ($code - 32)*0.6e-3
     set t = "$&tg"
-    foreach it 1 2 3 4
+    foreach it 1 2 3
       let x = $cm + $t/2
       alter vip dc = $&x
       let x = $cm - $t/2
@@ -159,7 +159,7 @@ foreach code 31 32
     alter vcal dc = $&x
     let tg = ($code - 32)*0.6e-3
     set t = "$&tg"
-    foreach it 1 2 3 4
+    foreach it 1 2 3
       let x = 0.4 + $t/2
       alter vip dc = $&x
       let x = 0.4 - $t/2
@@ -255,7 +255,7 @@ alter vcal dc = 0
 * ---------------------------------------------------------------------------------------
 * trip at cm 0 V, code 32, for the equaliser runs (code 32 is still set from the carry check)
 set t = 0
-foreach it 1 2 3 4
+foreach it 1 2 3
   let x = $t/2
   alter vip dc = $&x
   let x = -$t/2
