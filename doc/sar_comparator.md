@@ -13,7 +13,7 @@ only that fixed level, so its gain (A2 about 5.2) stays put, and it lifts the si
 
 | block | ports |
 |---|---|
-| sar_preamp | inp inn vcm cal outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss |
+| sar_preamp | inp inn vcm vref cal eq outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss |
 | sar_latch | inp inn clk outp outn vdd vss |
 | sar_comparator | inp inn vcm cal clk outp outn trim5..trim0 vdd vss |
 
@@ -23,70 +23,142 @@ low, and its NAND SR latch holds the decision through the reset.
 ## Preamplifier
 
 ### Bias
-The bias is unchanged from the first circuit. A PMOS follower from vcm and an NMOS follower put
-Vrb = vcm + Vsg - Vgs across Rb (209 kohm), so Ib = 2.1 / 2.6 / 3.2 uA (ss_cold / tt / ff_hot)
-flows into the mirror Mb (5 fingers of 10u/2u). Every current in the block is a number of
-mirror fingers: the first tail is 20 fingers (4 Ib), the second tail 40 (8 Ib), the second-stage
-sinks 2.4 Ib each. Resistor currents times resistor values then track Vrb and the rppd ratio over
-the corners, which is what fixes both output common modes.
+A PMOS follower from vcm and an NMOS follower put Vrb = vcm + Vsg - Vgs across Rb (209 kohm), so
+Ib = 2.1 / 2.6 / 3.2 uA (ss_cold / tt / ff_hot) flows into the mirror Mb (5 fingers of 10u/2u).
+Every current in the block is a number of mirror fingers: the first tail is 20 fingers (4 Ib), the
+first-stage sinks 6 fingers (1.2 Ib) each, the second tail 40 (8 Ib), the second-stage sinks
+2.4 Ib each and the trim replica's tail half a finger (Ib/10). Resistor currents times resistor
+values then track Vrb and the rppd ratio over the corners, which is what fixes both output
+common modes.
 
 ### First stage
-The input pair keeps the area of the first circuit, 1.8 um2 a device, for a dVt sigma of 2.3 mV
-(2.2 mV um a device in the kit). It is drawn 4.5u/0.4u rather than 6u/0.3u. The shape with less
-overlap lowers the change of input capacitance between the decision states from 5.08 fF to
-4.65 fF at tt, and the longer channel halves the share of the kit's 2 nm length mismatch.
+The input pair keeps 1.8 um2 a device, for a dVt sigma of 2.3 mV (2.2 mV um in the kit), drawn
+4.5u/0.4u. That shape keeps the change of input capacitance between the decision states under
+5 fF, so the pair cannot grow.
 
-The loads are plain rppd resistors, 93 squares of 1 um width (24 kohm). With 5.25 uA of pair
-current and about 0.9 uA of trim current a side, the drains sit at 0.146 to 0.148 V at tt. The
-gain is then A1 = (gm/Id) x I x Rl, about 2.3 at tt and 2.9 at ss_cold. Since the resistor is far
-below the pair's output resistance, the pair's falling Vsd at low common mode costs little gain.
-The first circuit's NMOS sinks on these nodes are gone, since their current mismatch went
-straight into the offset and the resistors alone give the wanted A1. The swing clamp stays, off
-at balance.
+The first stage sets the noise (see the noise section), and its noise referred to the input falls
+with A1 = gm x Rl. The drains must stay near 0.15 V so that the pair keeps 0.2 V of Vsd at
+common mode 0 at ff_hot, so a plain resistor load gives only A1 = (gm/Id) x 0.15 V, about 1.9 at
+tt. Each load is therefore an rppd in parallel with an NMOS sink. The sink takes 1.2 Ib, 0.6 of
+the pair's side current, and the resistor (190 squares of 1u, 49 kohm) carries the rest and
+about 0.75 uA of trim current at the same 0.14 to 0.15 V. A1 is then 3.4 at tt and 3.7 at
+ss_cold. The sinks are 8 fingers of 4.25u/5.6u (192 um2), biased by a diode of their own size
+from 6 mirror fingers. They must stay saturated at 0.13 V, so they run in weak inversion, and
+their gm is about 0.85 of the input device's at every corner. That shows in the noise and in the
+offset (below). The swing clamp (Mk1, Mk2) stays, off at balance.
 
 ### Second stage
 The second pair (16u/0.6u, 9.6 um2) sits at the first stage's drains, so its operating point does
 not move with the input. Its load is a 56 kohm rppd (110 squares of 0.5 um) in parallel with an
-NMOS sink carrying 2.4 Ib, 0.6 of the side current. The resistor then drops 0.24 V at tt while the
-small-signal load is the full resistor, so A2 is 2.5 times what a resistor alone would give at the
-same output level. The sinks are 12 fingers of 2u/2u, mirrored from Mdn (5 of the same fingers),
-so their drain capacitance is about half of what the 4u/4u fingers of the previous circuit
-would have at this current. That keeps the output's time constant near the previous one with the
-larger resistor (see the failure notes).
+NMOS sink carrying 2.4 Ib, 0.6 of the side current, so A2 is 2.5 times what a resistor alone
+would give at the same 0.24 V. The sinks are 12 fingers of 2u/2u, mirrored from Mdn (5 of the
+same fingers), for a small drain capacitance. The tail current (8 Ib, 21 uA at tt) sets how fast
+the stage recovers from a 0.4 V step in the reset phase.
 
-The tail current (8 Ib, 21 uA at tt) was set by the DAC step in reset, not by gain (see the
-failure notes): the second stage must recover from a 0.4 V step within the 35 ns reset phase.
+Two 10 fF cap_cmim sit across the outputs, one each way so that their bottom plates load both
+sides alike. They put the output pole near 60 MHz, three times the first stage's, and take the
+second stage's wideband noise from 215 to 192 uV at tt. Twice that capacitance gave 184 uV at
+ff_hot against 223 uV, but it slowed the recovery after the equaliser's release (see the failure
+notes).
+
+### Equaliser
+One NMOS (1u/0.13u) across d1p and d1n and one across outp and outn are on while eq = 1. eq
+enters through an inverter pair, as cal and trim do. At the release each switch's channel charge
+splits evenly between two like nodes, so it moves the common mode and not the difference. The
+switches add about 1 fF to each node. The equaliser holds both stages at balance while the top
+plates move after a decision, so the preamplifier starts every decision from zero rather than
+from the last one's clipped output.
+
+The preamp bench shows it with a falling clock edge at 5 ns, eq high for 10 ns and the decision
+at the rising edge 35.7 ns after the falling one (code 32). Before the edge the input sits 50 mV
+on the wrong side of the trip, so the preamplifier is clipped, and at the edge it steps to 0.5 mV
+past the trip. The gain at the decision is the differential output at the rising edge over
+0.5 mV. A run with the input at the trip throughout gives what the release leaves at the
+decision, referred to the input through the DC gain.
+
+| at the decision instant | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| gain, least of common mode 0.4 and 0 V | 24.3 | 20.4 | 16.4 | 13.5 |
+| DC gain at the same points | 27.3 | 21.8 | 17.1 | 14.2 |
+| gain with eq held low, common mode 0 (the memory of the 50 mV) | -42.8 | -16.7 | 0.68 | -0.64 |
+| offset left by the release | 0.0003 mV | 0.0002 mV | 0.0002 mV | 0.0007 mV |
+
+These are the same preamp bench runs. The release offset is that of the nominal circuit, so it is a check of the symmetry only. With
+eq held low the output at the decision still has the sign of the input before the edge.
 
 ### Trim
-The trim is the first circuit's, with one change. Code k puts k units toward d1n and 63 - k
-toward d1p, and a fixed unit always goes to d1p, so
+Code k puts k units toward d1n and 63 - k toward d1p, and a fixed unit always goes to d1p, so
 
 outp = 1 when (inp - inn) + Vos - (k - 32) x step (+ step/2 while cal = 1) > 0,
 
-with step = 2 Iu / gm of one input device. The unit is a fixed fraction of the tail current,
-Iu = Itail / 540 (19 nA at tt), from 27 fingers in the reference Mpd2 (23 before). The new pair
-shape has about 15 % less gm at ff_hot, which put the step at 0.79 mV there, and the unit was cut
-by the same ratio. The controller sees the same code convention and needs no change.
+with step = 2 Iu / gm of one input device. The controller sees the same code convention as
+before.
+
+A unit that is a fixed fraction of the tail current makes the step follow Id / gm, which grows by
+1.29 times from -40 to 85 C while the offset it cancels hardly moves. The unit now comes from a
+replica of the input pair instead. The replica devices (2u/7.2u) carry Ib/20 each, which is the
+input devices' current density (2 Ib on 4.5u/0.4u, 1/40 of the W/L). An rppd divider from vref
+(26 segments of 21 kohm, 1.5 uA from vref) drives their gates at 0.277 and 0.308 V, that is
+Vd = vref / 26 = 30.8 mV. Their current difference is then
+
+dI = I_rt x tanh(Vd x (gm/Id) / 2)
+
+and step = 2 Iu / gm is proportional to Vd x tanh(x) / x with x = Vd (gm/Id) / 2, about 0.3. The
+tanh term changes by a few percent over temperature, and gm/Id of the pair and of the replica
+track because they run at the same density. Each replica drain sits on an NMOS diode. Mca copies
+Ia into node x, Mcb and the PMOS mirror Mpx/Mpy put Ib back in, and the difference Ia - Ib is
+drawn from the diode Mpd2. Mpd2 is 6 fingers of the unit's 0.3u/10u, so a unit (2 fingers) is a
+third of the difference: 23 / 24 / 26 nA at ss_cold / tt / ff_hot. Mpd2 carries about 15 % more
+than Ia - Ib, because Mca's drain sits at x (0.6 to 1.0 V) and Mda's at its own gate (about
+0.23 V). That is a fixed scale on the step and is part of the figures below.
+
+The gate line of the units is filtered by 250 kohm of rppd and 150 fF of cap_cmim. With Mpd2's
+1/gm (about 1.3 Mohm) the pole sits near 0.7 MHz. At code 32 the units are split evenly and the
+gate line's noise is common to both drains, but at the end codes the units sit on one side and
+that noise reaches the difference. The preamp bench's noise at codes 0, 32 and 63 agrees within
+2 % at every corner, so the filter does its work.
+
+| trim | ss_cold | tt | ff_hot | tt, -40 C | tt, 85 C |
+|---|---|---|---|---|---|
+| step | 0.577 mV | 0.623 mV | 0.648 mV | 0.625 mV | 0.623 mV |
+| range (smaller reach from code 32) | 17.9 mV | 19.3 mV | 20.1 mV | 19.4 mV | 19.3 mV |
+| carry error at 31 to 32 | 0.065 step | 0.007 step | 0.005 step | 0.007 step | 0.004 step |
+| cal half step | 0.502 step | 0.498 step | 0.499 step | 0.499 step | 0.501 step |
+
+Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` and
+`signoff sim signoff/hibiscus.toml preamp --corner tt --at temp=-40,85`, 2026-12-25. The step at
+tt moves by a factor of 0.997 from -40 to 85 C, against 1.29 before. The replica's
+pair dVt (0.8 mV) is 3 % of Vd, so the step spreads by about 3 % from part to part. Since the
+step is larger than before at ss_cold (0.577 mV against 0.429 mV), the input pair's 2.84 mV on
+the start-up seeds is about 4.9 codes there, so the code spread row should now be met, which the
+start-up runs still have to show.
 
 ### Gain budget
 
 | figure | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
 |---|---|---|---|---|
-| gain, least over common mode 0 to 0.4 V | 14.9 | 12.1 | 9.86 | 8.38 |
-| gain spread over common mode | 1.7 % | 3.4 % | 6.7 % | 4.9 % |
-| first-stage output common mode (code 0, common mode 0.4 V) | 0.121 V | 0.143 V | 0.161 V | 0.136 V |
+| gain, least over common mode 0 to 0.4 V | 26.9 | 21.6 | 16.9 | 14.0 |
+| gain spread over common mode | 3.0 % | 4.8 % | 8.1 % | 5.4 % |
+| first-stage output common mode (code 0, common mode 0.4 V) | 0.132 V | 0.144 V | 0.151 V | 0.130 V |
 | output common mode | 0.227 V | 0.240 V | 0.247 V | 0.215 V |
-| pair Vsd, least (common mode 0) | 0.391 V | 0.312 V | 0.229 V | 0.240 V |
+| pair Vsd, least (common mode 0) | 0.376 V | 0.309 V | 0.238 V | 0.245 V |
 | tail headroom at common mode 0.4 V | 0.170 V | 0.349 V | 0.536 V | 0.309 V |
+| preamp and bias power | 37.2 uW | 53.1 uW | 72.5 uW | 49.5 uW |
 
-The gain is lowest at the crossing of ff with the low supply. It falls with temperature because
-gm/Id falls from 23 to 15 in both stages while the resistor voltages stay put. At 1.08 V the
-supply current is 17 % lower than at 1.32 V (42.4 against 51.0 uA at ff, 85 C), so both resistor
-voltages drop as well, and the output common mode with them. Schematic runs,
-`signoff sim signoff/hibiscus.toml preamp --corner CORNER` and `--corner ff_hot --at vdd=1.08`,
-2026-12-25. Over the eight crossings of `benches/crossings.toml` every preamp row is met, and the
-next least gain is 9.15 at sf_hot. The comparator bench's DAC-step decisions are right at sf_cold
-and ss_bcs_1v08_cold as well.
+Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` (the last column is
+the row at ff_hot with vdd 1.08 V), 2026-12-25. The gain spread grew with the larger first-stage
+load, because the pair's output resistance
+falls with its Vsd at low common mode and now matters against 49 kohm. It is largest at ff_hot,
+where the pair has the least Vsd. The power is budgeted at tt (70 uW).
+
+### Offset of the first stage
+The sums of the offset section change with the new first stage. At ss_cold (A1 = 3.7, A2 = 7.6)
+the sinks add 0.40 mV of dVt a pair (3.9 mV um over 192 um2, times the square root of 2) times
+their gm over the pair's (0.85), 0.34 mV at the input. The loads (0.21 % a pair over 190 um2 at
+0.13 V) give 0.08 mV. The second pair's 1.0 mV at d1 is now 0.27 mV at the input, and the latch's
+6.0 mV is 0.79 mV at d1 and 0.21 mV at the input. Everything after the pair then sums to 1.85 mV
+at the drains, over the 1.3 mV budget, but to 0.50 mV at the input, and the whole comparator to
+2.39 mV with the pair's 2.32 and 0.30 mV, within 2.5 mV.
 
 ## Offset
 
@@ -170,28 +242,33 @@ over the 5 mV budget. It reaches the comparator's input divided by the preamplif
 
 ## Noise
 
-The noise row adds two estimates from .noise in power. The preamplifier's output noise, loaded by
-the latch in reset and integrated from 1 kHz to 10 GHz, is divided by its DC gain. The latch's own
-noise is taken from a second latch held in evaluation at the preamplifier's output level, as the
-input-referred noise of the path to its integrating nodes xa and xb, integrated up to 5 GHz, and
-divided by the same gain. The latch integrates its input for a fraction of the 0.95 to 1.7 ns it
-takes to decide, so 5 GHz (the noise bandwidth of a 100 ps integration) overstates its noise. At
-the metastable point the cross-coupled devices' noise is referred through the regenerative loop,
-which also makes the figure large. A first try divided the integrated output noise of the latch by
-its small DC gain (0.25) and gave no meaningful figure, because the regenerative pair's negative
-conductance sets that gain.
+The preamplifier is a continuous-time amplifier, so its noise is estimated by .noise. The preamp
+bench integrates the differential output noise from 1 kHz to 10 GHz, with the latch in reset as
+the load, and divides it by the DC gain at the trip. It does so at trim codes 0, 32 and 63, each
+at its own trip, and reports the worst. The latch's decision noise is measured elsewhere, from a
+clocked transient, and is added over the preamplifier's gain. The bench no longer runs a .noise of
+a latch held in evaluation, since that figure had no meaning for a StrongARM.
 
-| estimate (preamp bench, 2026-12-25, schematic) | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| preamp alone, at its input | 222 uV | 280 uV | 328 uV |
-| latch alone, at its own input, to 5 GHz | 4.23 mV | 3.64 mV | 3.66 mV |
-| total at the comparator's input (row noise) | 354 uV | 402 uV | 475 uV |
+| preamp alone, at its input (preamp bench, schematic, 2026-12-25) | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| code 0 | 153 uV | 191 uV | 218 uV | 231 uV |
+| code 32 | 152 uV | 192 uV | 223 uV | 236 uV |
+| code 63 | 153 uV | 191 uV | 219 uV | 231 uV |
+| DC gain it divides by, least of the three | 27.7 | 22.6 | 18.4 | 14.8 |
+| latch (1.0 / 1.25 / 1.4 mV at its input) over that gain | 36 uV | 55 uV | 76 uV | 95 uV |
+| sum in power | 157 uV | 200 uV | 236 uV | 254 uV |
 
-These are twice the figures first recorded here. The bench took the preamplifier's gain for the noise from a 1 mV
-differential step divided by 0.5 mV, so every input-referred figure read half; the model bench's own .noise of the
-same circuit, referred to a differential source, showed it (doc/failures.md). The row noise (at most 250 uV, the
-comparator's share of the SNDR budget) is missed at every corner and stands in signoff/pending. The model takes
-these estimates for its decisions, and its SNDR still meets 57 dB at every corner (doc/datasheet.md).
+The previous circuit gave 222 / 280 / 328 uV for the preamplifier alone. Raising A1 from 1.9 to
+3.4 took the figure at tt from 280 to 215 uV, and the output capacitors from 215 to 192 uV. About
+40 % of the noise power at tt now lies below 10 MHz, and the band from 1 kHz to 100 kHz alone
+gives 54 uV, nearly all of it the input pair's flicker noise, which only a larger pair would
+lower. The rest is white noise of the first stage (pair, sinks and loads) and of the second
+stage referred through A1. The first-stage sinks make about as much noise as the pair's own
+channel, since their gm is 0.85 of the pair's, which is why A1 bought less than its square. The latch's share uses the figures measured for the latch at
+its own input at ss_cold, tt and ff_hot; the ff, 1.08 V column takes the ff_hot figure.
+
+The noise at ff_hot is over the 200 uV aimed at for the preamplifier alone, and the sum is within
+250 uV at the three corners of the row but not at ff, 1.08 V, 85 C.
 
 ## Figures
 
@@ -201,15 +278,15 @@ loads.
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| trim step | 0.429 mV | 0.557 mV | 0.673 mV |
-| trim range | 13.3 mV | 17.3 mV | 20.9 mV |
-| carry error at 31 to 32 | 0.014 step | 0.006 step | 0.004 step |
-| cal half step | 0.501 step | 0.499 step | 0.497 step |
-| input capacitance (balanced) | 10.4 fF | 10.4 fF | 10.5 fF |
-| input capacitance change | 4.45 fF | 4.63 fF | 4.80 fF |
+| trim step | 0.577 mV | 0.623 mV | 0.648 mV |
+| trim range | 17.9 mV | 19.3 mV | 20.1 mV |
+| carry error at 31 to 32 | 0.065 step | 0.007 step | 0.005 step |
+| cal half step | 0.502 step | 0.498 step | 0.499 step |
+| input capacitance (balanced) | 11.9 fF | 11.8 fF | 11.7 fF |
+| input capacitance change | 4.35 fF | 4.57 fF | 4.74 fF |
 | cal R x 4.8 pF | 86.4 ns | 19.5 ns | 10.9 ns |
-| preamp and bias power | 34.1 uW | 49.0 uW | 67.3 uW |
-| noise, preamp and latch (.noise estimate) | 354 uV | 402 uV | 475 uV |
+| preamp and bias power | 37.2 uW | 53.1 uW | 72.5 uW |
+| noise, preamp (.noise) and the latch's measured share | 157 uV | 200 uV | 236 uV |
 | decision time, 0.4 mV | 1.69 ns | 1.17 ns | 0.96 ns |
 | margin after a 0.4 V DAC step | 33.8 ns | 34.5 ns | 34.7 ns |
 | preamp output 0.3 ns before the edge after that step | -1.9 mV | -3.5 mV | |
@@ -412,3 +489,55 @@ float in the start-up bench but are driven through 500 ohm in the comparator ben
 difference in drive is the likely reason the comparator bench moved by 0.04 mV at most. Both
 runs are `signoff sim signoff/hibiscus.toml startup --corner ff_hot --samples 4` on a changed
 copy of the netlist (schematic, 2026-12-25).
+
+### Noise figures read half in the new noise loop
+Cause: the loop over trim codes took the gain from inputs moved by +-0.25 mV each way (1 mV of
+difference) divided by 0.5 mV, the same slip that once halved every noise figure here
+(doc/failures.md). The first run showed 97 uV at tt and a gain of 46.
+Fix: the step divided by 1 mV; the gain now agrees with the DC section's (22.6 at tt).
+
+### Trip search lost at the end codes once the gain doubled
+Cause: the Newton search started from zero input. At code 0 the trip is near -20 mV, so with a
+gain of 22 the start is clipped, the slope there is near zero, and the first step went to 0.3 V.
+Fix: the search starts from (code - 32) x 0.6 mV and no step is larger than 5 mV. Three steps
+then give the carry error to 0.001 step.
+
+### Equaliser transient started from the wrong state
+Cause: ngspice starts a transient from a source's dc value, not its pulse's first level, so the
+input never sat 50 mV past the trip before the edge. The runs were also selected by comparing a
+variable with a letter, which ngspice reads as a vector name, so two runs were alike.
+Fix: the dc value is altered with the pulse, and the runs are numbered.
+
+### Decisions after a DAC step with the equaliser (open)
+The comparator bench still ties eq low, so its decisions depend on the preamplifier forgetting the
+last one within 35 ns. With the higher gain and the slower first stage it forgets less. At tt the
+decision-time pattern (10 mV on one side, then 0.4 mV on the other) leaves the preamplifier's
+output at +1.8 mV where +9 mV is due, so the decisions are still right (1.24 to 1.26 ns), but the
+output after the 0.4 V DAC step is +74 mV where -9 mV is due, and the three DAC-step decisions are
+wrong.
+
+We added an ideal eq pulse (high for 10 ns from each falling clock edge) to a copy of the
+comparator deck, with the trips set to zero since the circuit is nominal. At tt the output is
+then 8.4 mV at the decision-time edges and the decisions take 1.11 ns. After the DAC step,
+however, the top plate (500 ohm and 4.7 pF in that deck) is still 4 mV (tt) to 7 mV (ss_cold)
+from settled when eq falls, and the preamplifier follows that residue before it turns. The table
+gives the preamplifier's output at the rising edge after the step, where it should be about
+-9 mV (tt) and -11 mV (ss_cold):
+
+| variant | noise at ff_hot | tt | ss_cold |
+|---|---|---|---|
+| first-stage sinks 0.6 of the side current, outputs 2 x 20 fF | 184 uV | +1.5 mV, wrong | |
+| sinks 0.6, 2 x 10 fF (as drawn) | 223 uV | -3.0 mV | +3.7 mV, wrong |
+| sinks 0.6, no output capacitors | 249 uV | -4.6 mV | +0.15 mV, right without margin |
+| sinks 0.7, 2 x 10 fF | 210 uV | -2.0 mV | +6.9 mV, wrong |
+| sinks 0.5, no output capacitors | | | -1.7 mV |
+
+Schematic, 2026-12-25, the comparator deck's pattern run by hand with `ngspice -b` on the
+netlists of `signoff sim signoff/hibiscus.toml comparator --corner CORNER`; the noise is the
+preamp bench's figure at code 32.
+
+Every variant quiet enough for the noise row needs a smaller residue at the release than this
+deck leaves at 10 ns. With its 2.4 ns settling, a few more nanoseconds of eq take the residue
+below 1 mV. We kept 2 x 10 fF as a compromise and left the release time to the pulse generator.
+Fix: none yet in this block. The comparator bench must drive eq from the pulse generator, and the
+pulse must last until the top plates have settled to about a millivolt.
