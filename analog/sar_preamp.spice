@@ -1,4 +1,4 @@
-* sar_preamp: two-stage comparator preamplifier with offset trim and cal shorts (IHP SG13G2)
+* sar_preamp: two-stage comparator preamplifier with equaliser, offset trim and cal shorts (IHP SG13G2)
 .subckt sar_preamp inp inn vcm vref cal eq outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ---- logic inputs, each through an inverter pair (b = inverted, q = buffered)
@@ -108,8 +108,9 @@ XMpx py py vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMpy x py vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Mpd2: 6 fingers of the unit's 0.3u/10u, so Iu = 1/3 of the difference (about 25 nA at tt)
 XMpd2 x x vdd vdd sg13_lv_pmos w=1.8u l=10u ng=6 as=0.432p ad=0.342p ps=5.28u pd=4.08u
-* gate-line filter: 250 kohm and 150 fF with Mpd2's 1/gm (about 1.3 Mohm) put the pole near
-* 0.7 MHz, so the replica's noise stays off the loads where a code leaves the units unbalanced
+* gate-line filter: 250 kohm and 150 fF ahead of the units' own 2.9 pF of gate. With Mpd2's 1/gm
+* (0.76 Mohm) the pole sits near 60 kHz at tt (2.6 us), which keeps the replica's noise off the
+* loads where a code leaves the units unbalanced
 XRtf x pd2 vss rppd w=0.5u l=48u b=9
 XCtf pd2 vdd cap_cmim w=10u l=10u
 

@@ -112,10 +112,14 @@ third of the difference: 23 / 24 / 26 nA at ss_cold / tt / ff_hot. Mpd2 carries 
 than Ia - Ib, because Mca's drain sits at x (0.6 to 1.0 V) and Mda's at its own gate (about
 0.23 V). That is a fixed scale on the step and is part of the figures below.
 
-The gate line of the units is filtered by 250 kohm of rppd and 150 fF of cap_cmim. With Mpd2's
-1/gm (about 1.3 Mohm) the pole sits near 0.7 MHz. At code 32 the units are split evenly and the
-gate line's noise is common to both drains, but at the end codes the units sit on one side and
-that noise reaches the difference. The preamp bench's noise at codes 0, 32 and 63 agrees within
+The gate line of the units is filtered by 250 kohm of rppd and 150 fF of cap_cmim, but the units'
+own gate capacitance (130 fingers of 0.3u/10u, about 2.9 pF) dominates. With Mpd2's 1/gm
+(0.76 Mohm at tt) the pole sits at 60 kHz (an AC run of the gate line, schematic, 2026-12-25), well
+below the 0.3 to 2 MHz first intended. Its 2.6 us time constant is about a sixth of the 16 cycles
+before the first trim search after power-up, which the start-up runs have yet to confirm at
+ss_cold. At code 32 the units are split evenly and the gate line's noise
+is common to both drains, but at the end codes the units sit on one side and that noise reaches
+the difference. The preamp bench's noise at codes 0, 32 and 63 agrees within
 2 % at every corner, so the filter does its work.
 
 | trim | ss_cold | tt | ff_hot | tt, -40 C | tt, 85 C |
