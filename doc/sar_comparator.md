@@ -1,13 +1,14 @@
 # sar_comparator
 
 The comparator is a two-stage preamplifier (`sar_preamp`) driving a PMOS-input StrongARM latch
-(`sar_latch`). The preamplifier holds the offset trim and the cal shorts. `sar_comparator` only
-instantiates the two and adds 5 fF of estimated wire on each inner node.
+(`sar_latch`). The preamplifier holds the offset trim, the cal shorts and the equaliser.
+`sar_comparator` only instantiates the two and adds 5 fF of estimated wire on each inner node.
 
 The input common mode falls from 0.4 V at D9 to about 0.01 V at D0, so the design aims at a gain
 that does not move with the input common mode. The first stage takes the moving common mode and
-gives a small gain (A1 about 2.3) at a fixed output common mode near 0.15 V. The second stage sees
-only that fixed level, so its gain (A2 about 5.2) stays put, and it lifts the signal for the latch.
+gives a modest gain (A1 about 3.4 at tt) at a fixed output common mode near 0.15 V. The second
+stage sees only that fixed level, so its gain (A2 about 6.7) stays put, and it lifts the signal
+for the latch.
 
 ## Ports
 
