@@ -258,14 +258,14 @@ set t = 0
 foreach it 1 2 3
   let x = $t/2
   alter vip dc = $&x
-  let x = -$t/2
+  let x = 0 - $t/2
   alter vin dc = $&x
   op
   let d0 = v(pop) - v(pon)
   set d0 = "$&d0"
   let x = $t/2 + 0.25e-3
   alter vip dc = $&x
-  let x = -$t/2 - 0.25e-3
+  let x = 0 - $t/2 - 0.25e-3
   alter vin dc = $&x
   op
   let g = (v(pop) - v(pon) - $d0)/0.5e-3
