@@ -542,7 +542,9 @@ netlists of `signoff sim signoff/hibiscus.toml comparator --corner CORNER`; the 
 preamp bench's figure at code 32.
 
 Every variant quiet enough for the noise row needs a smaller residue at the release than this
-deck leaves at 10 ns. With its 2.4 ns settling, a few more nanoseconds of eq take the residue
-below 1 mV. We kept 2 x 10 fF as a compromise and left the release time to the pulse generator.
+deck leaves at 10 ns. With the circuit as drawn and eq held for 12, 14 and 16 ns, the output at
+that edge at ss_cold is -2.4, -5.5 and -6.9 mV, right each time (same deck). We kept 2 x 10 fF as
+a compromise and left the release time to the pulse generator.
 Fix: none yet in this block. The comparator bench must drive eq from the pulse generator, and the
-pulse must last until the top plates have settled to about a millivolt.
+pulse must last until the top plates have settled to a few millivolts, 12 ns or more at ss_cold
+with this deck's top-plate settling.
