@@ -1,4 +1,4 @@
-"""Post scripts of the benches: `python3 -m measure dc LOG` and `python3 -m measure ripple LOG`.
+"""Post scripts of the benches: `python3 -m measure dc LOG`, `ripple LOG` and `scurve LOG`.
 
 They read the log that the deck wrote and print figures as `name = number`. Any missing or garbled value is an
 error: the script says why on stderr and exits 1, so the bench fails rather than passing on a wrong figure.
@@ -6,7 +6,7 @@ error: the script says why on stderr and exits 1, so the bench fails rather than
 
 import sys
 
-from . import codes
+from . import codes, scurve
 
 
 def dc(text):
@@ -24,7 +24,7 @@ def ripple(text):
     return {"code_shift_lsb": codes.code_shift_lsb(quiet, disturbed)}
 
 
-JOBS = {"dc": dc, "ripple": ripple}
+JOBS = {"dc": dc, "ripple": ripple, "scurve": scurve.figures}
 
 
 def main(argv):
