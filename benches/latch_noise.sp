@@ -14,12 +14,13 @@ latch_noise: decision noise of sar_latch, from the S-curve of clocked decisions 
 * supplies
 VDD vdd 0 {vdd}
 
-* clock: every evaluation ends tper/16 after a multiple of tper, where its decision is read
-.param tk = 9*tper/16 - 25p
-Vck clk 0 pulse(0 {vdd} {tk} 50p 50p {tper/2 - 50p} {tper})
+* clock: every evaluation ends tper/32 after a multiple of tper, where its decision is read
+* The evaluation takes three quarters of the period to leave slow decisions near the trip time to resolve.
+.param tk = 9*tper/32 - 25p
+Vck clk 0 pulse(0 {vdd} {tk} 50p 50p {3*tper/4 - 50p} {tper})
 
-* stimulus: five differential levels, -2 to 2 lstep, nper decisions each; a level moves in mid-reset
-.param tl = 0.35*tper
+* stimulus: five differential levels, -2 to 2 lstep, nper decisions each; a level moves in reset
+.param tl = 0.2*tper
 Vid vid 0 pwl(0 {-2*lstep} {nper*tper + tl} {-2*lstep} {nper*tper + tl + 0.1n} {-lstep}
 + {2*nper*tper + tl} {-lstep} {2*nper*tper + tl + 0.1n} 0
 + {3*nper*tper + tl} 0 {3*nper*tper + tl + 0.1n} {lstep}
@@ -33,12 +34,12 @@ Bsn sn 0 V = {lcm} - 0.5*v(vid)
 * trapezoids add to 1, so the sum is a new Gaussian value every ts with the low-frequency density of a
 * trrandom source of step ts, over the first 0.6 ns of each evaluation (1.5 times the integration phase at
 * ss_cold) and zero elsewhere. A free-running trrandom source puts a breakpoint every ts through the whole
-* period and takes three times as long. The draws happen at 0.2 tper, away from the level moves, because
+* period and takes three times as long. The draws happen at 0.1 tper, apart from the level moves, because
 * two sources breaking at the same instant stopped a run on its least time step.
 .subckt noise_knot np nn k=0
 Vw w 0 pulse(0 0.5 {tk + (k - 2)*ts} {ts} {ts} {ts} {tper})
-Vrp rp 0 dc 0 trrandom(1 {tper} {0.2*tper} 1 0)
-Vrn rn 0 dc 0 trrandom(1 {tper} {0.2*tper} 1 0)
+Vrp rp 0 dc 0 trrandom(1 {tper} {0.1*tper} 1 0)
+Vrn rn 0 dc 0 trrandom(1 {tper} {0.1*tper} 1 0)
 Bp 0 np I = v(w)*v(rp)
 Bn 0 nn I = v(w)*v(rn)
 .ends noise_knot
@@ -96,7 +97,7 @@ save v(clk) v(xlat.oa) v(xlat.ob) v(xlat.tl) v(xlat.xa) v(inp) v(per) v(count) v
 * where it is white) and gm give the gate density sv = sum Sid / sum gm^2. A fixed gate source of that
 * density then injects as much drain current noise over the phase as M1 itself, whose gm falls to a
 * quarter of its peak as it enters triode.
-tran 0.01n 6.01n
+tran 0.01n 3.01n
 let x = v(per)[0]
 set tper = "$&x"
 let x = v(count)[0]

@@ -1,0 +1,169 @@
+# sar_latch
+
+The latch is a StrongARM with a PMOS input pair, followed by a NAND SR latch that holds each decision
+(analog/sar_latch.spice). It evaluates while clk is high. A kit inv_2 inverts the clock inside, since the
+PMOS tail conducts while its gate is low. In reset (clk low) ckb pulls xa, xb, oa and ob to vss, the two
+inverters give 1 to both NAND inputs, and the SR latch keeps the last decision. In the ADC the inputs come
+from the preamplifier's outputs, at a common mode of 0.15 to 0.3 V (about 0.24 V at tt), through a gain of
+8 to 15 (doc/sar_comparator.md).
+
+When clk rises, the tail turns on and M1 and M2 charge xa and xb. Once these pass the PMOS threshold, M3
+and M4 carry the pair's currents on to oa and ob. The side with more current gets ahead, the cross-coupled
+PMOS pair starts to regenerate, and when the outputs reach the NMOS threshold, M5 and M6 finish the swing.
+We call the time from the clock edge until the outputs' common mode reaches 0.3 V the integration phase:
+it lasts 200 ps at ff_hot, 266 ps at tt and 397 ps at ss_cold.
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | in | differential input, common mode 0.15 to 0.3 V |
+| clk | in | 1: evaluate, 0: reset |
+| outp, outn | out | outp = 1 when inp > inn + offset at the last evaluation, outn its complement |
+| vdd, vss | supply | 1.2 V, ground |
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| Mt tail | 4u/0.13u, 2 fingers | switch, at the least length |
+| M1, M2 input pair | 6u/0.5u, 2 fingers | 1.8 mV dVt sigma, the larger part of the offset |
+| M3, M4 PMOS regeneration | 2u/0.4u | at least 0.4 um long, since length mismatch does not shrink with width |
+| M5, M6 NMOS regeneration | 4u/0.4u, 2 fingers | 1.6 um2, 4.4 mV dVt sigma, acting last |
+| M7 to M10 reset | 0.5u/0.3u | their charge at the clock edge matches between the sides |
+
+## Figures
+
+| figure | ss_cold | tt | ff_hot | budget |
+|---|---|---|---|---|
+| decision time, 0.4 mV at the comparator's input | 1.69 ns | 1.17 ns | 0.96 ns | 25 ns |
+| power at 14 MHz, a decision change every period | 2.8 uW | 3.5 uW | 4.7 uW | 15 uW at tt |
+| offset sigma at its own input (six seeds) | 6.0 mV | | | 5 mV |
+| decision noise at its own input, input pair (500 decisions) | 429 +- 31 uV | 646 +- 52 uV | 790 +- 72 uV | |
+| the same referred to the comparator's input | 29 uV | 53 uV | 80 uV | |
+
+The first three rows come from the comparator bench and are described in doc/sar_comparator.md, where the
+offset over its budget is discussed. The noise is described below. All are schematic runs of 2026-12-25.
+
+## Decision noise
+
+A StrongARM decides once and resets, so its noise is the spread of its decisions, not a spectrum at an
+operating point. The bench (benches/latch_noise.sp) clocks the latch alone at its input common mode
+(`lcm`, 0.24 V) with 5 fF of kit `cparasitic` on each input and 10 fF on each output, as in the
+comparator. It holds the differential input at five levels (-0.8, -0.4, 0, 0.4 and 0.8 mV) for 24
+decisions each, and counts the ones at each level. The period is 5 ns, of which the latch evaluates for
+3.75 ns, and each decision is read from outp 0.16 ns before the clock falls. `python3 -m measure scurve` then
+fits the fraction of ones to a Gaussian CDF by maximum likelihood and prints the sigma (`noise_uv`) and the
+trip (`trip_uv`), each with its standard deviation from the Fisher information.
+
+ngspice's devices make no noise in a transient, so the bench puts a seeded source in series with each
+input-pair gate. The source is sized from the device itself. A noiseless first decision gives M1's
+terminal voltages along the integration phase. At eight points of it a lone copy of M1 is biased to those
+voltages, and its .noise drain current density Sid (at 1 GHz, where it is white) and its gm are taken.
+The gate density is then
+
+sv = sum(Sid) / sum(gm^2),
+
+which makes a fixed gate source inject as much drain current noise over the phase as the device does. A
+single gm would not do, because M1's gm falls from its peak to a quarter of it as xa rises and the device
+enters triode, while its drain noise stays. Expressed as 4kT gamma / gm0 with gm0 = sum(gm^2) / sum(gm),
+the bench finds:
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| gm0 of M1 | 290 uS | 324 uS | 375 uS |
+| gamma | 2.47 | 2.48 | 2.61 |
+| gate density, sqrt(sv) | 10.5 nV/rtHz | 11.3 nV/rtHz | 11.7 nV/rtHz |
+| integration phase | 397 ps | 266 ps | 200 ps |
+| sqrt(sv / phase), the pair's noise if it integrated for that long | 526 uV | 691 uV | 830 uV |
+
+The gamma of 2.5 is not a short-channel excess alone. In saturation at the start of the phase the kit's
+model gives 1.5, and in triode at its end, where gm is small and the channel still makes its full thermal
+noise, it gives up to 8.
+
+The source makes a new Gaussian value every 40 ps (ts, a fifth of the shortest integration phase) over
+the first 0.6 ns of each evaluation, and nothing elsewhere, since the input matters only while the latch
+integrates. Each value comes from trrandom, redrawn in every reset, and is spread over a trapezoid 3 ts
+wide so that the values join without a step. This has the low-frequency density of a trrandom source with
+TS = ts. The seed is the run's, so every run at a corner repeats exactly. Two runs at tt checked these
+choices: with the window doubled to 1.24 ns the sigma came to 544 +- 41 uV, and with ts = 20 ps to
+632 +- 51 uV, against 646 +- 52 uV as built (500 decisions each).
+
+### Results
+
+| run | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| bench, 120 decisions | 478 +- 71 uV | 701 +- 122 uV | 575 +- 90 uV |
+| bench with nper = 100, 500 decisions | 429 +- 31 uV | 646 +- 52 uV | 790 +- 72 uV |
+| trip of the same 500 decisions | 41 +- 31 uV | 33 +- 41 uV | 34 +- 48 uV |
+| design review's estimate, 4kT / (gm T_int) | 0.97 mV | 1.25 mV | 1.42 mV |
+| previous .noise figure, to 5 GHz | 4.23 mV | 3.64 mV | 3.66 mV |
+
+The runs are `signoff sim signoff/hibiscus.toml latch_noise --corner CORNER`, schematic, 2026-12-25, and
+the same deck with `.param nper = 100`. At tt and ff_hot the sigma lies within one standard deviation of
+sqrt(sv / phase), so the latch integrates for about the phase defined above. At ss_cold it is lower, as if
+the latch integrated for 600 ps rather than 397 ps. The sigma is about half the design review's estimate
+(X1), which took gm at the static point of the old .noise deck (xa near 1.13 V, M1 in triode).
+The trips are zero within their uncertainty, as they should be for a nominal latch.
+
+Divided by the preamplifier's least gain over common mode (14.9, 12.1 and 9.86), the latch adds 29, 53 and
+80 uV at the comparator's input. Added in power to the preamplifier's 222, 280 and 328 uV, the comparator
+comes to 224, 285 and 338 uV, against 354, 402 and 475 uV with the previous latch figure. The latch is 1 to
+10 % of the 250 uV budget in power, so it needs no change for noise. The noise row is missed by the
+preamplifier alone.
+
+### Balanced decisions
+
+A few decisions near the trip do not resolve at all: 3 of 500 at tt, 1 at ss_cold and none at ff_hot. Both
+outputs then sit at 0.41 V (at tt), 5 to 44 uV apart, until the reset. Without noise the latch resolves
+10 uV at its input in both directions within the evaluation, while an input of exactly 0 stays balanced
+for the whole 3.75 ns, so the balanced state after the integration hardly regenerates: xa and xb have risen
+to the tail's level, so M1 and M2 are in triode and starve M3 and M4, and M5 and M6 sit near their
+threshold. This is the static point that the old .noise deck found. It costs nothing in the ADC. The SR
+latch keeps the previous decision, at a valid logic level, and this happens only within about 5 uV of the
+trip at the latch's input, 0.4 uV at the comparator's, where either decision is right to well within the
+noise. The bench prints the count as `undecided`. Such a decision repeats the one before it at the same
+level, so it hardly moves the fit.
+
+### The regenerative pairs
+
+The gates of M3 to M6 are inside the block, so the bench cannot reach them. We estimated their share at tt
+with a copy of the netlist that has a gate source on each device of one pair, sized the same way from a
+copy of that device along its own phase (M3 and M4 over the integration phase, M5 and M6 over an equal
+time after it, since they are off before), with the input pair silent. The runs had 300 decisions each
+(schematic, 2026-12-25).
+
+| pair | gm0 | gamma | gate density | sigma at the latch's input |
+|---|---|---|---|---|
+| M1, M2 (the bench) | 324 uS | 2.48 | 11.3 nV/rtHz | 646 +- 52 uV |
+| M3, M4 | 120 uS | 1.49 | 14.4 nV/rtHz | 328 +- 32 uV |
+| M5, M6 | 260 uS | 0.78 | 7.1 nV/rtHz | 222 +- 26 uV |
+| all three, in power | | | | 758 uV |
+
+The regenerative pairs thus add about 17 % to the bench's figure at tt. The bench leaves them out. With
+them the comparator's noise at tt grows from 285 to 287 uV.
+
+### Run time
+
+One run of the bench at tt takes 12.6 s of CPU (0.21 min), of which about 1.5 s is the start and the
+integration-phase analysis and about 0.1 s each decision. With 24 decisions a level the sigma is known to
+about 17 %, which is enough for a share of a few percent of the budget; the model bench can pass a larger
+`nper` where a closer figure is wanted, at 5 s of CPU for every ten more decisions a level.
+
+## Design failures
+
+### The bench: a free-running trrandom source was too slow
+Cause: a trrandom source puts a breakpoint every TS through the whole period, and after each one ngspice
+restarts from a tenth of the step. With TS = 20 ps a decision took 0.43 s of CPU, so a few hundred would
+have taken minutes.
+Fix: the noise is made only where the latch integrates, from trrandom values redrawn once a period and
+switched in by one pulse source for each 40 ps knot: 0.1 s a decision.
+
+### The bench: knots with a zero-length top gave a wrong noise or slowed the run threefold
+Cause: triangular knots need a pulse with no top. ngspice took a zero width as its default, the whole
+run, so the first try gave a far larger noise, and a 0.1 ps top put a second breakpoint just after each
+knot, from which the step had to grow back from a few femtoseconds.
+Fix: trapezoids that rise, stay and fall over ts each, whose corners all fall on the same 40 ps grid.
+
+### The bench: two sources breaking at the same instant stopped the run
+Cause: the trrandom redraw and a level move at the same time in reset stopped a run on its least time step.
+Fix: the redraw is at 0.1 of the period and the level moves at 0.2.
+
