@@ -144,9 +144,11 @@ alterparam noise = 1
 reset
 
 * analysis: the decisions, each read at a multiple of tper
+* The step is capped at 0.2 ns. With longer steps near balance the integration damped the regeneration, so
+* a few decisions near the trip never resolved, and one run stopped on its least time step.
 save v(outp) v(xlat.oa) v(xlat.ob)
 let tstop = 5*$nper*$tper + $tper/32
-tran $tper $&tstop
+tran $tper $&tstop 0 0.2n
 linearize v(outp) v(xlat.oa) v(xlat.ob)
 let one = v(outp) gt $vh
 let open = abs(v(xlat.oa) - v(xlat.ob)) lt $vh

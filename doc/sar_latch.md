@@ -37,8 +37,8 @@ it lasts 200 ps at ff_hot, 266 ps at tt and 397 ps at ss_cold.
 | decision time, 0.4 mV at the comparator's input | 1.69 ns | 1.17 ns | 0.96 ns | 25 ns |
 | power at 14 MHz, a decision change every period | 2.8 uW | 3.5 uW | 4.7 uW | 15 uW at tt |
 | offset sigma at its own input (six seeds) | 6.0 mV | | | 5 mV |
-| decision noise at its own input, input pair (500 decisions) | 429 +- 31 uV | 646 +- 52 uV | 790 +- 72 uV | |
-| the same referred to the comparator's input | 29 uV | 53 uV | 80 uV | |
+| decision noise at its own input, input pair (500 decisions) | 420 +- 30 uV | 645 +- 52 uV | 790 +- 72 uV | |
+| the same referred to the comparator's input | 28 uV | 53 uV | 80 uV | |
 
 The first three rows come from the comparator bench and are described in doc/sar_comparator.md, where the
 offset over its budget is discussed. The noise is described below. All are schematic runs of 2026-12-25.
@@ -85,43 +85,33 @@ integrates. Each value comes from trrandom, redrawn in every reset, and is sprea
 wide so that the values join without a step. This has the low-frequency density of a trrandom source with
 TS = ts. The seed is the run's, so every run at a corner repeats exactly. Two runs at tt checked these
 choices: with the window doubled to 1.24 ns the sigma came to 544 +- 41 uV, and with ts = 20 ps to
-632 +- 51 uV, against 646 +- 52 uV as built (500 decisions each).
+637 +- 51 uV, against 645 +- 52 uV as built (500 decisions each).
 
 ### Results
 
 | run | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| bench, 120 decisions | 478 +- 71 uV | 701 +- 122 uV | 575 +- 90 uV |
-| bench with nper = 100, 500 decisions | 429 +- 31 uV | 646 +- 52 uV | 790 +- 72 uV |
-| trip of the same 500 decisions | 41 +- 31 uV | 33 +- 41 uV | 34 +- 48 uV |
+| bench, 120 decisions | 458 +- 68 uV | 701 +- 122 uV | 575 +- 90 uV |
+| bench with nper = 100, 500 decisions | 420 +- 30 uV | 645 +- 52 uV | 790 +- 72 uV |
+| trip of the same 500 decisions | 39 +- 31 uV | 37 +- 41 uV | 34 +- 48 uV |
 | design review's estimate, 4kT / (gm T_int) | 0.97 mV | 1.25 mV | 1.42 mV |
 | previous .noise figure, to 5 GHz | 4.23 mV | 3.64 mV | 3.66 mV |
 
 The runs are `signoff sim signoff/hibiscus.toml latch_noise --corner CORNER`, schematic, 2026-12-25, and
 the same deck with `.param nper = 100`. At tt and ff_hot the sigma lies within one standard deviation of
 sqrt(sv / phase), so the latch integrates for about the phase defined above. At ss_cold it is lower, as if
-the latch integrated for 600 ps rather than 397 ps. The sigma is about half the design review's estimate
+the latch integrated for 620 ps rather than 397 ps. The sigma is about half the design review's estimate
 (X1), which took gm at the static point of the old .noise deck (xa near 1.13 V, M1 in triode).
 The trips are zero within their uncertainty, as they should be for a nominal latch.
 
-Divided by the preamplifier's least gain over common mode (14.9, 12.1 and 9.86), the latch adds 29, 53 and
+Divided by the preamplifier's least gain over common mode (14.9, 12.1 and 9.86), the latch adds 28, 53 and
 80 uV at the comparator's input. Added in power to the preamplifier's 222, 280 and 328 uV, the comparator
 comes to 224, 285 and 338 uV, against 354, 402 and 475 uV with the previous latch figure. The latch is 1 to
 10 % of the 250 uV budget in power, so it needs no change for noise. The noise row is missed by the
 preamplifier alone.
 
-### Balanced decisions
-
-A few decisions near the trip do not resolve at all: 3 of 500 at tt, 1 at ss_cold and none at ff_hot. Both
-outputs then sit at 0.41 V (at tt), 5 to 44 uV apart, until the reset. Without noise the latch resolves
-10 uV at its input in both directions within the evaluation, while an input of exactly 0 stays balanced
-for the whole 3.75 ns, so the balanced state after the integration hardly regenerates: xa and xb have risen
-to the tail's level, so M1 and M2 are in triode and starve M3 and M4, and M5 and M6 sit near their
-threshold. This is the static point that the old .noise deck found. It costs nothing in the ADC. The SR
-latch keeps the previous decision, at a valid logic level, and this happens only within about 5 uV of the
-trip at the latch's input, 0.4 uV at the comparator's, where either decision is right to well within the
-noise. The bench prints the count as `undecided`. Such a decision repeats the one before it at the same
-level, so it hardly moves the fit.
+Every decision resolved before it was read, at every corner. The bench prints the count of those that
+did not as `undecided`. Such a decision would leave the SR latch at the previous one.
 
 ### The regenerative pairs
 
@@ -133,17 +123,17 @@ time after it, since they are off before), with the input pair silent. The runs 
 
 | pair | gm0 | gamma | gate density | sigma at the latch's input |
 |---|---|---|---|---|
-| M1, M2 (the bench) | 324 uS | 2.48 | 11.3 nV/rtHz | 646 +- 52 uV |
+| M1, M2 (the bench) | 324 uS | 2.48 | 11.3 nV/rtHz | 645 +- 52 uV |
 | M3, M4 | 120 uS | 1.49 | 14.4 nV/rtHz | 328 +- 32 uV |
 | M5, M6 | 260 uS | 0.78 | 7.1 nV/rtHz | 222 +- 26 uV |
-| all three, in power | | | | 758 uV |
+| all three, in power | | | | 757 uV |
 
 The regenerative pairs thus add about 17 % to the bench's figure at tt. The bench leaves them out. With
 them the comparator's noise at tt grows from 285 to 287 uV.
 
 ### Run time
 
-One run of the bench at tt takes 12.6 s of CPU (0.21 min), of which about 1.5 s is the start and the
+One run of the bench at tt takes 12.0 s of CPU (0.20 min), of which about 1.5 s is the start and the
 integration-phase analysis and about 0.1 s each decision. With 24 decisions a level the sigma is known to
 about 17 %, which is enough for a share of a few percent of the budget; the model bench can pass a larger
 `nper` where a closer figure is wanted, at 5 s of CPU for every ten more decisions a level.
@@ -167,3 +157,11 @@ Fix: trapezoids that rise, stay and fall over ts each, whose corners all fall on
 Cause: the trrandom redraw and a level move at the same time in reset stopped a run on its least time step.
 Fix: the redraw is at 0.1 of the period and the level moves at 0.2.
 
+### The bench: balanced decisions that never resolved
+Cause: without a cap on the time step, 1 to 3 decisions in 500 near the trip stayed balanced until the
+reset, both outputs at 0.41 V and 5 to 44 uV apart, and an input of exactly 0 without noise did the same
+for 3.75 ns. Close to balance ngspice took steps far longer than the regeneration's time constant, with
+which the gear integration likely damps the growing mode. The same cap also ended a stop on the least time step at an
+input common mode of 0.227 V.
+Fix: the decisions' transient is capped at 0.2 ns a step. Every decision then resolves, the exactly
+balanced one to the side of the SR latch's own small asymmetry, and the run takes no longer.
