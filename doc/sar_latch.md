@@ -85,7 +85,8 @@ integrates. Each value comes from trrandom, redrawn in every reset, and is sprea
 wide so that the values join without a step. This has the low-frequency density of a trrandom source with
 TS = ts. The seed is the run's, so every run at a corner repeats exactly. Two runs at tt checked these
 choices: with the window doubled to 1.24 ns the sigma came to 544 +- 41 uV, and with ts = 20 ps to
-637 +- 51 uV, against 645 +- 52 uV as built (500 decisions each).
+637 +- 51 uV, against 645 +- 52 uV as built (500 decisions each). At ss_cold, where the latch integrates
+longest, the doubled window gave 457 +- 33 uV against 420 +- 30 uV.
 
 ### Results
 
@@ -100,7 +101,7 @@ choices: with the window doubled to 1.24 ns the sigma came to 544 +- 41 uV, and 
 The runs are `signoff sim signoff/hibiscus.toml latch_noise --corner CORNER`, schematic, 2026-12-25, and
 the same deck with `.param nper = 100`. At tt and ff_hot the sigma lies within one standard deviation of
 sqrt(sv / phase), so the latch integrates for about the phase defined above. At ss_cold it is lower, as if
-the latch integrated for 620 ps rather than 397 ps. The sigma is about half the design review's estimate
+the latch integrated for 620 ps rather than 397 ps, and a longer noise window does not change that. The sigma is about half the design review's estimate
 (X1), which took gm at the static point of the old .noise deck (xa near 1.13 V, M1 in triode).
 The trips are zero within their uncertainty, as they should be for a nominal latch.
 
