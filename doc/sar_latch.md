@@ -101,9 +101,10 @@ longest, the doubled window gave 457 +- 33 uV against 420 +- 30 uV.
 The runs are `signoff sim signoff/hibiscus.toml latch_noise --corner CORNER`, schematic, 2026-12-25, and
 the same deck with `.param nper = 100`. At tt and ff_hot the sigma lies within one standard deviation of
 sqrt(sv / phase), so the latch integrates for about the phase defined above. At ss_cold it is lower, as if
-the latch integrated for 620 ps rather than 397 ps, and a longer noise window does not change that. The sigma is about half the design review's estimate
-(X1), which took gm at the static point of the old .noise deck (xa near 1.13 V, M1 in triode).
-The trips are zero within their uncertainty, as they should be for a nominal latch.
+the latch integrated for 620 ps rather than 397 ps, and a longer noise window does not change that. The
+sigma is about half the design review's estimate (X1), which took gm at the static point of the old .noise
+deck (xa near 1.13 V, M1 in triode). The trips are zero within their uncertainty, as they should be for a
+nominal latch.
 
 Divided by the preamplifier's least gain over common mode (14.9, 12.1 and 9.86), the latch adds 28, 53 and
 80 uV at the comparator's input. Added in power to the preamplifier's 222, 280 and 328 uV, the comparator
