@@ -81,7 +81,7 @@ let t0 = 20n
 let trel = t0 + 30*tck + tck/4
 let ts0 = t0 + 86*tck
 let tstop = ts0 + 40*tck
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
 

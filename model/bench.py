@@ -3,7 +3,8 @@
 `python3 -m model.bench model` prints model.dnl_lsb, inl_lsb, sndr_db and the offset change with common mode;
 `python3 -m model.bench agree` runs the dc deck on transistors and the model on the same eight inputs, noise off,
 and prints code_diff_lsb; `python3 -m model.bench trim_temp` trims the comparator at one end of the temperature
-range and reads it at the other, both ways. They run inside a signoff command bench: $SIGNOFF_HEADER,
+range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck and the latch's
+decision noise, and adds the two into the comparator's noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
 code 1.
 """
@@ -16,7 +17,7 @@ import sys
 from pathlib import Path
 
 from measure import codes as codes_measure
-from measure import density, spectrum
+from measure import density, scurve, spectrum
 from measure import figures as figure_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,8 +70,9 @@ def need(values, name, deck):
     return values[name]
 
 
-def run_deck(name, workdir, header, params=None):
-    """Write benches/NAME.sp into the run folder with the models and cells, run ngspice, return its figures.
+def run_deck(name, workdir, header, params=None, with_log=False):
+    """Write benches/NAME.sp into the run folder with the models and cells, run ngspice, return its figures
+    (and its log's text, with with_log=True).
 
     A transient that stops with 'timestep too small' is run once more with a 0.2 ns step cap, as the kit's MOS models
     sometimes need near a latch's metastable decision; any other failure, or a second one, stops the bench.
@@ -87,19 +89,19 @@ def run_deck(name, workdir, header, params=None):
     deck = [source[0], f".include {header}", f".include {env('SIGNOFF_NETLIST')}",
             f".include {pdk_root}/{STDCELLS}"] + body
     try:
-        return simulate(name, workdir, deck)
+        return simulate(name, workdir, deck, with_log)
     except TimestepError:
         capped = [re.sub(r"^(\s*tran \S+ \S+ 0) \S+$", r"\1 0.2n", line) for line in deck]
         if capped == deck:
             raise
-        return simulate(f"{name}_capped", workdir, capped)
+        return simulate(f"{name}_capped", workdir, capped, with_log)
 
 
 class TimestepError(BenchError):
     """ngspice stopped a transient on its least time step."""
 
 
-def simulate(name, workdir, deck):
+def simulate(name, workdir, deck, with_log=False):
     path = workdir / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     log, errors = workdir / f"{name}.log", workdir / f"{name}.err"
@@ -113,7 +115,7 @@ def simulate(name, workdir, deck):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     if status != 0:
         raise BenchError(f"ngspice stopped on {name} (exit {status}); see {log}")
-    return figures(text, name)
+    return (figures(text, name), text) if with_log else figures(text, name)
 
 
 def seeded_header(workdir, offset):
@@ -218,7 +220,7 @@ def characterise(workdir):
     comparator = comparator_trips(workdir, run_deck("model_comparator", workdir, header))
     out_cm = need(comparator, "out_cm_0", "model_comparator")
     latch = run_deck("model_latch", workdir, seeded_header(workdir, LATCH_SEED_OFFSET), {"lcm": out_cm})
-    latch_noise = run_deck("model_latch_noise", workdir, nominal_header(workdir), {"lcm": out_cm})
+    latch_sigma = latch_noise(workdir, out_cm)["noise_uv"] * 1e-6
     dac = run_deck("model_dac", workdir, header)
     settling = run_deck("model_settling", workdir, header)
     sampling = run_deck("model_sampling", workdir, header, {"fin": SINE_HZ, "amp": SINE_AMPLITUDE})
@@ -239,7 +241,7 @@ def characterise(workdir):
     for group in range(len(CM_GRID)):
         lines.append(("gain", group, need(comparator, f"gain_{group}", "model_comparator")))
         lines.append(("noise_pre", group, need(comparator, f"noise_{group}", "model_comparator")))
-    lines.append(("noise_latch", 0, need(latch_noise, "noise_latch", "model_latch_noise")))
+    lines.append(("noise_latch", 0, latch_sigma))
     lines.append(("latch_trip", 0, need(latch, "latch_trip", "model_latch")))
     for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):
         lines.append(("settle", k, need(settling, f"settle_{bit}", "model_settling")))
@@ -355,6 +357,48 @@ def agree_bench(workdir):
     print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(transistor, modelled)):.4g}")
 
 
+NOISE_CODES = (0, 32, 63)
+
+
+def latch_noise(workdir, output_cm):
+    """The latch's decision noise at its own input (V rms), from the S-curve of latch_noise.sp at the preamp's
+    output common mode, without mismatch (an offset would only move the trip)."""
+    values, text = run_deck("latch_noise", workdir, nominal_header(workdir), {"lcm": output_cm}, with_log=True)
+    try:
+        found = scurve.figures(text)
+    except scurve.MeasureError as error:
+        raise BenchError(f"latch_noise: {error}") from None
+    found["undecided"] = need(values, "undecided", "latch_noise")
+    return found
+
+
+def noise_figures(preamp, latch_uv):
+    """The comparator's input-referred noise at trim codes 0, 32 and 63: the preamp's own, and the latch's over
+    the preamp's gain at the decision instant, added in power; the worst of the three as noise_uv_est."""
+    gain = need(preamp, "gain_decision_min", "preamp")
+    if gain <= 0:
+        raise BenchError(f"preamp: gain at the decision instant {gain:g}")
+    out = {"noise_latch_uv": latch_uv, "noise_latch_share_uv": latch_uv / gain}
+    for code in NOISE_CODES:
+        own = need(preamp, f"noise_preamp_code{code}_uv", "preamp")
+        out[f"noise_code{code}_uv"] = math.hypot(own, latch_uv / gain)
+    out["noise_uv_est"] = max(out[f"noise_code{code}_uv"] for code in NOISE_CODES)
+    return out
+
+
+def preamp_bench(workdir):
+    """The preamp deck, then the latch's decision noise at its output level; the noise row adds both."""
+    preamp = run_deck("preamp", workdir, env("SIGNOFF_HEADER"))
+    output_cm = (need(preamp, "vocm_min_v", "preamp") + need(preamp, "vocm_max_v", "preamp")) / 2
+    latch = latch_noise(workdir, output_cm)
+    for name, value in preamp.items():
+        print(f"{name} = {value:.6g}")
+    print(f"noise_latch_sd_uv = {latch['noise_sd_uv']:.4g}")
+    print(f"noise_latch_undecided = {latch['undecided']:.4g}")
+    for name, value in noise_figures(preamp, latch["noise_uv"]).items():
+        print(f"{name} = {value:.6g}")
+
+
 def worst_signed(values):
     """The value of largest magnitude, with its sign; the first of equal ones."""
     if not values:
@@ -378,7 +422,7 @@ def trim_temp_bench(workdir):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"model": model_bench, "agree": agree_bench, "trim_temp": trim_temp_bench}
+BENCHES = {"model": model_bench, "agree": agree_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench}
 
 
 def main(argv):

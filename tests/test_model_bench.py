@@ -193,3 +193,30 @@ def test_trim_temp_missing_residual_fails():
         bench.trim_temp_figures({"trim_code_0": 33, "residual_0_mv": 0.1, "trim_code_1": 35})
     with pytest.raises(bench.BenchError):
         bench.worst_signed([])
+
+
+def preamp_figures(code0, code32, code63, gain=20.0):
+    return {"noise_preamp_code0_uv": code0, "noise_preamp_code32_uv": code32, "noise_preamp_code63_uv": code63,
+            "gain_decision_min": gain}
+
+
+def test_noise_adds_the_latch_over_the_gain_in_power():
+    out = bench.noise_figures(preamp_figures(200.0, 200.0, 200.0), 2000.0)
+    # 2 mV at the latch over a gain of 20 is 100 uV: sqrt(200^2 + 100^2); a factor of 2 in either would miss
+    assert out["noise_latch_share_uv"] == pytest.approx(100.0)
+    assert out["noise_code32_uv"] == pytest.approx(223.607, abs=1e-3)
+
+
+def test_noise_takes_the_worst_code_in_either_order():
+    for figures in (preamp_figures(150.0, 200.0, 240.0), preamp_figures(240.0, 200.0, 150.0)):
+        out = bench.noise_figures(figures, 0.0)
+        assert out["noise_uv_est"] == pytest.approx(240.0)
+
+
+def test_noise_without_a_code_or_a_gain_fails():
+    figures = preamp_figures(150.0, 200.0, 240.0)
+    del figures["noise_preamp_code63_uv"]
+    with pytest.raises(bench.BenchError):
+        bench.noise_figures(figures, 1000.0)
+    with pytest.raises(bench.BenchError):
+        bench.noise_figures(preamp_figures(1.0, 1.0, 1.0, gain=0.0), 1000.0)
