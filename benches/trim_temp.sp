@@ -2,8 +2,8 @@ trim_temp: the comparator trimmed at one end of the temperature range and read a
 * The comparator on vcm from sar_vcm, its inputs driven about vcm by the bench (no array: at DC the plates add
 * nothing). At the first temperature the bench searches the trim word as the controller does, with cal = 1 and
 * both inputs at vcm, one decision a bit (the runs are noise-free, so no vote). At the second it reads the trip
-* with cal = 0 by bisection over +-8 mV (10 decisions, 16 uV). Both ways: -40 C to 85 C, then 85 C to -40 C.
-* Each decision is a short transient from the operating point: clk low (reset), then high, outp read 30 ns later.
+* with cal = 0 by bisection over +-4 mV (9 decisions, 16 uV). Both ways: -40 C to 85 C, then 85 C to -40 C.
+* Each decision is a short transient from the operating point: clk low (reset), then high, outp read 19 ns later.
 .include ../analog/sar_comparator.spice
 
 * supplies
@@ -14,7 +14,7 @@ Xvcm vref vcm 0 sar_vcm
 Xwvc vcm 0 cparasitic c=40f
 
 * clock and reset
-Vck ckraw 0 pulse(0 {vdd} 10n 1n 1n 100n 200n)
+Vck ckraw 0 pulse(0 {vdd} 5n 1n 1n 100n 200n)
 Rck ckraw ckin 50
 Xckb clk ckin vdd 0 sg13g2_buf_4
 
@@ -68,8 +68,8 @@ foreach way 0 1
       alter vt$b dc = $&x
       let r = floor(r/2)
     end
-    tran 0.2n 40n
-    meas tran dec find v(outp) at=40n
+    tran 0.2n 25n
+    meas tran dec find v(outp) at=25n
     if dec > $half
       set code = "$try"
     end
@@ -89,13 +89,13 @@ foreach way 0 1
   else
     option temp = $tcold
   end
-  set lo = -8e-3
-  set hi = 8e-3
-  foreach step 1 2 3 4 5 6 7 8 9 10
+  set lo = -4e-3
+  set hi = 4e-3
+  foreach step 1 2 3 4 5 6 7 8 9
     let mid = ($lo + $hi)/2
     alter vvd dc = $&mid
-    tran 0.2n 40n
-    meas tran dec find v(outp) at=40n
+    tran 0.2n 25n
+    meas tran dec find v(outp) at=25n
     if dec > $half
       set hi = "$&mid"
     else
