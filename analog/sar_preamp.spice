@@ -93,25 +93,23 @@ XEq2 outp eqq outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XRd1 vref rhi vss rppd w=0.5u l=40u b=15
 XRd2 rhi rlo vss rppd w=0.5u l=40u b=0
 XRd3 rlo vss vss rppd w=0.5u l=40u b=8
-* replica tail Ib/10 (half a mirror finger); each device Ib/20 on 2u/7.2u, the input pair's
-* 2 Ib on 4.5u/0.4u scaled by 1/40 in W/L; 14 um2 for 0.8 mV of pair dVt, 3 % of the drive
-XMrt rt pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMr1 ra rlo rt rt sg13_lv_pmos w=2u l=7.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2 rb rhi rt rt sg13_lv_pmos w=2u l=7.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* replica tail 2 Ib (10 mirror fingers), so that its difference (about 1.7 uA) is the array's full scale
+XMrt rt pb vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* Ib each on 9u/1.6u: the input pair's W/L halved, 14 um2 for 0.8 mV of pair dVt (3 % of Vd)
+XMr1 ra rlo rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+XMr2 rb rhi rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 * difference: Ia sunk at x by Mca, Ib sourced into x by Mpy, the rest (Ia - Ib) drawn from Mpd2.
-* Both replica drains sit on like diodes. Mirrors 2u/8u (16 um2, about 1 % each)
-XMda ra ra vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMca x ra vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdb rb rb vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcb py rb vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpx py py vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpy x py vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Mpd2: 6 fingers of the unit's 0.3u/10u, so Iu = 1/3 of the difference (about 25 nA at tt)
-XMpd2 x x vdd vdd sg13_lv_pmos w=1.8u l=10u ng=6 as=0.432p ad=0.342p ps=5.28u pd=4.08u
-* gate-line filter: 250 kohm and 150 fF ahead of the units' own 2.9 pF of gate. With Mpd2's 1/gm
-* (0.76 Mohm) the pole sits near 60 kHz at tt (2.6 us), which keeps the replica's noise off the
-* loads where a code leaves the units unbalanced
-XRtf x pd2 vss rppd w=0.5u l=48u b=9
+* Both replica drains sit on like diodes. Mirrors 20u/4u (80 um2, about 0.7 % each)
+XMda ra ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMca x ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMdb rb rb vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMcb py rb vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMpx py py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMpy x py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* Mpd2: 120 fingers of the unit's 0.3u/10u, near the array's 130, so Iu = 1/60 of the difference
+XMpd2 x x vdd vdd sg13_lv_pmos w=36u l=10u ng=120 as=6.93p ad=6.84p ps=82.8u pd=81.6u
+* gate-line filter
+XRtf x pd2 vss rppd w=0.5u l=38u b=1
 XCtf pd2 vdd cap_cmim w=10u l=10u
 
 * ---- trim units (bit i = 2^(i+1) fingers of Mpd2) and their steering switches
