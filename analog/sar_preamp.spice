@@ -109,7 +109,7 @@ XMpy x py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 * Mpd2: 120 fingers of the unit's 0.3u/10u, near the array's 130, so Iu = 1/60 of the difference
 XMpd2 x x vdd vdd sg13_lv_pmos w=36u l=10u ng=120 as=6.93p ad=6.84p ps=82.8u pd=81.6u
 * gate-line filter
-XRtf x pd2 vss rppd w=0.5u l=38u b=1
+XRtf x pd2 vss rppd w=0.5u l=38u b=0
 XCtf pd2 vdd cap_cmim w=10u l=10u
 
 * ---- trim units (bit i = 2^(i+1) fingers of Mpd2) and their steering switches
