@@ -96,47 +96,96 @@ with step = 2 Iu / gm of one input device. The controller sees the same code con
 before.
 
 A unit that is a fixed fraction of the tail current makes the step follow Id / gm, which grows by
-1.29 times from -40 to 85 C while the offset it cancels hardly moves. The unit now comes from a
-replica of the input pair instead. The replica devices (2u/7.2u) carry Ib/20 each, which is the
-input devices' current density (2 Ib on 4.5u/0.4u, 1/40 of the W/L). An rppd divider from vref
-(26 segments of 21 kohm, 1.5 uA from vref) drives their gates at 0.277 and 0.308 V, that is
-Vd = vref / 26 = 30.8 mV. Their current difference is then
+1.29 times from -40 to 85 C while the offset it cancels hardly moves. The unit therefore comes
+from a replica of the input pair. The replica's tail is 10 mirror fingers (2 Ib), and each of its
+devices (9u/1.6u) carries Ib, which is the input devices' current density (2 Ib on 4.5u/0.4u,
+half the W/L). An rppd divider from vref (26 segments of 21 kohm, 1.5 uA from vref) drives their
+gates at 0.277 and 0.308 V, that is Vd = vref / 26 = 30.8 mV. Their current difference is then
 
 dI = I_rt x tanh(Vd x (gm/Id) / 2)
 
 and step = 2 Iu / gm is proportional to Vd x tanh(x) / x with x = Vd (gm/Id) / 2, about 0.3. The
 tanh term changes by a few percent over temperature, and gm/Id of the pair and of the replica
-track because they run at the same density. Each replica drain sits on an NMOS diode. Mca copies
-Ia into node x, Mcb and the PMOS mirror Mpx/Mpy put Ib back in, and the difference Ia - Ib is
-drawn from the diode Mpd2. Mpd2 is 6 fingers of the unit's 0.3u/10u, so a unit (2 fingers) is a
-third of the difference: 23 / 24 / 26 nA at ss_cold / tt / ff_hot. Mpd2 carries about 15 % more
-than Ia - Ib, because Mca's drain sits at x (0.6 to 1.0 V) and Mda's at its own gate (about
-0.23 V). That is a fixed scale on the step and is part of the figures below.
+track because they run at the same density.
 
-The gate line of the units is filtered by 250 kohm of rppd and 150 fF of cap_cmim, but the units'
-own gate capacitance (130 fingers of 0.3u/10u, about 2.9 pF) dominates. With Mpd2's 1/gm
-(0.76 Mohm at tt) the pole sits at 60 kHz (an AC run of the gate line, schematic, 2026-12-25), well
-below the 0.3 to 2 MHz first intended. Its 2.6 us time constant is about a sixth of the 16 cycles
-before the first trim search after power-up, which the start-up runs have yet to confirm at
-ss_cold. At code 32 the units are split evenly and the gate line's noise
-is common to both drains, but at the end codes the units sit on one side and that noise reaches
-the difference. The preamp bench's noise at codes 0, 32 and 63 agrees within
-2 % at every corner, so the filter does its work.
+Each replica drain sits on an NMOS diode (20u/4u). Mca copies Ia into node x, Mcb and the PMOS
+mirror Mpx/Mpy put Ib back in, and the difference Ia - Ib is drawn from the diode Mpd2. Mpd2 is
+120 fingers of the unit's 0.3u/10u, close to the 130 fingers of the array, so a unit (2 fingers)
+is 1/60 of the difference. At an end code 64 units sit on one side, 1.07 times the difference.
+The mirror is kept near 1:1 because any gain from the replica to the loads multiplies the
+replica's noise at the end codes, where it no longer cancels between the two sides. Mpd2
+carries 14 to 29 % more than Ia - Ib (ss_cold to ff_hot), because Mca's drain sits at x (0.6 to
+1.0 V) and Mda's at its own gate. That is a fixed scale on the step and is part of the figures
+below.
 
+| at the operating point | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| replica tail | 4.14 uA | 5.28 uA | 6.50 uA |
+| replica difference Ia - Ib | 1.20 uA | 1.21 uA | 1.24 uA |
+| Mpd2 current | 1.38 uA | 1.49 uA | 1.61 uA |
+| unit Iu | 23.0 nA | 24.9 nA | 27.0 nA |
+| Mpd2's 1/gm | 33 kohm | 37 kohm | 40 kohm |
+| gate-line pole | 686 kHz | 836 kHz | 805 kHz |
+
+The replica and its mirrors add about 11.5 uA, which raises the preamplifier's power to 66.9 uW
+at tt (53.1 uW before).
+
+### Gate line
+The units' gate line is filtered by 20 kohm of rppd and 150 fF of cap_cmim. The units' own gate
+capacitance (130 fingers, about 2.9 pF) and Mpd2's (about 2.7 pF) dominate, so most of the pole
+comes from Mpd2's 1/gm against the whole gate capacitance, and the resistor moves it by about a
+fifth. The pole was found from an AC run of the preamp bench's netlist at each corner with a
+1 A AC current source added from vdd into x, as the -3 dB point of v(pd2) (hand deck with
+`ngspice -b`, schematic, 2026-12-25). It sits within 0.69 to 0.84 MHz over the three corners.
+
+At power-up x starts at vdd with both gate lines, and it must fall by Mpd2's Vsg (0.48 V at
+ss_cold) before Mpd2 conducts. Only Mca's current discharges the 5.6 pF, so this is a slew and
+not the small-signal pole. A hand transient of the preamp bench's netlist at ss_cold, supplies
+and vref ramped in 100 ns, gives:
+
+| current, to within 1 % (0.1 %) of its final value | ss_cold |
+|---|---|
+| Ib (Mb) and the replica's tail | 1.63 us (2.07 us) |
+| Mpd2 | 2.14 us (2.66 us) |
+| unit Iu (Mu0) | 2.22 us (2.75 us) |
+
+The trim unit thus settles about 0.6 us after Ib. Ib itself takes 1.4 us with the trim reference
+of half a finger, and the replica's 10 mirror fingers add about 12 % to the gate capacitance on
+pb. The controller's first trim decision comes about 3.3 us after the supplies.
+
+### Trim figures
 | trim | ss_cold | tt | ff_hot | tt, -40 C | tt, 85 C |
 |---|---|---|---|---|---|
-| step | 0.577 mV | 0.623 mV | 0.648 mV | 0.625 mV | 0.623 mV |
-| range (smaller reach from code 32) | 17.9 mV | 19.3 mV | 20.1 mV | 19.4 mV | 19.3 mV |
-| carry error at 31 to 32 | 0.065 step | 0.007 step | 0.005 step | 0.007 step | 0.004 step |
-| cal half step | 0.502 step | 0.498 step | 0.499 step | 0.499 step | 0.501 step |
+| step | 0.580 mV | 0.635 mV | 0.663 mV | 0.635 mV | 0.637 mV |
+| range (smaller reach from code 32) | 18.0 mV | 19.7 mV | 20.6 mV | 19.7 mV | 19.8 mV |
+| carry error at 31 to 32 | 0.070 step | 0.008 step | 0.004 step | 0.008 step | 0.002 step |
+| cal half step | 0.503 step | 0.498 step | 0.497 step | 0.499 step | 0.500 step |
+| noise at code 0 | 151.3 uV | 189.8 uV | 217.7 uV | 156.4 uV | 219.8 uV |
+| noise at code 32 | 151.8 uV | 192.1 uV | 222.9 uV | 156.0 uV | 224.3 uV |
+| noise at code 63 | 151.7 uV | 189.7 uV | 217.9 uV | 156.2 uV | 219.9 uV |
 
 Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` and
 `signoff sim signoff/hibiscus.toml preamp --corner tt --at temp=-40,85`, 2026-12-25. The step at
-tt moves by a factor of 0.997 from -40 to 85 C, against 1.29 before. The replica's
-pair dVt (0.8 mV) is 3 % of Vd, so the step spreads by about 3 % from part to part. Since the
-step is larger than before at ss_cold (0.577 mV against 0.429 mV), the input pair's 2.84 mV on
-the start-up seeds is about 4.9 codes there, so the code spread row should now be met, which the
-start-up runs still have to show.
+tt moves by a factor of 1.004 from -40 to 85 C, against 1.29 for a unit taken from the tail. The
+noise at the end codes is within 2.3 % of code 32's at every corner.
+
+The replica's pair dVt (0.82 mV over 14.4 um2) is 2.7 % of Vd. The copies of Ia and Ib each add
+about 1 to 2 % of the step, since an error in Ia is amplified by Ia / dI (about 2), so the step
+spreads by about 3.5 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 5.6 % (about 1.6 sigma) under
+the 0.70 mV limit.
+
+In the start-up runs at ss_cold (`signoff sim signoff/hibiscus.toml startup --corner ss_cold
+--samples 2 -j 2`, schematic, 2026-12-25) the two seeds found codes 34 and 38, with residuals of
+-0.11 and +0.14 mV and offset changes over common mode of 0.016 and 0.032 mV.
+
+### Trim unit still rising at the trim search
+Cause: the first replica ran at Ib/10 into an Mpd2 of 6 fingers, so a unit was a third of the
+difference (75 nA at tt). The gate line (250 kohm and 150 fF ahead of 2.9 pF, with Mpd2's
+0.76 Mohm) had its pole near 60 kHz (2.6 us). The controller searches the trim word about
+3.3 us after the supplies, while the unit current was still rising. At ss_cold, seed 1 found code
+56 and read a residual of +1.99 mV, where +-1 mV is the limit.
+Fix: the replica at 2 Ib, Mpd2 at 120 fingers (about 1:1) and 20 kohm in the gate line. The same
+seed now finds code 34 with -0.11 mV.
 
 ### Gain budget
 
