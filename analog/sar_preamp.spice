@@ -99,7 +99,7 @@ XMrt rt pb vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103
 XMr1 ra rlo rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 XMr2 rb rhi rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 * difference: Ia sunk at x by Mca, Ib sourced into x by Mpy, the rest (Ia - Ib) drawn from Mpd2.
-* Both replica drains sit on like diodes. Mirrors 20u/4u (80 um2, about 0.7 % each)
+* Both replica drains sit on like diodes. Mirrors 20u/4u (80 um2, about 1 % each)
 XMda ra ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMca x ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMdb rb rb vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
