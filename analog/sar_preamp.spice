@@ -93,7 +93,7 @@ XEq2 outp eqq outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XRd1 vref rhi vss rppd w=0.5u l=40u b=15
 XRd2 rhi rlo vss rppd w=0.5u l=40u b=0
 XRd3 rlo vss vss rppd w=0.5u l=40u b=8
-* replica tail 2 Ib (10 mirror fingers), so that its difference (about 1.7 uA) is the array's full scale
+* replica tail 2 Ib (10 mirror fingers): its difference, 1.5 uA in Mpd2 at tt, is the array's full scale
 XMrt rt pb vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 * Ib each on 9u/1.6u: the input pair's W/L halved, 14 um2 for 0.8 mV of pair dVt (3 % of Vd)
 XMr1 ra rlo rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
@@ -108,7 +108,7 @@ XMpx py py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.
 XMpy x py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * Mpd2: 120 fingers of the unit's 0.3u/10u, near the array's 130, so Iu = 1/60 of the difference
 XMpd2 x x vdd vdd sg13_lv_pmos w=36u l=10u ng=120 as=6.93p ad=6.84p ps=82.8u pd=81.6u
-* gate-line filter
+* gate-line filter: 20 kohm, pole 0.7 to 0.85 MHz with the 5.6 pF of gate on x and pd2
 XRtf x pd2 vss rppd w=0.5u l=38u b=0
 XCtf pd2 vdd cap_cmim w=10u l=10u
 
