@@ -5,10 +5,10 @@ analog half, in Icarus (`iverilog -g2012`). It checks the macro's pins (clk, rst
 ready out) and the trim word that the controller holds (adc.ctrl.trim) against answers known beforehand. It prints
 a line for every failed check and then `failures = N`.
 
-The bench `logic` in signoff/hibiscus.toml runs it three times after the controller's own reset test
-(tests/ctrl_tb.sv, which prints reset_unknowns for row logic_reset). The three counts are added into the one
-`failures = N` line that row logic_bench reads, and the command exits non-zero if a simulation fails to compile or
-run, or if a run does not print its count.
+The bench `logic` in signoff/hibiscus.toml runs it three times after the controller's own testbench
+(tests/ctrl_tb.sv, whose unknown output bits after reset are row logic_reset). The failures of all four runs are
+added into the one `failures = N` line that row logic_bench reads, and the command exits non-zero if a simulation
+fails to compile or run, or if a run does not print its count.
 
 | run | model | noise | checks |
 |---|---|---|---|
@@ -29,6 +29,7 @@ run, or if a run does not print its count.
 | recalibration | after each of those resets ready rises on the 54th falling edge again, and the trim code is the start-up one |
 | forced votes | the decisions at F19..F24 are forced so that trim[5] gets two votes of five (then three of five). The bit must be dropped (kept), and the lower bits are searched on the model as usual |
 | valid and data timing | valid is high for exactly one clock period and rises every 14 falling edges, data changes only at the edge where valid rises, and data, valid and ready change only at a falling edge or as rst_n falls |
+| track length | while converting, smp is high for 3 falling edges and low for 11 in every frame |
 | no unknowns while converting | no output bit is unknown at any falling edge between ready and the next reset |
 | ready held | ready never falls while rst_n is high |
 
@@ -82,13 +83,19 @@ limited to 0..31 when the bit is dropped and to 32..63 when it is kept. That is 
 32 for offset_pos, 31 and 42 for offset_neg. The first forced decision (F19, the discarded one) is set opposite to
 the vote, so a controller that counted it would keep the bit on the vote of two.
 
-## Planted fault
+## Planted faults
 
 tests/faults/ctrl_vote_threshold.patch changes the trim vote from `votes_all >= 3` to `votes_all > 3`, so a trim
 bit needs four of its five decisions. Without split votes nothing changes, so the codes, the timing and the trim
 searches on the model all still pass. The forced vote of three in five must keep trim[5] and does not, which gives
-failures = 3 (one in each run) and fails row logic_bench. The [[fault]] entry ctrl_vote_threshold names it. The
-controller's own bench (tests/ctrl_tb.sv) has a noiseless comparator and passes with this fault.
+failures = 3 (one in each run around the model) and fails row logic_bench. The controller's own testbench has a
+noiseless comparator and passes with this fault.
+
+tests/faults/ctrl_smp_short.patch opens the sampling switches a cycle early (smp low at F1), so the top plates
+track for two cycles. The model's held sample does not depend on the track length, so every code still comes out
+right. The track-length check fails in each of the three runs around the model, and the controller's own testbench
+fails its own smp checks, so row logic_bench reads well above zero (176 failures from tests/ctrl_tb.sv alone in an
+Icarus run of the patched copy, 2026-12-25).
 
 ## Running it
 
@@ -99,7 +106,6 @@ command with both compilations takes under a second.
 
 ## Not covered
 
-The model's tracking is ideal, so the length of the track phase does not reach a code. A controller that opened
-the sampling switch a cycle early (smp low at F1) passes this bench. tests/ctrl_tb.sv checks that smp is low for
-11 cycles and tracks for 3. A majority vote is checked only through the forced decisions, because the model's
-noise, at any level that still leaves a known answer, never splits a vote.
+The model's tracking is ideal, so the length of the track phase never reaches a code; the frame monitor checks it
+instead. A majority vote is checked only through the forced decisions, because the model's noise, at any level
+that still leaves a known answer, never splits a vote.
