@@ -16,9 +16,10 @@ comparator: offset, decision time, a DAC step in reset and latch power of sar_co
 .param v0 = 0
 .param p0 = 0 p1 = 0 p2 = 0 p3 = 0 p4 = 0 p5 = 0 p6 = 0 p7 = 0 p8 = 0 p9 = 0 p10 = 0
 .param p11 = 0 p12 = 0 p13 = 0 p14 = 0 p15 = 0 p16 = 0 p17 = 0 p18 = 0 p19 = 0 p20 = 0
+.param p21 = 0 p22 = 0 p23 = 0 p24 = 0
 .param c0 = 0.4 c1 = 0.4 c2 = 0.4 c3 = 0.4 c4 = 0.4 c5 = 0.4 c6 = 0.4 c7 = 0.4 c8 = 0.4
 .param c9 = 0.4 c10 = 0.4 c11 = 0.4 c12 = 0.4 c13 = 0.4 c14 = 0.4 c15 = 0.4 c16 = 0.4
-.param c17 = 0.4 c18 = 0.4 c19 = 0.4 c20 = 0.4
+.param c17 = 0.4 c18 = 0.4 c19 = 0.4 c20 = 0.4 c21 = 0.4 c22 = 0.4 c23 = 0.4 c24 = 0.4
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -33,16 +34,16 @@ Xckb clk ckin vddb 0 sg13g2_buf_4
 * mode 0, offset search by the bench (successive approximation): after each decision, in a
 * 4.5 ns window 2 ns after the falling edge, vsr moves by s0*2^-k against the decision
 * (down when outp = 1), starting from v0. The first search takes 14 periods (the last move 2 uV,
-* the range +-32 mV); each later one starts from the trip before it and takes 11 periods with
-* s0 = 2 mV (range +-4 mV), to keep the run short.
+* the range +-32 mV); each later one starts from the trip before it and takes 9 periods with
+* s0 = 0.5 mV (range +-1 mV, three times the offset_vs_cm limit), to keep the run short.
 Vw win 0 pulse(0 1 {tck0 + tper/2 + 1.5n} 0.5n 0.5n 4n {tper})
 Bsr 0 vsr I = -{s0}/4.5n*pow(2, -(time - {tck0} - {tper/2} - 1.5n)/{tper})*v(win)*(v(outp) - v(outn))/{vdd}
 Csr vsr 0 1
 Rsr vsr 0 1e12
 * mode 1, a pattern: differential pk and common mode ck in period k (changing 1 ns after each
 * falling edge, 1 ns ramps)
-Vpat vpat 0 pwl(0 {p0} 136.7n {p0} 137.7n {p1} 208.1n {p1} 209.1n {p2} 279.5n {p2} 280.5n {p3} 350.9n {p3} 351.9n {p4} 422.3n {p4} 423.3n {p5} 493.7n {p5} 494.7n {p6} 565.1n {p6} 566.1n {p7} 636.5n {p7} 637.5n {p8} 707.9n {p8} 708.9n {p9} 779.3n {p9} 780.3n {p10} 850.7n {p10} 851.7n {p11} 922.1n {p11} 923.1n {p12} 993.5n {p12} 994.5n {p13} 1064.9n {p13} 1065.9n {p14} 1136.3n {p14} 1137.3n {p15} 1207.7n {p15} 1208.7n {p16} 1279.1n {p16} 1280.1n {p17} 1350.5n {p17} 1351.5n {p18} 1421.9n {p18} 1422.9n {p19} 1493.3n {p19} 1494.3n {p20})
-Vcpat cpat 0 pwl(0 {c0} 136.7n {c0} 137.7n {c1} 208.1n {c1} 209.1n {c2} 279.5n {c2} 280.5n {c3} 350.9n {c3} 351.9n {c4} 422.3n {c4} 423.3n {c5} 493.7n {c5} 494.7n {c6} 565.1n {c6} 566.1n {c7} 636.5n {c7} 637.5n {c8} 707.9n {c8} 708.9n {c9} 779.3n {c9} 780.3n {c10} 850.7n {c10} 851.7n {c11} 922.1n {c11} 923.1n {c12} 993.5n {c12} 994.5n {c13} 1064.9n {c13} 1065.9n {c14} 1136.3n {c14} 1137.3n {c15} 1207.7n {c15} 1208.7n {c16} 1279.1n {c16} 1280.1n {c17} 1350.5n {c17} 1351.5n {c18} 1421.9n {c18} 1422.9n {c19} 1493.3n {c19} 1494.3n {c20})
+Vpat vpat 0 pwl(0 {p0} 136.7n {p0} 137.7n {p1} 208.1n {p1} 209.1n {p2} 279.5n {p2} 280.5n {p3} 350.9n {p3} 351.9n {p4} 422.3n {p4} 423.3n {p5} 493.7n {p5} 494.7n {p6} 565.1n {p6} 566.1n {p7} 636.5n {p7} 637.5n {p8} 707.9n {p8} 708.9n {p9} 779.3n {p9} 780.3n {p10} 850.7n {p10} 851.7n {p11} 922.1n {p11} 923.1n {p12} 993.5n {p12} 994.5n {p13} 1064.9n {p13} 1065.9n {p14} 1136.3n {p14} 1137.3n {p15} 1207.7n {p15} 1208.7n {p16} 1279.1n {p16} 1280.1n {p17} 1350.5n {p17} 1351.5n {p18} 1421.9n {p18} 1422.9n {p19} 1493.3n {p19} 1494.3n {p20} 1564.7n {p20} 1565.7n {p21} 1636.1n {p21} 1637.1n {p22} 1707.5n {p22} 1708.5n {p23} 1778.9n {p23} 1779.9n {p24})
+Vcpat cpat 0 pwl(0 {c0} 136.7n {c0} 137.7n {c1} 208.1n {c1} 209.1n {c2} 279.5n {c2} 280.5n {c3} 350.9n {c3} 351.9n {c4} 422.3n {c4} 423.3n {c5} 493.7n {c5} 494.7n {c6} 565.1n {c6} 566.1n {c7} 636.5n {c7} 637.5n {c8} 707.9n {c8} 708.9n {c9} 779.3n {c9} 780.3n {c10} 850.7n {c10} 851.7n {c11} 922.1n {c11} 923.1n {c12} 993.5n {c12} 994.5n {c13} 1064.9n {c13} 1065.9n {c14} 1136.3n {c14} 1137.3n {c15} 1207.7n {c15} 1208.7n {c16} 1279.1n {c16} 1280.1n {c17} 1350.5n {c17} 1351.5n {c18} 1421.9n {c18} 1422.9n {c19} 1493.3n {c19} 1494.3n {c20} 1564.7n {c20} 1565.7n {c21} 1636.1n {c21} 1637.1n {c22} 1707.5n {c22} 1708.5n {c23} 1778.9n {c23} 1779.9n {c24})
 
 Bsp srcp 0 V = ({mode} < 0.5) ? ({cmv} + 0.5*({v0} + v(vsr))) : (v(cpat) + 0.5*v(vpat))
 Bsn srcn 0 V = ({mode} < 0.5) ? ({cmv} - 0.5*({v0} + v(vsr))) : (v(cpat) - 0.5*v(vpat))
@@ -62,7 +63,7 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 let vh = $vddv/2
 set vh = "$&vh"
-save v(inp) v(inn) v(clk) v(outp) v(outn) i(vdd) v(vsr)
+save v(inp) v(inn) v(clk) v(outp) v(outn) i(vdd) v(vsr) v(xcmp.pop) v(xcmp.pon)
 
 * ---------------------------------------------------------------------------------------
 * offset at common mode 0.4, 0.2, 0.1 and 0 V, each searched. The trip is the differential input
@@ -79,8 +80,8 @@ foreach cmi 4 2 1 0
   let tr = v(inp)[length(v(inp)) - 1] - v(inn)[length(v(inn)) - 1]
   set trip_{$cmi} = "$&tr"
   alterparam v0 = $&tr
-  alterparam s0 = 2m
-  set tstop = 0.885u
+  alterparam s0 = 0.5m
+  set tstop = 0.742u
   let x = -tr*1e3
   echo "  offset at cm $cm: $&x mV"
 end
@@ -146,8 +147,22 @@ alterparam p19 = 0.4
 alterparam c19 = 0.4
 alterparam p20 = $&tr2
 alterparam c20 = 0.2
+* Periods 21-24, memory: the same steps with 0.1 LSB (0.156 mV) past the trip, each on the side
+* that the last decision does not favour: +0.4 V, then trip - 0.156 mV (outn = 1); -0.4 V, then
+* trip + 0.156 mV (outp = 1).
+let tr2 = $trip_2 - 0.156e-3
+alterparam p21 = 0.4
+alterparam c21 = 0.4
+alterparam p22 = $&tr2
+alterparam c22 = 0.2
+let tr2 = $trip_2 + 0.156e-3
+alterparam p23 = -0.4
+alterparam c23 = 0.4
+alterparam p24 = $&tr2
+alterparam c24 = 0.2
 reset
-tran 0.1n 1.57u 0 1n
+tran 0.1n 1.86u 0 1n
+let vpre = v(xcmp.pop) - v(xcmp.pon)
 
 * decision times: from the clock (at the latch's pin, buffered) crossing vdd/2 to the output
 set tdec_max = 0
@@ -209,6 +224,35 @@ let marg = min(m19, m21)
 let ok = (vn19 gt $vh) & (vp20 gt $vh) & (vn21 gt $vh)
 echo "dacstep_margin_ns = $&marg"
 echo "dacstep_correct = $&ok"
+
+* memory: decisions at rising edges 22 to 25 (periods 21-24) must be 1, 0, 0, 1. The margin is read
+* from the preamp's output 0.3 ns before the edges 23 and 25, against what the same input gives with
+* no step before it: the output at trip +-0.4 mV in periods 10 and 12 (cm 0.2 V, after +-10 mV)
+* gives the gain and the output at the trip. memory_bias_mv is the input-referred error toward the
+* last decision, the larger of the two.
+foreach k 11 13 22 23 24 25
+  meas tran ce{$k} when v(clk)=$vh rise=$k
+  meas tran fe{$k} when v(clk)=$vh fall=$k
+  let tb = ce{$k} - 0.3n
+  meas tran vpre{$k} find vpre at=$&tb
+end
+meas tran vm22 find v(outp) at=$&fe22
+meas tran vm23 find v(outn) at=$&fe23
+meas tran vm24 find v(outn) at=$&fe24
+meas tran vm25 find v(outp) at=$&fe25
+let mok = (vm22 gt $vh) & (vm23 gt $vh) & (vm24 gt $vh) & (vm25 gt $vh)
+let gain_edge = (vpre11 - vpre13)/0.8e-3
+let vtrip = (vpre11 + vpre13)/2
+let bias1 = (vpre23 - vtrip)/gain_edge*1e3 + 0.156
+let bias0 = -(vpre25 - vtrip)/gain_edge*1e3 + 0.156
+let mbias = max(bias1, bias0)
+let v1 = (vpre23 - vtrip)*1e3
+let v0 = (vpre25 - vtrip)*1e3
+let vexp = 0.156*gain_edge
+echo "  memory: preamp output $&v1 mV after +0.4 V, $&v0 mV after -0.4 V, against -+$&vexp mV"
+echo "memory_correct = $&mok"
+echo "memory_bias_mv = $&mbias"
+echo "gain_edge = $&gain_edge"
 
 * latch power: mean supply current over periods 17-20 (a decision change in every period) less
 * the current at the end of a reset phase (the preamp and bias alone)
