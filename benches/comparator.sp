@@ -246,6 +246,10 @@ let vtrip = (vpre11 + vpre13)/2
 let bias1 = (vpre23 - vtrip)/gain_edge*1e3 + 0.156
 let bias0 = -(vpre25 - vtrip)/gain_edge*1e3 + 0.156
 let mbias = max(bias1, bias0)
+* a wrong reference (gain_edge near 0 or below) would make the bias meaningless
+if gain_edge < 1
+  let mbias = 1e3
+end
 let v1 = (vpre23 - vtrip)*1e3
 let v0 = (vpre25 - vtrip)*1e3
 let vexp = 0.156*gain_edge

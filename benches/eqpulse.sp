@@ -2,7 +2,9 @@ eqpulse: the equaliser pulse of sar_eqpulse against the settling of a bit-7 DAC 
 * Clock as in the comparator bench: 50 ohm, 1 ns edges, 14 MHz, a kit sg13g2_buf_4 on its own supply.
 * The reference move: one sar_dacdrv on a lumped array (as the dacdrv bench), in7 from the clock
 * through a kit inverter, so bit 7 falls at every falling edge and is back at vref during evaluation.
-* The pulse generator has its own vdd and vref sources for its power; eq drives 10 fF of switch gates.
+* The pulse generator has its own supply for its power; eq drives 10 fF (the preamp's gate and wire).
+* Times are from the clock's falling edge at the comparator's pin; the 3 mV point is where the top
+* plate, falling by 0.39 V, is within 3 mV of its value at the next rising edge.
 
 .param tper = 71.4n
 .param tck0 = 20n
@@ -12,7 +14,6 @@ VDDB vddb 0 {vdd}
 VDDQ vddq 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
-VREFQ vrefq 0 {vref}
 Vcms vcm_src 0 0.4
 Rcm vcm_src vcm 25k
 XCcm vcm 0 cap_cmim w=51u l=51u
@@ -43,11 +44,11 @@ Rtb top tb 1e12
 
 .control
 set noaskquit
-save v(clk) v(eq) v(top) v(vddq) v(vrefq) i(vddq) i(vrefq) v(xeq.rg)
+save v(clk) v(eq) v(top) v(vddq) i(vddq)
 tran 0.05n 240n 0 0.1n
 let vddv = v(vddq)[0]
 let vh = vddv/2
-* the third period: falling edge at about 2.5 tper
+* the third falling edge
 meas tran tf when v(clk)=$&vh fall=3
 meas tran tr when v(clk)=$&vh rise=4
 meas tran teq1 when v(eq)=$&vh rise=3
@@ -69,8 +70,7 @@ let eq_to_edge_ns = (tr - teq0)*1e9
 meas tran tp0 when v(clk)=$&vh rise=2
 meas tran tp1 when v(clk)=$&vh rise=4
 meas tran idd avg i(vddq) from=$&tp0 to=$&tp1
-meas tran iref avg i(vrefq) from=$&tp0 to=$&tp1
-let power_uw = -(idd*vddv + iref*v(vrefq)[0])*1e6
+let power_uw = -idd*vddv*1e6
 echo "eq_start_ns = $&eq_start_ns"
 echo "eq_width_ns = $&eq_width_ns"
 echo "eq_end_ns = $&eq_end_ns"
