@@ -1,0 +1,148 @@
+# sar_eqpulse: equaliser pulse
+
+After the MSB move the preamplifier's outputs swing to about 0.6 V, and without help they are still
+a few mV short of settled at the next rising edge. The preamplifier therefore has a switch across each
+differential pair of nodes (inside sar_preamp), and sar_eqpulse closes them from the comparator clock's
+falling edge until the DAC has settled. The block lives inside sar_comparator and takes only its clock,
+so the pulse needs nothing from the controller.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | comparator clock (evaluate while high), through a kit inverter |
+| eq | out | 1 (vdd): equalise; rises within 0.25 ns of the falling edge of clk |
+| vdd, vss | supply | 1.2 V, ground |
+
+## Circuit
+
+The clock enters through two kit inverters (ckb, ckq). While clk is high, an NMOS holds the ramp node
+rg at vss. At the falling edge ckq falls, the NMOS turns off and a starved PMOS charges a 53 fF MIM
+capacitor. A kit inverter detects rg at mid-rail, and a kit and2 gives eq = ckb and not(rg high). The
+pulse starts one gate after the edge, together with the latch's own reset, and ends when rg crosses
+the inverter's threshold. It also ends at once if clk rises first.
+
+| device | size | reason |
+|---|---|---|
+| XS, ramp pull-up | PMOS 0.15u/2u | the starved pull-up of the bit-7 pre-driver in sar_dacdrv (0.15u/1u) at twice the length, so the ramp follows the driver's current over the corners |
+| XT, ramp reset | NMOS 1u/0.13u | the pre-driver's pull-down; empties rg within the evaluation phase |
+| XCr | cap_cmim 5.9u x 5.9u (about 53 fF) | sets the pulse length (below) |
+| XId, XAe | sg13g2_inv_1, sg13g2_and2_1 | detection at mid-rail and the gate |
+
+The DAC's bit-7 move takes as long as it does mostly because its driver's gate rises through a starved
+PMOS, on purpose, so that the holders on vref keep up (doc/sar_dacdrv.md). The time to settle then
+scales with that PMOS's current, and a ramp made by the same kind of device scales with it too. The
+replica does not need vref. A first version loaded rg with a copy of the driver's gate (PMOS on vref and
+NMOS dummies) and took vref as a port, but the MIM load tracked about as well and cost fewer devices
+in every transient (see the failure notes).
+
+## Pulse length
+
+The pulse has to cover two things: the top plate's step, so that the preamplifier is not driven into
+clipping again after the release, and the tail of that step, which the preamplifier integrates. The
+second one sets the length. What is left of the top plate's step at the release, with an area A (mV ns),
+reaches the preamplifier's output at the next edge, T later, as about A (T / tau^2) exp(-T / tau),
+input-referred, for two poles of tau each. With the preamplifier of the noise change (output caps,
+tau about 7 ns at tt) and the comparator bench's source (500 ohm into 4.7 pF, 2.35 ns), a release when
+the top plate is 8 mV away leaves about 0.26 mV, more than the 0.156 mV the check allows. The
+pulse therefore ends at about 1.7 times the drivers' time to 3 mV, which is when the bench's RC step is
+within about 1 mV as well. The drivers of sar_dacdrv settle faster than that RC (their last part has a
+time constant near 0.5 ns), so the figures below are the conservative case.
+
+From `signoff sim signoff/hibiscus.toml eqpulse --corner CORNER`, schematic, 2026-12-25 (with
+sar_eqpulse added to the library's cells). The reference is one sar_dacdrv on a lumped array, with in7
+from the clock through a kit inverter.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| eq rises after the falling edge | 0.23 ns | 0.15 ns | 0.10 ns |
+| eq falls after the falling edge | 17.9 ns | 13.8 ns | 11.2 ns |
+| bit-7 move within 10 mV | 9.5 ns | 7.4 ns | 6.2 ns |
+| bit-7 move within 3 mV | 10.2 ns | 8.0 ns | 6.7 ns |
+| bit-7 move within 0.1 LSB | 11.6 ns | 9.5 ns | 8.4 ns |
+| eq falls after the 3 mV point | 7.7 ns | 5.8 ns | 4.5 ns |
+| time from eq falling to the next rising edge | 17.9 ns | 22.0 ns | 24.5 ns |
+| power at 14 MHz | 1.65 uW | 3.07 uW | 7.34 uW |
+
+The pulse tracks the drivers proportionally: its end is 1.76, 1.72 and 1.67 times the 3 mV point. At
+ff_hot most of the power is the detecting inverter's short-circuit current while the slow ramp passes
+mid-rail.
+
+The release time was chosen from runs with an ideal eq pulse of set length (a copy of the comparator
+bench's deck with eq from a 0.2 ns-edge pulse source, the preamplifier of the noise change, `ngspice -b`,
+schematic, 2026-12-25). The figure is the memory bias defined below, the larger of the two signs.
+
+| eq falls after the edge | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 8.3 ns | | | 0.23 mV |
+| 10 ns | | 0.26 mV (10.2 ns) | 0.13 mV |
+| 12 ns | | 0.15 mV | 0.061 mV |
+| 13.2 ns | 0.23 mV | | |
+| 14 ns | 0.20 mV | 0.076 mV | |
+| 16 ns | 0.126 mV | 0.040 mV | |
+| 18 ns | 0.084 mV | | |
+
+The gain at the decision instant falls slowly with a later release, from 24.9 to 22.4 at ss_cold
+between 13 and 18 ns, so the length has room on that side.
+
+## Memory check
+
+The comparator bench repeats its DAC-step case with 0.1 LSB (0.156 mV) past the trip, on the side that
+the last decision does not favour: +0.4 V at common mode 0.4 V (decision 1), then the trip at
+common mode 0.2 V less 0.156 mV (decision 0 is right); then -0.4 V (decision 0) and the trip plus
+0.156 mV (decision 1). The step comes through the bench's 500 ohm, 2.35 ns source, as the other DAC
+steps do.
+
+| figure | meaning |
+|---|---|
+| memory_correct | 1 when all four decisions are right |
+| memory_bias_mv | the error toward the last decision, input-referred, the larger of the two cases |
+| gain_edge | gain at the decision instant: the preamplifier's output 0.3 ns before the edge at trip +0.4 mV less that at trip -0.4 mV (common mode 0.2 V, after +-10 mV), over 0.8 mV |
+
+memory_bias_mv takes the preamplifier's output 0.3 ns before the edge after each step, and compares it
+with the output that trip +-0.4 mV gives without a large step before it. A decision is wrong when the
+bias exceeds 0.156 mV, apart from noise and the latch.
+
+With the equaliser off (eq tied to vss, as before this block, and the preamplifier before the noise
+change), the check fails at ss_cold as the review found:
+
+| equaliser | preamplifier | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| off | before the noise change | wrong, 0.308 mV | right, 0.146 mV | |
+| on, ending at 1.24 to 1.30 times the 3 mV point | before the noise change | right, 0.044 mV | right, 0.030 mV | right, 0.015 mV |
+| on, ending at 1.24 to 1.30 times the 3 mV point | noise change | | wrong, 0.265 mV | |
+| on, as built | noise change | right, 0.075 mV | right, 0.077 mV | right, 0.079 mV |
+| off | noise change | wrong; the DAC-step and decision-time rows fail as well | | |
+
+gain_edge as built is 21.6, 19.9 and 17.1 (ss_cold, tt, ff_hot). The runs are `signoff sim
+signoff/hibiscus.toml comparator --corner CORNER`, schematic, 2026-12-25, with sar_eqpulse added to the
+library's cells. The rows before the noise change used sar_preamp with the same two equaliser switches
+added (NMOS 1u/0.13u across d1p, d1n and across outp, outn), which is what the noise change then built.
+With the preamplifier of the noise change the comparator depends on the equaliser: without it the
+0.4 V step leaves the output on the wrong side at the next edge.
+
+The comparator bench now takes 0.82 min of CPU at tt (49 s), against 0.55 min before. The pulse
+generator adds about a quarter of the time points, since every period now has the release as an event,
+and the memory case adds four periods. The three later offset searches were cut from 11 to 9 periods
+(0.5 mV first move, range +-1 mV, the same 2 uV last move) to win part of it back. The eqpulse bench
+takes 4 s.
+
+The latch_power figure of the comparator bench is the supply current of the whole comparator in the
+decision periods less its current at the end of a reset phase, so it now holds the pulse generator too
+(3.1 uW at tt).
+
+## Design failures
+
+**Pulse ended before the drivers had settled at ss_cold.** Cause: the first replica (the driver's
+starved pull-up into twice the driver's gate load, detected at mid-rail) followed the driver's gate
+ramp, 1.28 times slower at ss_cold than at ff_hot, while the top plate's settling is 1.52 times slower
+because the vref holders recover slowly there. It ended 1.0 ns before the 3 mV point at ss_cold and
+0.4 ns after it at ff_hot. A kit nand4 with tied inputs as a high-threshold detector was worse (2.3 ns
+early at ss_cold). Fix: a MIM load instead of gate dummies and a PMOS twice as long, which scales with
+the settling at every corner (1.67 to 1.76 times the 3 mV point).
+
+**Gate-load dummies slowed every comparator run.** Cause: the 24u PMOS and 4u NMOS dummies on rg
+cost about 3.4 s of a 19 s pattern transient. Fix: the MIM capacitor; vref left the port list.
+
+**Memory after the noise change of the preamplifier.** Cause: with output caps for noise the
+preamplifier's poles are near 7 ns at tt, and a release when the bench's top plate is still 8 mV away
+left 0.265 mV of bias at tt, and both decisions at 0.156 mV past the trip were wrong. Fix: the pulse to
+about 1.7 times the drivers' 3 mV point (MIM from 4.9u to 5.9u a side), as in the table above.
