@@ -9,8 +9,8 @@ XIc2 ckq ckb vdd vss sg13g2_inv_1
 * the pulse follows the driver's current over the corners. rg is held at vss while clk is high.
 XS rg ckq vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XT rg ckq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* about 60 fF: eq ends at 1.8 to 1.9 times the drivers' time to 3 mV, when a top plate settling
-* with 2.4 ns is within 0.5 mV as well (15.0 ns at tt)
+* about 60 fF: eq ends at 1.8 to 1.9 times the drivers' time to 3 mV (15.0 ns at tt), late
+* enough for the preamp's slow poles (doc/sar_eqpulse.md)
 XCr rg vss cap_cmim w=6.2u l=6.2u
 
 * eq while the clock is low and rg is below mid-rail

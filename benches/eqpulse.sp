@@ -23,8 +23,8 @@ Rck ckraw ckin 50
 Xwck ckin 0 cparasitic c=50f
 Xckb clk ckin vddb 0 sg13g2_buf_4
 
-Xeq clk eq vddq 0 sar_eqpulse
-Xweq eq 0 cparasitic c=10f
+Xeq clk eqout vddq 0 sar_eqpulse
+Xweq eqout 0 cparasitic c=10f
 
 * the DAC move
 Xin in7 clk vddb 0 sg13g2_inv_1
@@ -44,15 +44,15 @@ Rtb top tb 1e12
 
 .control
 set noaskquit
-save v(clk) v(eq) v(top) v(vddq) i(vddq)
+save v(clk) v(eqout) v(top) v(vddq) i(vddq)
 tran 0.05n 240n 0 0.1n
 let vddv = v(vddq)[0]
 let vh = vddv/2
 * the third falling edge
 meas tran tf when v(clk)=$&vh fall=3
 meas tran tr when v(clk)=$&vh rise=4
-meas tran teq1 when v(eq)=$&vh rise=3
-meas tran teq0 when v(eq)=$&vh fall=3
+meas tran teq1 when v(eqout)=$&vh rise=3
+meas tran teq0 when v(eqout)=$&vh fall=3
 meas tran vend find v(top) at=$&tr
 let e = abs(v(top) - vend)
 meas tran t10 when e=10m fall=last from=$&tf to=$&tr
@@ -80,5 +80,8 @@ echo "dac_settle_ns = $&dac_settle_ns"
 echo "eq_after_3mv_ns = $&eq_after_3mv_ns"
 echo "eq_to_edge_ns = $&eq_to_edge_ns"
 echo "power_uw = $&power_uw"
+
+* waveforms for the block page's plot
+wrdata eqpulse.txt v(clk) v(eqout) v(top)
 .endc
 .end

@@ -15,7 +15,7 @@ so the pulse needs nothing from the controller.
 ## Circuit
 
 The clock enters through two kit inverters (ckb, ckq). While clk is high, an NMOS holds the ramp node
-rg at vss. At the falling edge ckq falls, the NMOS turns off and a starved PMOS charges a 53 fF MIM
+rg at vss. At the falling edge ckq falls, the NMOS turns off and a starved PMOS charges a 60 fF MIM
 capacitor. A kit inverter detects rg at mid-rail, and a kit and2 gives eq = ckb and not(rg high). The
 pulse starts one gate after the edge, together with the latch's own reset, and ends when rg crosses
 the inverter's threshold. It also ends at once if clk rises first.
@@ -24,7 +24,7 @@ the inverter's threshold. It also ends at once if clk rises first.
 |---|---|---|
 | XS, ramp pull-up | PMOS 0.15u/2u | the starved pull-up of the bit-7 pre-driver in sar_dacdrv (0.15u/1u) at twice the length, so the ramp follows the driver's current over the corners |
 | XT, ramp reset | NMOS 1u/0.13u | the pre-driver's pull-down; empties rg within the evaluation phase |
-| XCr | cap_cmim 5.9u x 5.9u (about 53 fF) | sets the pulse length (below) |
+| XCr | cap_cmim 6.2u x 6.2u (about 60 fF) | sets the pulse length (below) |
 | XId, XAe | sg13g2_inv_1, sg13g2_and2_1 | detection at mid-rail and the gate |
 
 The DAC's bit-7 move takes as long as it does mostly because its driver's gate rises through a starved
@@ -40,12 +40,13 @@ The pulse has to cover two things: the top plate's step, so that the preamplifie
 clipping again after the release, and the tail of that step, which the preamplifier integrates. The
 second one sets the length. What is left of the top plate's step at the release, with an area A (mV ns),
 reaches the preamplifier's output at the next edge, T later, as about A (T / tau^2) exp(-T / tau),
-input-referred, for two poles of tau each. With the preamplifier of the noise change (output caps,
+input-referred, for two poles of tau each. With the preamplifier as changed for noise (first-stage sinks and output caps, the noise change below;
 tau about 7 ns at tt) and the comparator bench's source (500 ohm into 4.7 pF, 2.35 ns), a release when
 the top plate is 8 mV away leaves about 0.26 mV, more than the 0.156 mV the check allows. The
-pulse therefore ends at about 1.7 times the drivers' time to 3 mV, which is when the bench's RC step is
-within about 1 mV as well. The drivers of sar_dacdrv settle faster than that RC (their last part has a
-time constant near 0.5 ns), so the figures below are the conservative case.
+pulse therefore ends at about 1.85 times the drivers' time to 3 mV. At tt the bench's RC step is then
+within 1.3 mV. The drivers of sar_dacdrv settle faster than that RC (their last part has a time
+constant near 0.5 ns), so the bench is the conservative case. We kept its RC, which lies between today's drivers and a
+driver that only meets its 25 ns budget (a time constant near 3.2 ns).
 
 From `signoff sim signoff/hibiscus.toml eqpulse --corner CORNER`, schematic, 2026-12-25 (with
 sar_eqpulse added to the library's cells). The reference is one sar_dacdrv on a lumped array, with in7
@@ -54,17 +55,22 @@ from the clock through a kit inverter.
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | eq rises after the falling edge | 0.23 ns | 0.15 ns | 0.10 ns |
-| eq falls after the falling edge | 17.9 ns | 13.8 ns | 11.2 ns |
+| eq falls after the falling edge | 19.4 ns | 15.0 ns | 12.2 ns |
 | bit-7 move within 10 mV | 9.5 ns | 7.4 ns | 6.2 ns |
 | bit-7 move within 3 mV | 10.2 ns | 8.0 ns | 6.7 ns |
 | bit-7 move within 0.1 LSB | 11.6 ns | 9.5 ns | 8.4 ns |
-| eq falls after the 3 mV point | 7.7 ns | 5.8 ns | 4.5 ns |
-| time from eq falling to the next rising edge | 17.9 ns | 22.0 ns | 24.5 ns |
-| power at 14 MHz | 1.65 uW | 3.07 uW | 7.34 uW |
+| eq falls after the 3 mV point | 9.2 ns | 7.0 ns | 5.5 ns |
+| time from eq falling to the next rising edge | 16.3 ns | 20.8 ns | 23.6 ns |
+| power at 14 MHz | 1.71 uW | 3.25 uW | 7.88 uW |
 
-The pulse tracks the drivers proportionally: its end is 1.76, 1.72 and 1.67 times the 3 mV point. At
+The pulse tracks the drivers in proportion: its end is 1.91, 1.87 and 1.82 times the 3 mV point. At
 ff_hot most of the power is the detecting inverter's short-circuit current while the slow ramp passes
 mid-rail.
+
+![top plate after the bit-7 move and the end of eq at three corners](sar_eqpulse.png)
+
+The plot is from the same runs (the waveforms that the bench writes to eqpulse.txt in its run folder).
+The floor near 0.01 mV is the plate's own drift over the period.
 
 The release time was chosen from runs with an ideal eq pulse of set length (a copy of the comparator
 bench's deck with eq from a 0.2 ns-edge pulse source, the preamplifier of the noise change, `ngspice -b`,
@@ -81,7 +87,9 @@ schematic, 2026-12-25). The figure is the memory bias defined below, the larger 
 | 18 ns | 0.084 mV | | |
 
 The gain at the decision instant falls slowly with a later release, from 24.9 to 22.4 at ss_cold
-between 13 and 18 ns, so the length has room on that side.
+between 13 and 18 ns, so the length has room on that side. A pulse ending near 1.75 times the 3 mV
+point (a 5.9u square MIM) met the check by 0.08 mV at every corner, but five mismatch samples at ss_cold
+took the bias to 0.114 mV, and the MIM was grown to 6.2u.
 
 ## Memory check
 
@@ -102,22 +110,44 @@ with the output that trip +-0.4 mV gives without a large step before it. A decis
 bias exceeds 0.156 mV, apart from noise and the latch.
 
 With the equaliser off (eq tied to vss, as before this block, and the preamplifier before the noise
-change), the check fails at ss_cold as the review found:
+change), the check fails at ss_cold, as finding X2 of the design review said:
 
 | equaliser | preamplifier | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
 | off | before the noise change | wrong, 0.308 mV | right, 0.146 mV | |
 | on, ending at 1.24 to 1.30 times the 3 mV point | before the noise change | right, 0.044 mV | right, 0.030 mV | right, 0.015 mV |
 | on, ending at 1.24 to 1.30 times the 3 mV point | noise change | | wrong, 0.265 mV | |
-| on, as built | noise change | right, 0.075 mV | right, 0.077 mV | right, 0.079 mV |
+| on, ending at 1.67 to 1.76 times the 3 mV point | noise change | right, 0.075 mV | right, 0.077 mV | right, 0.079 mV |
+| on, as built | noise change | right, 0.055 mV | right, 0.049 mV | right, 0.054 mV |
 | off | noise change | wrong; the DAC-step and decision-time rows fail as well | | |
 
-gain_edge as built is 21.6, 19.9 and 17.1 (ss_cold, tt, ff_hot). The runs are `signoff sim
+gain_edge as built is 20.5, 19.6 and 17.0 (ss_cold, tt, ff_hot). The runs are `signoff sim
 signoff/hibiscus.toml comparator --corner CORNER`, schematic, 2026-12-25, with sar_eqpulse added to the
 library's cells. The rows before the noise change used sar_preamp with the same two equaliser switches
 added (NMOS 1u/0.13u across d1p, d1n and across outp, outn), which is what the noise change then built.
 With the preamplifier of the noise change the comparator depends on the equaliser: without it the
 0.4 V step leaves the output on the wrong side at the next edge.
+
+## Mismatch
+
+Five mismatch samples of the comparator bench at each corner, `signoff sim signoff/hibiscus.toml
+comparator --corner CORNER --samples 5`, schematic, 2026-12-25. Every decision of the memory check was
+right.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| memory_bias_mv, nominal | 0.055 | 0.049 | 0.054 |
+| memory_bias_mv, samples 1 to 5 | 0.033 to 0.095 | 0.048 to 0.072 | 0.050 to 0.085 |
+| gain_edge, samples | 20.5 to 21.2 | 19.7 to 19.9 | 17.0 to 17.2 |
+| untrimmed offset at 0.4 V, samples | -0.77 to 3.1 mV | -0.87 to 3.3 mV | -0.97 to 4.1 mV |
+
+The bias has two parts. Half the sum of the two cases is an offset that differs between the decisions
+just after the common mode fell from 0.4 V to 0.2 V and the reference decisions at a steady 0.2 V. It
+is at most 0.031 mV, on the samples with 3 to 4 mV of offset. Half the difference is the memory
+proper. At ss_cold it spreads from 0.027 to 0.081 mV over the samples against 0.046 mV nominal, so
+mismatch changes the recovery itself as well. We did not separate the devices behind it.
+
+## Run time
 
 The comparator bench now takes 0.82 min of CPU at tt (49 s), against 0.55 min before. The pulse
 generator adds about a quarter of the time points, since every period now has the release as an event,
@@ -127,7 +157,7 @@ takes 4 s.
 
 The latch_power figure of the comparator bench is the supply current of the whole comparator in the
 decision periods less its current at the end of a reset phase, so it now holds the pulse generator too
-(3.1 uW at tt).
+(3.2 uW at tt).
 
 ## Design failures
 
@@ -137,7 +167,7 @@ ramp, 1.28 times slower at ss_cold than at ff_hot, while the top plate's settlin
 because the vref holders recover slowly there. It ended 1.0 ns before the 3 mV point at ss_cold and
 0.4 ns after it at ff_hot. A kit nand4 with tied inputs as a high-threshold detector was worse (2.3 ns
 early at ss_cold). Fix: a MIM load instead of gate dummies and a PMOS twice as long, which scales with
-the settling at every corner (1.67 to 1.76 times the 3 mV point).
+the settling at every corner (1.82 to 1.91 times the 3 mV point as built).
 
 **Gate-load dummies slowed every comparator run.** Cause: the 24u PMOS and 4u NMOS dummies on rg
 cost about 3.4 s of a 19 s pattern transient. Fix: the MIM capacitor; vref left the port list.
@@ -145,4 +175,4 @@ cost about 3.4 s of a 19 s pattern transient. Fix: the MIM capacitor; vref left 
 **Memory after the noise change of the preamplifier.** Cause: with output caps for noise the
 preamplifier's poles are near 7 ns at tt, and a release when the bench's top plate is still 8 mV away
 left 0.265 mV of bias at tt, and both decisions at 0.156 mV past the trip were wrong. Fix: the pulse to
-about 1.7 times the drivers' 3 mV point (MIM from 4.9u to 5.9u a side), as in the table above.
+about 1.85 times the drivers' 3 mV point (the MIM from a 4.9u to a 6.2u square), as in the tables above.
