@@ -1,4 +1,4 @@
-comparator: offset, decision time, a DAC step in reset and latch power of sar_comparator (transient)
+comparator: offset, decision time, DAC steps in reset, memory and latch power of sar_comparator (transient)
 * Clock: a 50 ohm, 1 ns-edge 14 MHz source, 50 fF of wire, a kit sg13g2_buf_4 (on its own supply).
 * Each input: a cap_cmim of 4.7 pF (56u x 56u) for the array's top plate, driven through 500 ohm
 * (2.4 ns, as the DAC drivers settle) from a bench source that moves only in the reset phase.
@@ -253,7 +253,7 @@ end
 let v1 = (vpre23 - vtrip)*1e3
 let v0 = (vpre25 - vtrip)*1e3
 let vexp = 0.156*gain_edge
-echo "  memory: preamp output $&v1 mV after +0.4 V, $&v0 mV after -0.4 V, against -+$&vexp mV"
+echo "  memory: preamp output $&v1 mV after +0.4 V, $&v0 mV after -0.4 V, against +-$&vexp mV"
 echo "memory_correct = $&mok"
 echo "memory_bias_mv = $&mbias"
 echo "gain_edge = $&gain_edge"

@@ -17,7 +17,7 @@ so the pulse needs nothing from the controller.
 The clock enters through two kit inverters (ckb, ckq). While clk is high, an NMOS holds the ramp node
 rg at vss. At the falling edge ckq falls, the NMOS turns off and a starved PMOS charges a 60 fF MIM
 capacitor. A kit inverter detects rg at mid-rail, and a kit and2 gives eq = ckb and not(rg high). The
-pulse starts one gate after the edge, together with the latch's own reset, and ends when rg crosses
+pulse starts two gates after the edge, close to the start of the latch's reset, and ends when rg crosses
 the inverter's threshold. It also ends at once if clk rises first.
 
 | device | size | reason |
@@ -149,9 +149,22 @@ mismatch changes the recovery itself as well. We did not separate the devices be
 
 ## Run time
 
-The comparator bench now takes 0.82 min of CPU at tt (49 s), against 0.55 min before. The pulse
-generator adds about a quarter of the time points, since every period now has the release as an event,
-and the memory case adds four periods. The three later offset searches were cut from 11 to 9 periods
+The equaliser makes every clocked transient with the comparator slower, because the release is a new
+event in each period with fast edges in the preamplifier. In a pattern run of the comparator bench the
+pulse generator added about a quarter of the time points and 17 % of the time, and the switching
+another 7 %. Measured one after the other on the same loaded machine (`signoff sim ... --corner tt`,
+schematic, 2026-12-25):
+
+| run | CPU |
+|---|---|
+| comparator bench before this block | 31.0 s |
+| the same, with the preamplifier of the noise change (eq tied low, DAC-step rows then fail) | 36.3 s |
+| comparator bench as built (equaliser, memory case, shorter later searches) | 56.4 s |
+| startup bench at tt, nominal, before this block | 1.70 min |
+| startup bench at tt, nominal, as built | 2.34 min |
+
+On a quiet machine the comparator bench took 49 s at every corner (0.82 min), against 32.5 s before.
+The memory case adds four periods. The three later offset searches were cut from 11 to 9 periods
 (0.5 mV first move, range +-1 mV, the same 2 uV last move) to win part of it back. The eqpulse bench
 takes 4 s.
 
