@@ -152,18 +152,18 @@ mismatch changes the recovery itself as well. We did not separate the devices be
 The equaliser makes every clocked transient with the comparator slower, because the release is a new
 event in each period with fast edges in the preamplifier. In a pattern run of the comparator bench the
 pulse generator added about a quarter of the time points and 17 % of the time, and the switching
-another 7 %. Measured one after the other on the same loaded machine (`signoff sim ... --corner tt`,
-schematic, 2026-12-25):
+another 7 %. Measured in pairs, one run after the other on the same machine (`signoff sim ...
+--corner tt`, schematic, 2026-12-25; the machine's load moved the figures by up to a fifth between
+pairs):
 
 | run | CPU |
 |---|---|
-| comparator bench before this block | 31.0 s |
+| comparator bench before this block | 31.0 s, 37.0 s |
 | the same, with the preamplifier of the noise change (eq tied low, DAC-step rows then fail) | 36.3 s |
-| comparator bench as built (equaliser, memory case, shorter later searches) | 56.4 s |
+| comparator bench as built (equaliser, memory case, shorter later searches) | 56.4 s, 54.2 s |
 | startup bench at tt, nominal, before this block | 1.70 min |
 | startup bench at tt, nominal, as built | 2.34 min |
 
-On a quiet machine the comparator bench took 49 s at every corner (0.82 min), against 32.5 s before.
 The memory case adds four periods. The three later offset searches were cut from 11 to 9 periods
 (0.5 mV first move, range +-1 mV, the same 2 uV last move) to win part of it back. The eqpulse bench
 takes 4 s.
