@@ -40,13 +40,14 @@ The pulse has to cover two things: the top plate's step, so that the preamplifie
 clipping again after the release, and the tail of that step, which the preamplifier integrates. The
 second one sets the length. What is left of the top plate's step at the release, with an area A (mV ns),
 reaches the preamplifier's output at the next edge, T later, as about A (T / tau^2) exp(-T / tau),
-input-referred, for two poles of tau each. With the preamplifier as changed for noise (first-stage sinks and output caps, the noise change below;
-tau about 7 ns at tt) and the comparator bench's source (500 ohm into 4.7 pF, 2.35 ns), a release when
-the top plate is 8 mV away leaves about 0.26 mV, more than the 0.156 mV the check allows. The
-pulse therefore ends at about 1.85 times the drivers' time to 3 mV. At tt the bench's RC step is then
-within 1.3 mV. The drivers of sar_dacdrv settle faster than that RC (their last part has a time
-constant near 0.5 ns), so the bench is the conservative case. We kept its RC, which lies between today's drivers and a
-driver that only meets its 25 ns budget (a time constant near 3.2 ns).
+input-referred, for two poles of tau each. The preamplifier as changed for noise (first-stage sinks
+and output caps, called the noise change below) has its poles near 7 ns at tt. With it and the
+comparator bench's source (500 ohm into 4.7 pF, 2.35 ns), a release when the top plate is 8 mV away
+leaves about 0.26 mV, more than the 0.156 mV the check allows. The pulse therefore ends at about 1.85
+times the drivers' time to 3 mV. At tt the bench's RC step is then within 1.3 mV. The drivers of
+sar_dacdrv settle faster than that RC (their last part has a time constant near 0.5 ns), so the bench
+is the conservative case. We kept its RC, which lies between today's drivers and a driver that only
+meets its 25 ns budget (a time constant near 3.2 ns).
 
 From `signoff sim signoff/hibiscus.toml eqpulse --corner CORNER`, schematic, 2026-12-25 (with
 sar_eqpulse added to the library's cells). The reference is one sar_dacdrv on a lumped array, with in7
