@@ -129,6 +129,11 @@ added (NMOS 1u/0.13u across d1p, d1n and across outp, outn), which is what the n
 With the preamplifier of the noise change the comparator depends on the equaliser: without it the
 0.4 V step leaves the output on the wrong side at the next edge.
 
+In the whole ADC (`signoff sim signoff/hibiscus.toml dc --corner tt`, schematic blocks on the
+extracted array, 2026-12-25, with the preamplifier of the noise change) the eight DC inputs convert to
+codes 25, 164, 303, 442, 581, 720, 859 and 998, the analog power is 71.2 uW, and the deck took 7.5 min
+of CPU.
+
 ## Mismatch
 
 Five mismatch samples of the comparator bench at each corner, `signoff sim signoff/hibiscus.toml
