@@ -44,39 +44,26 @@ recalibrates on release.
 ## Results at each corner
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 85 C), resistors, capacitors
-and HBTs at their worst and best cases with the MOS corner.
+and HBTs at their worst and best cases with the MOS corner. The table is written by `make results` from the values
+that the run left; `doc/results.md` has every row with its limit.
 
-| figure | ss_cold | tt | ff_hot | source |
-|---|---|---|---|---|
-| code error of eight DC inputs, +-0.75 V (LSB) | 6 | 6 | 7 | transistors |
-| distance from the fitted line (LSB) | 0.43 | 0.42 | 0.0003 | transistors |
-| gain error (slope against 1 / LSB) | +1.15 % | +1.23 % | +1.35 % | transistors |
-| code shift under 30 mV supply ripple (LSB) | 0 | 0 | 0 | transistors |
-| ready (cycles after release) | 53.3 | 53.3 | 53.3 | transistors |
-| trimmed offset at vcm, 20 seeds (mV) | -0.29 to +0.21 | -0.26 to +0.26 | -0.32 to +0.30 | transistors |
-| trimmed offset change, 0.4 V to 0 V common mode, 20 seeds (mV) | 0.05 | 0.11 | 0.24 | transistors |
-| untrimmed offset, sigma over 20 seeds (mV) | 2.93 | 2.88 | 2.90 | transistors (found trim codes) |
-| trim step (mV) | 0.43 | 0.56 | 0.67 | schematic (preamp bench) |
-| DNL, worst of 20 seeds (LSB) | 0.19 | 0.19 | 0.38 | model |
-| INL, worst of 20 seeds (LSB) | 0.25 | 0.28 | 0.35 | model |
-| SNDR, 496.8 kHz at -0.5 dBFS (dB) | 59.3 | 58.8 | 57.8 | model, noise an estimate from .noise |
-| SNDR, least of 20 seeds (dB) | 59.2 | 58.6 | 57.8 | model |
-| SFDR (dB) | 83.6 | 82.4 | 82.4 | model |
-| ENOB (bits) | 9.56 | 9.48 | 9.31 | model |
-| model against transistors, eight DC codes, noise off (LSB) | 0 | 1 | 0 | both |
-| comparator noise at its input (uV rms) | 354 | 402 | 475 | .noise estimate, schematic |
-| analog power while converting (uW) | 46 | 63 | 84 | transistors, vdd and vref |
+<!-- results by corner: written by make results -->
+<!-- end of results by corner -->
 
-The gain error is positive because the array's top-plate parasitic (1.1 to 1.3 % of the plate with the switches
-and the comparator's input) shrinks the DAC's steps and not the sampled input: the model's plate gain a is 0.987 to
-0.989, and full scale is +-0.8 a V. A -0.5 dBFS sine stays inside it. The untrimmed offset is the trip at trim code
-32 worked back from each seed's found code and its residual, (32 - code) x step + residual. At ss_cold its 5 sigma
-(14.6 mV) is slightly over the trim range (13.3 mV), so about six parts in a million (beyond 4.5 sigma)
-may not trim fully there. Row trim_code_spread stands open in `signoff/pending` for it.
+The gain error is positive because the array's top-plate parasitic (switches and the comparator's input) shrinks
+the DAC's steps and not the sampled input: full scale is +-0.8 a V with a = Ctot / (Ctot + Cp), and a -0.5 dBFS sine
+stays inside it. The comparator's noise is an estimate: the preamp's from .noise at trim codes 0, 32 and 63, and the
+latch's from the S-curve of a clocked transient with seeded noise on its input pair (`doc/sar_latch.md`), referred
+over the preamp's gain at the decision instant. The trimmed offset is also held when the part is trimmed at one end
+of the temperature range and used at the other, since the trim step comes from a replica of the input pair.
 
-The analog power limit is 180 uW at tt: 62.7 uW. The controller draws 98 uW at 14 MHz by its OpenROAD flow's power
-report (typical Liberty, assumed activity), most of it in the flops and their clock; it is reported apart, with no
-limit.
+The input pins must stay within 0 to 0.8 V while a conversion holds. A pin taken 0.1 V below ground right after
+sampling (an MCU's multiplexer moving to the next channel) turns the sampling switch on weakly from its pin side,
+and the held plate then leaks the current in the table's last switch row, about 1.3 LSB over a conversion at
+ff_hot. Within the range the leakage is the row above it.
+
+The analog power limit is 180 uW at tt. The controller's power comes from its OpenROAD flow's power report (typical
+Liberty, assumed activity); it is reported apart, with no limit (`doc/results.md`, row controller_power).
 
 ## Plots
 
