@@ -11,9 +11,9 @@ startup: calibration of the comparator, then its trip searched at five input com
 .include ../analog/sar_comparator.spice
 .include ../rtl/sar_ctrl.spice
 
-* A looser reltol than the block benches: at tt the trips moved by under 1 uV against 1e-4, in three quarters
-* of the time
-.option reltol=3e-4
+* A looser reltol than the block benches and the KLU solver: at tt the same trim word and the trips within the
+* search's 16 uV against reltol 3e-4 with the default solver, in 0.70 of the time
+.option reltol=1e-3 klu
 
 .param tck = {1/14e6}
 .param t0 = 20n

@@ -225,6 +225,7 @@ def characterise(workdir):
     settling = run_deck("model_settling", workdir, header)
     sampling = run_deck("model_sampling", workdir, header, {"fin": SINE_HZ, "amp": SINE_AMPLITUDE})
     leakage = run_deck("model_leakage", workdir, header)
+    memory = run_deck("model_memory", workdir, header)
 
     lines = [("vref", 0, need(comparator, "vref_v", "model_comparator")),
              ("vcm", 0, need(comparator, "vcm_v", "model_comparator")),
@@ -243,6 +244,7 @@ def characterise(workdir):
         lines.append(("noise_pre", group, need(comparator, f"noise_{group}", "model_comparator")))
     lines.append(("noise_latch", 0, latch_sigma))
     lines.append(("latch_trip", 0, need(latch, "latch_trip", "model_latch")))
+    lines.append(("memory", 0, need(memory, "memory_v", "model_memory")))
     for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):
         lines.append(("settle", k, need(settling, f"settle_{bit}", "model_settling")))
     residuals = {}

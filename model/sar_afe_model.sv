@@ -4,7 +4,7 @@
 // plates are computed from charge: the held sample (with the sampling network's error and kT/C noise), each bottom
 // plate's move times its share of the plate, the hold leakage integrated along the plate and input voltages, and the
 // part of the last move not yet settled. The decision compares the differential plate voltage with the comparator's
-// trip at that common mode and trim word, plus its noise. Every parameter comes from block simulations at one corner
+// trip at that common mode and trim word, plus its noise and its lean toward the decision it holds. Every parameter comes from block simulations at one corner
 // and seed; the file that holds them is read at time zero (+model_params=FILE), and without it the model is ideal.
 
 `timescale 1ns / 1ps
@@ -44,6 +44,7 @@ module sar_afe_model (
   real noise_pre [0:NCM-1];       // preamp noise, input-referred, V rms
   real noise_latch = 0.0;         // latch noise at its own input, V rms
   real latch_trip = 0.0;          // latch trip at its own input
+  real memory = 0.0;              // lean toward the last decision after a DAC step, input-referred
   real settle [0:8];              // part of each bit's move still missing at the decision
   real samp_p [0:5];              // sampling error: 1, v, v^2, v^3, slope, v * slope (V, V/us)
   real samp_n [0:5];
@@ -103,6 +104,7 @@ module sar_afe_model (
           "noise_pre":   noise_pre[checked(index, NCM)] = value;
           "noise_latch": noise_latch = value;
           "latch_trip":  latch_trip = value;
+          "memory":      memory = value;
           "settle":      settle[checked(index, 9)] = value;
           "samp_p":      samp_p[checked(index, 6)] = value;
           "samp_n":      samp_n[checked(index, 6)] = value;
@@ -292,7 +294,7 @@ module sar_afe_model (
     real vd, cm, t;
     vd = top_p - top_n + (smp ? 0.0 : settle[last_bit] * last_move);
     cm = 0.5 * (top_p + top_n);
-    t = trip(cm, trim, cal);
+    t = trip(cm, trim, cal) + (dout_p ? -memory : memory);
     if (noise_on) t += gaussian() * noise_rms(cm);
     #1 dout_p <= (vd > t);
     dout_n <= !(vd > t);

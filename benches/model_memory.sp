@@ -1,0 +1,66 @@
+model_memory: the comparator's lean toward its last decision after a DAC step, for the real-number model
+* The comparator with its equaliser pulse, each input a 4.7 pF cap_cmim driven through 500 ohm (2.35 ns, slower than
+* the drivers) from a source that moves only in the reset phase. Periods 1 and 3 decide +-0.4 V at common mode
+* 0.4 V; in periods 2 and 4 the inputs step to 0 V differential at 0.2 V (the MSB move). The preamp's output 0.3 ns
+* before the rising edge of periods 2 and 4 differs by the memory; periods 5 and 6 (+-0.5 mV at 0.2 V, no step)
+* give the gain there. memory_v is the input-referred lean toward the last decision.
+.include ../analog/sar_comparator.spice
+
+.param tper = 71.4n
+.param tck0 = 50n
+
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+VREF vrefs 0 {vref}
+Rref vrefs vref 50
+Xvcm vref vcm 0 sar_vcm
+
+* clock and reset
+Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {tper/2 - 1n} {tper})
+Rck ckraw ckin 50
+Xwck ckin 0 cparasitic c=50f
+Xckb clk ckin vddb 0 sg13g2_buf_4
+
+* stimulus: differential and common mode of period k change 1 ns after its falling edge
+.func tk(k) {tck0 + (k - 1)*tper + tper/2 + 1n}
+Vd vd 0 pwl(0 0.4 {tk(1)} 0.4 {tk(1) + 1n} 0 {tk(2)} 0 {tk(2) + 1n} -0.4 {tk(3)} -0.4 {tk(3) + 1n} 0
++ {tk(4)} 0 {tk(4) + 1n} 0.5m {tk(5)} 0.5m {tk(5) + 1n} -0.5m)
+Vc vc 0 pwl(0 0.4 {tk(1)} 0.4 {tk(1) + 1n} 0.2 {tk(2)} 0.2 {tk(2) + 1n} 0.4 {tk(3)} 0.4 {tk(3) + 1n} 0.2)
+Bsp srcp 0 V = v(vc) + 0.5*v(vd)
+Bsn srcn 0 V = v(vc) - 0.5*v(vd)
+Rsp srcp inp 500
+Rsn srcn inn 500
+XCtp inp 0 cap_cmim w=56u l=56u
+XCtn inn 0 cap_cmim w=56u l=56u
+
+* device
+Xcmp inp inn vcm vref 0 clk outp outn vdd 0 0 0 0 0 vdd 0 sar_comparator
+Xlp outp 0 cparasitic c=10f
+Xln outn 0 cparasitic c=10f
+
+* analysis
+.control
+set noaskquit
+save v(xcmp.pop) v(xcmp.pon)
+let tper = 71.4n
+let tck0 = 50n
+let tstop = tck0 + 5*tper + 1n
+tran 0.5n $&tstop 0 2n
+let vpre = v(xcmp.pop) - v(xcmp.pon)
+let t2 = tck0 + tper - 0.3n
+let t4 = tck0 + 3*tper - 0.3n
+let t5 = tck0 + 4*tper - 0.3n
+let t6 = tck0 + 5*tper - 0.3n
+meas tran v2 find vpre at=$&t2
+meas tran v4 find vpre at=$&t4
+meas tran v5 find vpre at=$&t5
+meas tran v6 find vpre at=$&t6
+
+* figures
+let gain = (v5 - v6)/1e-3
+let memory_v = (v2 - v4)/2/gain
+echo "memory_gain = $&gain"
+echo "memory_v = $&memory_v"
+.endc
+.end

@@ -221,3 +221,255 @@ the middle of `noise_out_2 = ...`, so the bench could not find that figure (ff_h
 c7f52dc). In the same run the latch's trip search on tt seed 11 stopped on ngspice's least time step.
 Fix: stdout and stderr are kept in separate files, figures are read from stdout only, and both are checked for
 errors. A transient that stops on its least time step is run once more with a 0.2 ns step cap (doc/sar_model.md).
+
+## sar_comparator: two-stage preamp: input capacitance change over 5 fF with the 6u/0.3u pair
+Cause: with the first stage's drains at 0.15 V, the input device's gate capacitance between the
+fully-on and fully-off states differed by 5.08 fF at tt. The off device's gate sees the tail,
+held by the other side, while the on device's gate is bootstrapped by its own source.
+Fix: the same area drawn 4.5u/0.4u, with less overlap: 4.65 fF at tt, 4.82 fF at ff_hot.
+
+## sar_comparator: trim step over 0.70 mV at ff_hot
+Cause: the 4.5u/0.4u pair runs at twice the current density, so its gm at ff_hot is about 15 %
+lower, and step = 2 Iu / gm reached 0.79 mV.
+Fix: the reference Mpd2 went from 23 to 27 fingers, so Iu = Itail / 540: 0.43 to 0.67 mV.
+
+## sar_comparator: wrong decision after a 0.4 V DAC step in reset
+Cause: with a 10.5 uA second tail and a 20 um2 second pair, the first stage's drains (24 kohm
+against the second pair's gate) and the second stage's outputs each settled with about 5 ns, and
+the preamplifier was still 13 mV off at the clock edge after the step. The comparator decided
+outp where outn was right.
+Fix: the second tail doubled to 8 Ib and its pair shortened to 16u/0.6u. The DAC-step decisions
+are right with 34 ns of margin at every corner.
+
+## sar_comparator: gain under 8 at ff_hot after that fix
+Cause: the shorter second pair and the halved load left 7.64 at ff_hot.
+Fix: the second-stage resistor from 37 to 45 kohm, output common mode 0.24 V at tt: 8.83 at
+ff_hot.
+
+## sar_comparator: gain under 8 at ff, 1.08 V, 85 C
+Cause: at the low supply the bias current is 17 % lower, and the output common mode fell from
+0.253 V to 0.218 V. A2 follows the resistor's voltage, so the gain fell from 8.83 at ff_hot to
+7.44 there.
+
+The gain was raised by sending more of the side current into the sinks with a larger Rl2, which
+keeps the output common mode. A larger Rl2 slows the output after a DAC step, and that decision
+is close (see the figures), so each change was judged by the preamplifier's output 0.3 ns before
+the edge that follows the step, with the input 0.4 mV past the trip:
+
+| second stage | gain, ff 1.08 V 85 C | output before the edge, tt / ss_cold |
+|---|---|---|
+| previous: 10 sink fingers of 4u/4u (2 Ib), Rl2 44u | 7.44 | -3.2 / -2.1 mV |
+| 14 fingers of 4u/4u (2.8 Ib), Rl2 73u | 10.3 | +2.0 mV at tt, wrong |
+| 12 fingers of 4u/4u (2.4 Ib), Rl2 55u | 8.66 | -1.9 / +1.6 mV, wrong at ss_cold |
+| second tail 48 fingers, 14 fingers of 4u/4u, Rl2 44u | 7.97 | -2.7 / -0.6 mV |
+| second tail 48 fingers, 16 fingers of 2u/2u, Rl2 55u | 8.82 | -3.3 / -1.2 mV, 54 uW at tt |
+| 13 fingers of 2u/2u (2.6 Ib), Rl2 63u | 9.08 | -3.0 / -0.4 mV |
+| 12 fingers of 2u/2u (2.4 Ib), Rl2 55u | 8.38 | -3.5 / -1.9 mV |
+
+The gain is from the preamp bench. The output is from the comparator bench's deck at tt and
+ss_cold with its offset search left out (the trips set to 0, since the circuits are nominal),
+schematic, 2026-12-25.
+
+Fix: the last row. The shorter sink fingers halve the drain capacitance on the outputs, so the
+larger resistor settles about as fast as the previous one, and the power is unchanged.
+
+## sar_comparator: trim code spread over 6.4 codes at ss_cold (open)
+Cause: the input pair's dVt on the 20 start-up seeds, 2.84 mV against 2.32 mV expected, which is
+6.62 codes alone (see the section on the start-up seeds). The rest of the offset came to 0.69 mV
+rms over the 20 seeds.
+
+What was tried:
+
+| change | result |
+|---|---|
+| second-stage gain raised by 12 % (drawn) | 6.98 codes on 20 seeds, against 6.92 before; of seeds 1 to 6 only seed 1 moved, by one code |
+| latch M3 to M6 at four times the area | latch share 0.40 mV rms against 0.44 mV on six seeds |
+| input pair 4.5u/0.6u or 6u/0.45u (2.7 um2) | input capacitance change 6.1 to 7.2 fF |
+| input pair 3u/0.7u or 2.5u/0.8u (2.1 or 2.0 um2) | gain 6.2 and 5.5 at ff, 1.08 V; tail headroom 0.127 and 0.107 V at ss_cold; capacitance change 5.09 and 5.26 fF at ff_hot |
+
+The 20-seed run is `signoff sim signoff/hibiscus.toml startup --corner ss_cold --samples 20`,
+schematic, 2026-12-25; the pair sizes were run on the preamp bench.
+
+Fix: none within sizes. The row needs one of the changes named at the end of the section on the
+start-up seeds.
+
+## sar_comparator: trimmed offset moves with common mode at ff_hot (open)
+The trim is a current into the first stage's drains, so at the trip (d1p = d1n) it is referred to
+the input as dI / gm of one input device. The loads and the pair's output resistance drop out,
+because both drains sit at the same voltage there. The trip therefore follows gm alone, and gm
+falls at low common mode because the pair's gm/Id falls with its Vsd.
+
+The figures below are schematic runs of 2026-12-25. At ff_hot (preamp bench,
+`signoff sim signoff/hibiscus.toml preamp --corner ff_hot`) the code-0 trip goes from -21.55 mV at
+common mode 0.4 V to -22.19 mV at 0, 3.0 % larger. Over the same range the first-stage drains
+rise by 1.0 %, so the tail current rises by about 1 % (the tail's output resistance) and partly
+cancels the loss. A single 4.5u/0.4u input device in a plain ngspice deck (gate solved for
+5.3 uA at each Vsd, ff_hot) has gm/Id 13.54 at Vsd 0.62 V and 13.08 at 0.23 V (3.4 %). We swept
+the other shapes of the same 1.8 um2 area (3u/0.6u, 6u/0.3u, 2.25u/0.8u) and 2.5 to 10 uA, and
+every one lost 3 to 6 %. Even 0.29 V to 0.62 V costs 2.4 %. A lower first-stage output level
+alone would therefore remove only about a fifth of the shift, and the pair's shape cannot fix it
+within the input-capacitance and matching limits.
+
+Making the tail current rise faster at low common mode has the wrong trend over the corners.
+The extra slope is about the same at every corner, while the gm/Id loss is largest at ff_hot,
+where the pair has the least Vsd. At ss_cold the tail already sits at its knee (0.17 V at common
+mode 0.4 V), and that knee cancels most of the loss there. These runs did not help:
+
+| change | ss_cold | tt | ff_hot | ff_hot step |
+|---|---|---|---|---|
+| as drawn (mirror at L = 2u) | 0.04 mV | 0.27 mV | 0.64 mV | 0.673 mV |
+| every mirror device on pb at L = 1u, same W/L | 0.14 mV | 0.16 mV | 0.57 mV | 0.694 mV |
+| the same at L = 0.7u | 0.27 mV | 0.06 mV | 0.51 mV | 0.708 mV |
+| 2 of the 20 tail fingers at L = 0.4u | 0.02 mV | 0.25 mV | 0.61 mV | 0.685 mV |
+
+The figure is trim_cm_shift_mv of the preamp bench, run at each corner on the changed netlist.
+Lengthening the tail to 4u, tried before, gave 0.75 mV at ff_hot.
+
+The trim's share is also not the larger part of the start-up row. In the start-up run
+(`signoff sim signoff/hibiscus.toml startup --corner ff_hot --samples 4`, schematic, 2026-12-25)
+the offset moved from common mode 0.4 V to 0 by -0.05, -0.13, -0.23 and +0.19 mV at codes 38, 31,
+27 and 35. At 0.02 mV a code, the trim explains at most 0.12 mV of these, with signs that do not
+follow the code, so most of the movement is mismatch that depends on common mode. The comparator
+bench's five untrimmed samples moved by 0.04 mV at most, and the difference between the two
+benches is not yet understood.
+
+Fix: none yet. It needs a trim current that scales with the pair's gm, or a pair Vsd that does
+not depend on the input common mode, so the circuit stays as drawn until one of those is built.
+
+## sar_comparator: where the trimmed offset's movement comes from
+We shifted one device at a time by one sigma of each kit mismatch term (dVt, mobility, 2 nm of
+length, 4 nm of width; 0.22 % for 90 um2 of rppd) in a copy of the preamplifier, and found the trip
+at common mode 0.4 V and at 0 with the preamp bench's Newton search (DC, ff_hot, code 32,
+schematic, 2026-12-25). The trimmed movement adds the trim's own part, 2.96 % of the offset it
+cancels at 0.4 V. Terms under 3 uV are left out.
+
+| device, term | offset at 0.4 V | own movement | trimmed movement |
+|---|---|---|---|
+| Mip or Min, dVt | 1.65 mV | 0 | 48 uV |
+| Mip or Min, length | 0.26 mV | 11 uV | 19 uV |
+| M2p or M2n, dVt | 0.41 mV | 30 uV | 18 uV |
+| Msp or Msn, dVt | 0.13 mV | 8 uV | 4 uV |
+| M2p or M2n, length | 0.10 mV | 7 uV | 4 uV |
+| Rlp or Rln | 0.27 mV | 11 uV | 3 uV |
+| Rl2p or Rl2n | 0.09 mV | 6 uV | 3 uV |
+| sum (root of squares, both sides) | | 53 uV | 79 uV |
+
+The preamplifier alone thus gives 79 uV of sigma, or about 0.17 mV for the worst of 20 seeds.
+Two thirds of it is the trim's own move against the input pair's dVt, which no size can shrink
+within the input-capacitance limit. The pair's output resistance (its length mismatch) is a small
+share. The start-up runs moved about twice as much, so we repeated the DC search on the exact
+netlists of the four start-up seeds (the start-up deck with the controller's trim and cal outputs
+cut, the found code forced and DC sources on the top plates). The preamplifier's DC trip moved by
++0.07, -0.02, -0.16 and +0.07 mV, against -0.05, -0.13, -0.23 and +0.20 mV in the transient run.
+The DC trip at 0.4 V sat at 1.36, 1.01, 1.17 and -0.99 mV, so after the trim about 1.1 mV (input
+referred) of offset comes from outside the preamplifier's DC path, that is from the latch or from
+the decision's dynamics. Referred through a gain that is 7 to 13 % lower at common mode 0, it
+moves by -0.12, -0.11, -0.07 and +0.13 mV, which is the rest of the movement.
+
+That 1.1 mV is not the latch's regenerative pairs. With M3/M4 at 6u/0.4u and M5/M6 at 12u/0.4u
+(three times the area) the same four seeds found the same codes and moved by -0.04, -0.12, -0.22
+and +0.17 mV, a tenth less, so the sizes were kept. Cal switch leakage is not a cause either: with
+3 um long cal switches the run gave the same codes and movements to within 0.01 mV. The remaining
+candidates are the latch's input pair and the kickback of the decision onto the top plates, which
+float in the start-up bench but are driven through 500 ohm in the comparator bench. That
+difference in drive is the likely reason the comparator bench moved by 0.04 mV at most. Both
+runs are `signoff sim signoff/hibiscus.toml startup --corner ff_hot --samples 4` on a changed
+copy of the netlist (schematic, 2026-12-25).
+
+## sar_comparator: noise figures read half in the new noise loop
+Cause: the loop over trim codes took the gain from inputs moved by +-0.25 mV each way (1 mV of
+difference) divided by 0.5 mV, the same slip that once halved every noise figure here
+(doc/failures.md). The first run showed 97 uV at tt and a gain of 46.
+Fix: the step divided by 1 mV; the gain now agrees with the DC section's (22.6 at tt).
+
+## sar_comparator: trip search lost at the end codes once the gain doubled
+Cause: the Newton search started from zero input. At code 0 the trip is near -20 mV, so with a
+gain of 22 the start is clipped, the slope there is near zero, and the first step went to 0.3 V.
+Fix: the search starts from (code - 32) x 0.6 mV and no step is larger than 5 mV. Three steps
+then give the carry error to 0.001 step.
+
+## sar_comparator: equaliser transient started from the wrong state
+Cause: ngspice starts a transient from a source's dc value, not its pulse's first level, so the
+input never sat 50 mV past the trip before the edge. The runs were also selected by comparing a
+variable with a letter, which ngspice reads as a vector name, so two runs were alike.
+Fix: the dc value is altered with the pulse, and the runs are numbered.
+
+## sar_comparator: decisions after a DAC step with the equaliser
+The comparator bench still ties eq low, so its decisions depend on the preamplifier forgetting the
+last one within 35 ns. With the higher gain and the slower first stage it forgets less. At tt the
+decision-time pattern (10 mV on one side, then 0.4 mV on the other) leaves the preamplifier's
+output at +1.8 mV where +9 mV is due, so the decisions are still right (1.24 to 1.26 ns), but the
+output after the 0.4 V DAC step is +74 mV where -9 mV is due, and the three DAC-step decisions are
+wrong.
+
+We added an ideal eq pulse (high for 10 ns from each falling clock edge) to a copy of the
+comparator deck, with the trips set to zero since the circuit is nominal. At tt the output is
+then 8.4 mV at the decision-time edges and the decisions take 1.11 ns. After the DAC step,
+however, the top plate (500 ohm and 4.7 pF in that deck) is still 4 mV (tt) to 7 mV (ss_cold)
+from settled when eq falls, and the preamplifier follows that residue before it turns. The table
+gives the preamplifier's output at the rising edge after the step, where it should be about
+-9 mV (tt) and -11 mV (ss_cold):
+
+| variant | noise at ff_hot | tt | ss_cold |
+|---|---|---|---|
+| first-stage sinks 0.6 of the side current, outputs 2 x 20 fF | 184 uV | +1.5 mV, wrong | |
+| sinks 0.6, 2 x 10 fF (as drawn) | 223 uV | -3.0 mV | +3.7 mV, wrong |
+| sinks 0.6, no output capacitors | 249 uV | -4.6 mV | +0.15 mV, right without margin |
+| sinks 0.7, 2 x 10 fF | 210 uV | -2.0 mV | +6.9 mV, wrong |
+| sinks 0.5, no output capacitors | | | -1.7 mV |
+
+Schematic, 2026-12-25, the comparator deck's pattern run by hand with `ngspice -b` on the
+netlists of `signoff sim signoff/hibiscus.toml comparator --corner CORNER`; the noise is the
+preamp bench's figure at code 32.
+
+Every variant quiet enough for the noise row needs a smaller residue at the release than this
+deck leaves at 10 ns. With the circuit as drawn and eq held for 12, 14 and 16 ns, the output at
+that edge at ss_cold is -2.4, -5.5 and -6.9 mV, right each time (same deck). We kept 2 x 10 fF as
+a compromise and left the release time to the pulse generator.
+Fix: the comparator drives eq from its own pulse generator (sar_eqpulse), which holds it until about 1.85
+times the drivers' time to settle within 3 mV (19.4 ns at ss_cold); see the sar_eqpulse notes below.
+
+## sar_eqpulse: pulse ended before the drivers had settled at ss_cold
+Cause: the first replica (the driver's
+starved pull-up into twice the driver's gate load, detected at mid-rail) followed the driver's gate
+ramp, 1.28 times slower at ss_cold than at ff_hot, while the top plate's settling is 1.52 times slower
+because the vref holders recover slowly there. It ended 1.0 ns before the 3 mV point at ss_cold and
+0.4 ns after it at ff_hot. A kit nand4 with tied inputs as a high-threshold detector was worse (2.3 ns
+early at ss_cold). Fix: a MIM load instead of gate dummies and a PMOS twice as long, which scales with
+the settling at every corner (1.82 to 1.91 times the 3 mV point as built).
+
+## sar_eqpulse: gate-load dummies slowed every comparator run
+Cause: the 24u PMOS and 4u NMOS dummies on rg
+cost about 3.4 s of a 19 s pattern transient. Fix: the MIM capacitor; vref left the port list.
+
+## sar_eqpulse: memory after the noise change of the preamplifier
+Cause: with output caps for noise the
+preamplifier's poles are near 7 ns at tt, and a release when the bench's top plate is still 8 mV away
+left 0.265 mV of bias at tt, and both decisions at 0.156 mV past the trip were wrong. Fix: the pulse to
+about 1.85 times the drivers' 3 mV point (the MIM from a 4.9u to a 6.2u square), as in the tables above.
+
+## latch_noise bench: a free-running trrandom source was too slow
+Cause: a trrandom source puts a breakpoint every TS through the whole period, and after each one ngspice
+restarts from a tenth of the step. With TS = 20 ps a decision took 0.43 s of CPU, so a few hundred would
+have taken minutes.
+Fix: the noise is made only where the latch integrates, from trrandom values redrawn once a period and
+switched in by one pulse source for each 40 ps knot: 0.1 s a decision.
+
+## latch_noise bench: knots with a zero-length top gave a wrong noise or slowed the run threefold
+Cause: triangular knots need a pulse with no top. ngspice took a zero width as its default, the whole
+run, so the first try gave a far larger noise, and a 0.1 ps top put a second breakpoint just after each
+knot, from which the step had to grow back from a few femtoseconds.
+Fix: trapezoids that rise, stay and fall over ts each, whose corners all fall on the same 40 ps grid.
+
+## latch_noise bench: two sources breaking at the same instant stopped the run
+Cause: the trrandom redraw and a level move at the same time in reset stopped a run on its least time step.
+Fix: the redraw is at 0.1 of the period and the level moves at 0.2.
+
+## latch_noise bench: balanced decisions that never resolved
+Cause: without a cap on the time step, 1 to 3 decisions in 500 near the trip stayed balanced until the
+reset, both outputs at 0.41 V and 5 to 44 uV apart, and an input of exactly 0 without noise did the same
+for 3.75 ns. Close to balance ngspice took steps far longer than the regeneration's time constant, with
+which the gear integration likely damps the growing mode. The same cap also ended a stop on the least time step at an
+input common mode of 0.227 V.
+Fix: the decisions' transient is capped at 0.2 ns a step. Every decision then resolves, the exactly
+balanced one to the side of the SR latch's own small asymmetry, and the run takes no longer.

@@ -180,18 +180,4 @@ decision periods less its current at the end of a reset phase, so it now holds t
 
 ## Design failures
 
-**Pulse ended before the drivers had settled at ss_cold.** Cause: the first replica (the driver's
-starved pull-up into twice the driver's gate load, detected at mid-rail) followed the driver's gate
-ramp, 1.28 times slower at ss_cold than at ff_hot, while the top plate's settling is 1.52 times slower
-because the vref holders recover slowly there. It ended 1.0 ns before the 3 mV point at ss_cold and
-0.4 ns after it at ff_hot. A kit nand4 with tied inputs as a high-threshold detector was worse (2.3 ns
-early at ss_cold). Fix: a MIM load instead of gate dummies and a PMOS twice as long, which scales with
-the settling at every corner (1.82 to 1.91 times the 3 mV point as built).
-
-**Gate-load dummies slowed every comparator run.** Cause: the 24u PMOS and 4u NMOS dummies on rg
-cost about 3.4 s of a 19 s pattern transient. Fix: the MIM capacitor; vref left the port list.
-
-**Memory after the noise change of the preamplifier.** Cause: with output caps for noise the
-preamplifier's poles are near 7 ns at tt, and a release when the bench's top plate is still 8 mV away
-left 0.265 mV of bias at tt, and both decisions at 0.156 mV past the trip were wrong. Fix: the pulse to
-about 1.85 times the drivers' 3 mV point (the MIM from a 4.9u to a 6.2u square), as in the tables above.
+The design failures met while building this block are in `doc/failures.md`, with their causes and fixes.

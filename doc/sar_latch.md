@@ -142,28 +142,4 @@ about 17 %, which is enough for a share of a few percent of the budget; the mode
 
 ## Design failures
 
-### The bench: a free-running trrandom source was too slow
-Cause: a trrandom source puts a breakpoint every TS through the whole period, and after each one ngspice
-restarts from a tenth of the step. With TS = 20 ps a decision took 0.43 s of CPU, so a few hundred would
-have taken minutes.
-Fix: the noise is made only where the latch integrates, from trrandom values redrawn once a period and
-switched in by one pulse source for each 40 ps knot: 0.1 s a decision.
-
-### The bench: knots with a zero-length top gave a wrong noise or slowed the run threefold
-Cause: triangular knots need a pulse with no top. ngspice took a zero width as its default, the whole
-run, so the first try gave a far larger noise, and a 0.1 ps top put a second breakpoint just after each
-knot, from which the step had to grow back from a few femtoseconds.
-Fix: trapezoids that rise, stay and fall over ts each, whose corners all fall on the same 40 ps grid.
-
-### The bench: two sources breaking at the same instant stopped the run
-Cause: the trrandom redraw and a level move at the same time in reset stopped a run on its least time step.
-Fix: the redraw is at 0.1 of the period and the level moves at 0.2.
-
-### The bench: balanced decisions that never resolved
-Cause: without a cap on the time step, 1 to 3 decisions in 500 near the trip stayed balanced until the
-reset, both outputs at 0.41 V and 5 to 44 uV apart, and an input of exactly 0 without noise did the same
-for 3.75 ns. Close to balance ngspice took steps far longer than the regeneration's time constant, with
-which the gear integration likely damps the growing mode. The same cap also ended a stop on the least time step at an
-input common mode of 0.227 V.
-Fix: the decisions' transient is capped at 0.2 ns a step. Every decision then resolves, the exactly
-balanced one to the side of the SR latch's own small asymmetry, and the run takes no longer.
+The design failures met while building this block are in `doc/failures.md`, with their causes and fixes.
