@@ -7,8 +7,9 @@ reset: a reset asserted in the middle of a +0.75 V conversion, then calibration 
 .include ../analog/sar_adc.spice
 .include ../rtl/sar_ctrl.spice
 
-* A looser reltol than the other benches: the same codes at tt as with 1e-4, in two thirds of the time
-.option reltol=3e-4
+* A looser reltol than the block benches and the KLU solver: the dc deck gave the same codes and analog power at tt
+* as with reltol 3e-4 and the default solver, in 0.77 of the time
+.option reltol=1e-3 klu
 
 .param tck = {1/14e6}
 .param t0 = 20n

@@ -1,6 +1,6 @@
 startup: calibration of the comparator, then its trip searched at five input common modes with the found trim word
-* The comparator, the whole array as its input load (bottom plates driven by the bench, standing in for the drivers),
-* sar_vcm fed from the reference through 50 ohm, the kit clock buffers and the controller in d_cosim.
+* The comparator, the array's top plates as its input load (bottom plates driven by the bench, standing in for the
+* drivers), sar_vcm fed from the reference through 50 ohm, the kit clock buffers and the controller in d_cosim.
 * After ready the bench runs its own binary search of the trip on the top plates: at each falling edge it moves the
 * top-plate difference against the decision just held, by a step that halves every cycle. At common mode 0.4 V it
 * starts at the trim's residual with a 1 mV step (7 decisions, reach +-2 mV, last step 16 uV). Then it moves both
@@ -61,7 +61,14 @@ Rbn bns bn 50
 * device
 Xck1 clkb1 clk vdd 0 sg13g2_buf_2
 Xck2 clkc clkb1 vdd 0 sg13g2_buf_4
-Xdac topp topn bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn 0 sar_capdac
+* The array's top plates: every bottom plate moves together in this deck, so each side is one 4.7 pF cap_cmim
+* with the array's own top-plate parasitic (0.74 % in its extraction). With the extracted array's 648 kit capacitors
+* (each with an inner node) the nominal run at tt found the same trim word and trips within the search's 16 uV, in
+* 1.08 times the time.
+XCtp topp bp cap_cmim w=56u l=56u
+XCtn topn bn cap_cmim w=56u l=56u
+Xwap topp 0 cparasitic c=35f
+Xwan topn 0 cparasitic c=35f
 Xvcm vref vcm 0 sar_vcm
 Xcmp topp topn vcm vref cal clkc dout_p dout_n trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 sar_comparator
 Xctl clkc rst_n dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim0
