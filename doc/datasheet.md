@@ -88,7 +88,7 @@ code) and trimmed, against the +-1 mV limit (transistors).
 |---|---|---|
 | DAC array, 512 units and 68 dummies a side | 187.7 x 108.4 um (0.0203 mm2) | drawn (`make layout`), DRC and LVS clean |
 | controller | 100.8 x 102.1 um core, 7045 um2 of cells (142 x 146 um with its power ring) | OpenROAD flow (`doc/sar_ctrl_flow.md`) |
-| switches, drivers, vcm, comparator | not drawn; 5560 um2 of devices (gates 2076, cap_cmim 3214, rppd 272) | sum over the schematics |
+| switches, drivers, vcm, comparator | not drawn; 7548 um2 of devices (gates 3735, cap_cmim 3366, rppd 447) | sum of W x L over the schematics, kit cells not counted |
 
 The blocks that are not drawn will add their wiring and spacing to the device area. We expect the macro to come
 to about 0.05 mm2, an estimate until they are drawn.

@@ -473,3 +473,12 @@ which the gear integration likely damps the growing mode. The same cap also ende
 input common mode of 0.227 V.
 Fix: the decisions' transient is capped at 0.2 ns a step. Every decision then resolves, the exactly
 balanced one to the side of the SR latch's own small asymmetry, and the run takes no longer.
+
+## sar_preamp: trim unit still rising at the trim search
+Cause: the first replica ran at Ib/10 into an Mpd2 of 6 fingers, so a unit was a third of the
+difference (75 nA at tt). The gate line (250 kohm and 150 fF ahead of 2.9 pF, with Mpd2's
+0.76 Mohm) had its pole near 60 kHz (2.6 us). The controller searches the trim word about
+3.3 us after the supplies, while the unit current was still rising. At ss_cold, seed 1 found code
+56 and read a residual of +1.99 mV, where +-1 mV is the limit.
+Fix: the replica at 2 Ib, Mpd2 at 120 fingers (about 1:1) and 20 kohm in the gate line. The same
+seed now finds code 34 with -0.11 mV.

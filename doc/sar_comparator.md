@@ -174,21 +174,12 @@ noise at the end codes is within 2.3 % of code 32's at every corner.
 
 The replica's pair dVt (0.82 mV over 14.4 um2) is 2.7 % of Vd. The copies of Ia and Ib each add
 about 1 to 2 % of the step, since an error in Ia is amplified by Ia / dI (about 2), so the step
-spreads by about 3.5 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 5.6 % (about 1.6 sigma) under
-the 0.70 mV limit.
+spreads by about 3.5 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 17 % (about 5 sigma) under
+the 0.8 mV limit of the step's window.
 
 In the start-up runs at ss_cold (`signoff sim signoff/hibiscus.toml startup --corner ss_cold
 --samples 2 -j 2`, schematic, 2026-12-25) the two seeds found codes 34 and 38, with residuals of
 -0.11 and +0.14 mV and offset changes over common mode of 0.016 and 0.032 mV.
-
-### Trim unit still rising at the trim search
-Cause: the first replica ran at Ib/10 into an Mpd2 of 6 fingers, so a unit was a third of the
-difference (75 nA at tt). The gate line (250 kohm and 150 fF ahead of 2.9 pF, with Mpd2's
-0.76 Mohm) had its pole near 60 kHz (2.6 us). The controller searches the trim word about
-3.3 us after the supplies, while the unit current was still rising. At ss_cold, seed 1 found code
-56 and read a residual of +1.99 mV, where +-1 mV is the limit.
-Fix: the replica at 2 Ib, Mpd2 at 120 fingers (about 1:1) and 20 kohm in the gate line. The same
-seed now finds code 34 with -0.11 mV.
 
 ### Gain budget
 
@@ -200,46 +191,38 @@ seed now finds code 34 with -0.11 mV.
 | output common mode | 0.227 V | 0.240 V | 0.247 V | 0.215 V |
 | pair Vsd, least (common mode 0) | 0.376 V | 0.309 V | 0.238 V | 0.245 V |
 | tail headroom at common mode 0.4 V | 0.170 V | 0.349 V | 0.536 V | 0.309 V |
-| preamp and bias power | 37.2 uW | 53.1 uW | 72.5 uW | 49.5 uW |
+| preamp and bias power | 46.6 uW | 66.9 uW | 91.8 uW | |
 
 Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` (the last column is
-the row at ff_hot with vdd 1.08 V), 2026-12-25. The gain spread grew with the larger first-stage
+the row at ff_hot with vdd 1.08 V), 2026-12-25, the power after the trim replica's change. The gain spread grew with the larger first-stage
 load, because the pair's output resistance
 falls with its Vsd at low common mode and now matters against 49 kohm. It is largest at ff_hot,
 where the pair has the least Vsd. The power is budgeted at tt (70 uW).
-
-### Offset of the first stage
-The sums of the offset section change with the new first stage. At ss_cold (A1 = 3.7, A2 = 7.6)
-the sinks add 0.40 mV of dVt a pair (3.9 mV um over 192 um2, times the square root of 2) times
-their gm over the pair's (0.85), 0.34 mV at the input. The loads (0.21 % a pair over 190 um2 at
-0.13 V) give 0.08 mV. The second pair's 1.0 mV at d1 is now 0.27 mV at the input, and the latch's
-6.0 mV is 0.79 mV at d1 and 0.21 mV at the input. Everything after the pair then sums to 1.85 mV
-at the drains, over the 1.3 mV budget, but to 0.50 mV at the input, and the whole comparator to
-2.39 mV with the pair's 2.32 and 0.30 mV, within 2.5 mV.
 
 ## Offset
 
 The untrimmed sigma is summed from the kit's mismatch (PMOS dVt 2.2 mV um, NMOS 3.9 mV um, 2 nm
 of length a device, rppd measured at 0.22 % for 90 um2 and scaled with area) and each device's DC
 sensitivity, except the latch, whose share was simulated (below). It is worked at ss_cold, where
-the row applies (A1 = 2.9, A2 = 5.2, Id/gm = 43 mV).
+the row applies (A1 = 3.7, A2 = 7.6, Id/gm = 43 mV).
 
 | source | sigma at its own node | referred to the input |
 |---|---|---|
 | input pair dVt | 2.32 mV | 2.32 mV |
 | input pair length (2 nm in 0.4 um, 0.71 % a pair) | 0.71 % x 43 mV | 0.30 mV |
-| first-stage resistors (0.31 % a pair at 0.15 V) | 0.47 mV at d1 | 0.16 mV |
-| second pair dVt | 1.0 mV at d1 | 0.34 mV |
-| second pair length (2 nm in 0.6 um) | 0.2 mV at d1 | 0.07 mV |
-| second-stage sinks (0.56 mV dVt, gm/Id about 10, 2.4 Ib) | 0.15 mV at d1 | 0.05 mV |
-| second-stage resistors (0.57 % a pair at 0.23 V) | 1.3 mV at outp, 0.25 mV at d1 | 0.09 mV |
-| latch, 6.0 mV at its input (simulated, below) | 1.15 mV at d1 | 0.40 mV |
-| total | 1.63 mV at d1 after the pair | 2.41 mV |
+| first-stage sinks (0.40 mV dVt a pair, gm 0.85 of the pair's) | 0.34 mV | 0.34 mV |
+| first-stage resistors (0.21 % a pair over 190 um2 at 0.13 V) | 0.28 mV at d1 | 0.08 mV |
+| second pair dVt | 1.0 mV at d1 | 0.27 mV |
+| second pair length (2 nm in 0.6 um) | 0.2 mV at d1 | 0.05 mV |
+| second-stage sinks (0.56 mV dVt, gm/Id about 10, 2.4 Ib) | 0.15 mV at d1 | 0.04 mV |
+| second-stage resistors (0.57 % a pair at 0.23 V) | 0.25 mV at d1 | 0.07 mV |
+| latch, 6.0 mV at its input (simulated, below) | 0.79 mV at d1 | 0.21 mV |
+| total | 1.85 mV at d1 after the pair | 2.39 mV |
 
-Everything after the pair comes to 1.63 mV at the pair's drains, over the 1.3 mV budget, and the
-latch is the larger part of it. The total of 2.41 mV is within 2.5 mV, and five sigma is 12.1 mV
-against the 13.3 mV trim range at ss_cold. The input pair alone is 2.32 mV of it, so the total
-cannot fall much below 2.3 mV whatever is done after the pair.
+Everything after the pair comes to 1.85 mV at the pair's drains, over the 1.3 mV sub-budget, but
+to 0.50 mV at the input, because A1 is now 3.7. The total of 2.39 mV is within 2.5 mV. Five sigma
+is 12.0 mV and seven sigma 16.7 mV, against the 18.0 mV trim range at ss_cold. The input pair alone
+is 2.32 mV of it, so the total cannot fall much below 2.3 mV whatever is done after the pair.
 
 ### Latch share, simulated
 We put a 10 mV gate shift on one latch device at a time in a copy of the netlist and searched the
@@ -258,138 +241,57 @@ devices, which this run did not separate. Six seeds say little about
 a sigma, so the 6.0 mV is known to about a third. With four times the area of M3 to M6 (4u/0.8u
 and 8u/0.8u) the same six seeds gave 0.40 mV rms, a tenth less, so the regenerative pairs were
 kept. A larger M1 would add gate capacitance to the preamplifier's outputs, which are the slow
-node after a DAC step (see the failure notes). The gain raised in the second stage cuts the
-latch's input-referred share to 0.40 mV.
+node after a DAC step (see the failure notes). With the preamplifier's gain now 27 at ss_cold, the
+latch's input-referred share is 0.21 mV.
 
 ### Start-up seeds
 The start-up row judges the spread of the found code over 20 fixed seeds, and on those seeds the
-input pair is drawn wide. We read the kit's delvto of both input devices on each seed's netlist
-(an operating point of the start-up deck, ss_cold, schematic, 2026-12-25). Their difference has a
-standard deviation of 2.84 mV over the 20 seeds against the 2.32 mV expected. At the 0.429 mV
-step of ss_cold that is 6.62 codes from the input pair alone, over the 6.4-code row, however small
-the rest is made. Over the 20 seeds of the drawn circuit the found offset ((k - 32) x step) less
-the pair's difference has a standard deviation of 0.69 mV, which agrees with the 0.64 mV that the
-table gives for everything but the pair's dVt.
-
-The pair cannot grow within the 5 fF limit on the change of input capacitance. 4.5u/0.6u
-(2.7 um2) changed it by 6.1 fF at ss_cold and 6.7 fF at ff_hot, 1.08 V, and 6u/0.45u by 6.6 and
-7.2 fF (preamp bench, schematic, 2026-12-25). The step cannot grow either, since it is
-proportional to Id/gm of the pair, and the ratio of 1.57 between ff_hot and ss_cold leaves only
-4 % under the 0.70 mV limit at ff_hot. Meeting the row therefore needs a change outside sizes,
-for example dummy devices that cancel the input pair's change of capacitance so that a larger
-pair fits, or a trim unit whose current falls with temperature like gm/Id.
+input pair was drawn wide: in the earlier circuit, the delvto difference of the two input devices
+had a standard deviation of 2.84 mV over the 20 seeds against the 2.32 mV expected (an operating
+point of the start-up deck, ss_cold, schematic, 2026-12-25). At the 0.58 mV step of ss_cold that
+is 4.9 codes from the input pair alone, against the 6.4-code row; the 20 seeds' own figure is row
+trim_code_spread in `doc/results.md`. The pair cannot grow, because a larger pair changes the
+input capacitance between the decision states by more than 5 fF (4.5u/0.6u gave 6.1 fF at
+ss_cold), so the step was made larger instead: the replica keeps it within 0.5 to 0.8 mV at every
+corner.
 
 ## Latch
 
-The latch keeps the first circuit's topology. The clock is inverted inside by a kit inv_2,
-since the PMOS tail conducts while its gate is low. In reset ckb pulls xa, xb, oa and ob to vss,
-the two inverters give 1 to both NAND inputs, and the SR latch holds. The sizes now follow
-matching rather than speed:
-
-| device | size | reason |
-|---|---|---|
-| M1, M2 input pair | 6u/0.5u | 1.8 mV dVt sigma, the larger part of the latch's offset |
-| M3, M4 PMOS regeneration | 2u/0.4u | at least 0.4 um long: length mismatch does not shrink with width |
-| M5, M6 NMOS regeneration | 4u/0.4u | 1.6 um2, 4.4 mV dVt sigma, acting last |
-| M7 to M10 reset | 0.5u/0.3u | their charge at the clock edge matches between the sides |
-
-Decisions take 1.17 ns at tt and 1.69 ns at ss_cold for 0.4 mV past the trip, against 25 ns.
-Latch power is 3.5 uW at tt. The latch's offset is 6.0 mV at its input (see the offset section),
-over the 5 mV budget. It reaches the comparator's input divided by the preamplifier's gain.
+The latch, its sizes and its decision noise are described in `doc/sar_latch.md`. Its offset is
+6.0 mV at its own input (see the offset section), over the 5 mV budget, and reaches the
+comparator's input divided by the preamplifier's gain.
 
 ## Noise
 
-The preamplifier is a continuous-time amplifier, so its noise is estimated by .noise. The preamp
-bench integrates the differential output noise from 1 kHz to 10 GHz, with the latch in reset as
-the load, and divides it by the DC gain at the trip. It does so at trim codes 0, 32 and 63, each
-at its own trip, and reports the worst. The latch's decision noise is measured elsewhere, from a
-clocked transient, and is added over the preamplifier's gain. The bench no longer runs a .noise of
-a latch held in evaluation, since that figure had no meaning for a StrongARM.
+The noise row adds two estimates in power. The preamplifier is a continuous-time amplifier, so its
+noise is estimated by .noise: the preamp deck integrates the differential output noise from 1 kHz
+to 10 GHz, with the latch in reset as the load, and divides it by the DC gain at the trip, at
+trim codes 0, 32 and 63, each at its own trip. The latch's decision noise comes from the S-curve
+of a clocked transient with seeded noise on its input pair (`benches/latch_noise.sp`,
+`doc/sar_latch.md`) at the preamplifier's output level, and is divided by the preamplifier's gain
+at the decision instant. The command bench preamp (`python3 -m model.bench preamp`) runs both
+and prints the worst code's sum as noise_uv_est.
 
-| preamp alone, at its input (preamp bench, schematic, 2026-12-25) | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
-|---|---|---|---|---|
-| code 0 | 153 uV | 191 uV | 218 uV | 231 uV |
-| code 32 | 152 uV | 192 uV | 223 uV | 236 uV |
-| code 63 | 153 uV | 191 uV | 219 uV | 231 uV |
-| DC gain it divides by, least of the three | 27.7 | 22.6 | 18.4 | 14.8 |
-| latch (1.0 / 1.25 / 1.4 mV at its input) over that gain | 36 uV | 55 uV | 76 uV | 95 uV |
-| sum in power | 157 uV | 200 uV | 236 uV | 254 uV |
+| estimate (preamp command bench, schematic, 2026-12-25) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| preamp alone, worst of codes 0, 32, 63 | 152 uV | 192 uV | 223 uV |
+| latch at its own input (S-curve, 120 decisions) | 478 uV | 701 uV | 575 uV |
+| gain at the decision instant | 24.3 | 20.4 | 16.4 |
+| sum (row noise, at most 250 uV) | 153 uV | 195 uV | 226 uV |
 
 The previous circuit gave 222 / 280 / 328 uV for the preamplifier alone. Raising A1 from 1.9 to
 3.4 took the figure at tt from 280 to 215 uV, and the output capacitors from 215 to 192 uV. About
-40 % of the noise power at tt now lies below 10 MHz, and the band from 1 kHz to 100 kHz alone
-gives 54 uV, nearly all of it the input pair's flicker noise, which only a larger pair would
-lower. The rest is white noise of the first stage (pair, sinks and loads) and of the second
-stage referred through A1. The first-stage sinks make about as much noise as the pair's own
-channel, since their gm is 0.85 of the pair's, which is why A1 bought less than its square. The latch's share uses the figures measured for the latch at
-its own input at ss_cold, tt and ff_hot; the ff, 1.08 V column takes the ff_hot figure.
-
-The noise at ff_hot is over the 200 uV aimed at for the preamplifier alone, and the sum is within
-250 uV at the three corners of the row but not at ff, 1.08 V, 85 C.
+40 % of the noise power at tt lies below 10 MHz, and the band from 1 kHz to 100 kHz alone gives
+54 uV, nearly all of it the input pair's flicker noise, which only a larger pair would lower. The
+first-stage sinks make about as much noise as the pair's own channel, since their gm is 0.85 of
+the pair's, which is why A1 bought less than its square. At ff, 1.08 V, 85 C the preamplifier
+alone is 236 uV, a crossing outside the row's corners.
 
 ## Figures
 
-Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` and
-`signoff sim signoff/hibiscus.toml comparator --corner CORNER`, 2026-12-25, with estimated wire
-loads.
-
-| figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| trim step | 0.577 mV | 0.623 mV | 0.648 mV |
-| trim range | 17.9 mV | 19.3 mV | 20.1 mV |
-| carry error at 31 to 32 | 0.065 step | 0.007 step | 0.005 step |
-| cal half step | 0.502 step | 0.498 step | 0.499 step |
-| input capacitance (balanced) | 11.9 fF | 11.8 fF | 11.7 fF |
-| input capacitance change | 4.35 fF | 4.57 fF | 4.74 fF |
-| cal R x 4.8 pF | 86.4 ns | 19.5 ns | 10.9 ns |
-| preamp and bias power | 37.2 uW | 53.1 uW | 72.5 uW |
-| noise, preamp (.noise) and the latch's measured share | 157 uV | 200 uV | 236 uV |
-| decision time, 0.4 mV | 1.69 ns | 1.17 ns | 0.96 ns |
-| margin after a 0.4 V DAC step | 33.8 ns | 34.5 ns | 34.7 ns |
-| preamp output 0.3 ns before the edge after that step | -1.9 mV | -3.5 mV | |
-| latch power | 2.8 uW | 3.5 uW | 4.7 uW |
-
-The DAC-step margin counts from the output's crossing to the end of the evaluation, so it stays
-near 34 ns even when the decision is close. The closer figure is the preamplifier's output just
-before the edge that follows the 0.4 V step, with the input 0.4 mV past the trip: it should be
--0.4 mV times the gain (-6.0 mV at ss_cold) and has settled to a third of that. The previous
-circuit had -2.1 mV at ss_cold and -3.2 mV at tt, read from the same run with its own sizes.
-
-The trimmed part of the offset moves with common mode because the pair's gm moves with it (see
-the failure note on the trim below). At a full end code the trip moves by 0.04 mV (ss_cold),
-0.27 mV (tt) and 0.64 mV (ff_hot) from common mode 0.4 V to 0 (preamp bench, schematic,
-2026-12-25). A trim word of a few codes from 32 moves by a tenth of that.
-
-## Mismatch
-
-Five mismatch samples of the comparator bench at trim code 32 (untrimmed), schematic,
-`signoff sim signoff/hibiscus.toml comparator --corner CORNER --samples 5`, 2026-12-25, with the
-previous second stage (sinks of 4u/4u fingers, Rl2 44u):
-
-| sample | ss_cold, offset at 0.4 V | ss_cold, largest change to 0.2, 0.1, 0 V | ff_hot, offset at 0.4 V | ff_hot, largest change |
-|---|---|---|---|---|
-| 1 | -1.49 mV | 0.006 mV | -1.01 mV | 0.023 mV |
-| 2 | 1.70 mV | 0.021 mV | 1.05 mV | 0.005 mV |
-| 3 | -3.16 mV | 0.012 mV | -3.61 mV | 0.016 mV |
-| 4 | 2.55 mV | 0.002 mV | 3.12 mV | 0.040 mV |
-| 5 | 0.16 mV | 0.013 mV | -0.56 mV | 0.015 mV |
-| sigma | 2.33 mV | | 2.50 mV | |
-
-The spread agrees with the 2.41 mV summed above, though five samples say little about sigma. The
-offset moves by 0.04 mV at most with common mode, against 2.36 mV in the first circuit's worst
-seed, because the gain now changes by a few percent over common mode. These runs are untrimmed;
-the change with the found trim word comes from the start-up runs.
-
-The start-up runs on 20 seeds of the drawn circuit, `signoff sim signoff/hibiscus.toml startup
---corner CORNER --samples 20` (schematic, 2026-12-25), give:
-
-| figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| sigma of the found trim code | 6.98 codes | 5.22 codes | 4.34 codes |
-| largest change of the trimmed offset, 0.4 V to 0 V | 0.046 mV | 0.115 mV | 0.237 mV |
-
-The code spread at ss_cold is over the 6.4-code row because of the input pair's draws on these
-seeds (see the section on the start-up seeds).
+The rows of the preamp and comparator benches at each corner, and the start-up rows over their 20
+seeds (trimmed offset, its change with common mode, the found code's spread), are in
+`doc/results.md`, from the last CI run; the datasheet gathers them by corner.
 
 ## Design failures
 

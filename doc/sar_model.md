@@ -34,11 +34,13 @@ with r_k the bit's share of the plate (its step on the plate over its own step),
 switched to ground and at vcm for the last unit, and I_leak stepped at every clock edge along the plate's and the
 input's voltages. At each rising edge the comparator decides
 
-    dout_p = (v_top,p - v_top,n + eps_k dv_k > V_trip(cm, trim) + n_cmp)
+    dout_p = (v_top,p - v_top,n + eps_k dv_k > V_trip(cm, trim) - m d + n_cmp)
 
 where dv_k is the differential step of the move made at the falling edge before, eps_k the part of it still missing
-at the decision, cm = (v_top,p + v_top,n) / 2, and n_cmp a Gaussian draw of the comparator's noise at that common
-mode. The trip is the preamplifier's trip plus the latch's over the preamplifier's gain,
+at the decision, cm = (v_top,p + v_top,n) / 2, n_cmp a Gaussian draw of the comparator's noise at that common
+mode, and m the comparator's lean toward the decision it holds (d = +1 for dout_p = 1, -1 for 0), what the
+equaliser leaves of its memory after a DAC step. The noise is the preamplifier's at that common mode and the
+latch's over the preamplifier's gain, added in power. The trip is the preamplifier's trip plus the latch's over the preamplifier's gain,
 
     V_trip(cm, trim) = V_0(cm) + sum_k trim_k w_k(cm) + V_latch / A(cm)
 
@@ -54,18 +56,20 @@ signoff's models and cells, then writes `model_params.txt` into its run folder.
 |---|---|---|
 | V_0, w_k, A, preamp noise | model_comparator.sp | nested DC sweep of the differential input at five common modes and at vcm with cal = 1, trim code 0 and each bit alone; .noise of the preamp loaded by the latch |
 | V_latch | model_latch.sp | the latch clocked through the kit buffer, its trip searched in 14 decisions at the preamp's output common mode |
-| latch noise | model_latch_noise.sp | .noise of a latch held in evaluation at the preamp's output common mode, at the corner without mismatch |
+| latch noise | latch_noise.sp | the S-curve of the latch's clocked decisions with seeded noise on its input pair, at the preamp's output common mode, at the corner without mismatch (as the preamp bench's noise row) |
 | r_k, C_top | model_dac.sp | a 1 MHz test current into each top plate of the extracted array with the switches, the preamp and wire loads; each bottom plate's returned current |
 | eps_k | model_settling.sp | both drivers on the extracted array making the moves of a conversion at 14 MHz |
 | c, d | model_sampling.sp | both switches on the extracted array sampling the -0.5 dBFS, 496.8 kHz sine ten times at spread phases; least squares of the held error |
 | I_leak | model_leakage.sp | DC sweep of a forced plate, -0.1 to 0.8 V, at five input voltages, switch open |
+| m | model_memory.sp | the comparator with its equaliser, after +0.4 V and after -0.4 V steps to the trip at common mode 0.2 V; half the difference of the preamp's outputs before the edge, over its gain |
+| vref, vcm | model_comparator.sp | the reference pin after its 50 ohm source and its loads, and vcm from sar_vcm |
 
 Mismatch comes from the kit's statistical models at the run's seed in every deck, the cap_cmim units of the array
 included (sigma 1 % over the square root of the unit's area in um^2). The latch deck runs with the seed plus 7919,
 so that its devices do not draw the same numbers as the preamp's in the other deck. The latch's noise deck runs
-without mismatch, since a latch with an offset held in evaluation sits away from its balance, where .noise gives no
-meaningful input-referred figure (doc/failures.md). The comparator's noise is an
-estimate from .noise (ngspice's devices are silent in transient), as in the preamp bench.
+without mismatch, since an offset would only move its S-curve. The comparator's noise is an estimate (ngspice's
+devices are silent in transient): the preamplifier's from .noise, the latch's from its noise sources sized from
+its input pair's own drain noise (`doc/sar_latch.md`).
 
 The latch's search ends within microvolts of its trip, where the kit's MOS models now and then stop a transient on
 its least time step (tt seed 11 of the 60 in the CI run of commit c7f52dc). The bench then runs that deck once more with a 0.2 ns step
@@ -77,4 +81,4 @@ The bench converts a slow ramp of 22000 conversions from -0.81 to +0.81 V with t
 so DNL to 0.05 LSB) for DNL and INL (`measure/density.py`, end-point INL), and a coherent 4096-point sine of 2035
 cycles (496.8 kHz at 1 MS/s, -0.5 dBFS) with the noise on for SNDR (`measure/spectrum.py`). It prints
 offset_cm_change_mv, the trip's largest change from 0.4 V to the lower common modes with the found trim word.
-The figures at each corner are in doc/datasheet.md and doc/results.md (CI run of commit cfccfc1).
+The figures at each corner are in doc/datasheet.md and doc/results.md, written from the last CI run.
