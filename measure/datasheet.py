@@ -27,7 +27,8 @@ LINES = [
     ("sigma of the found trim code over 20 seeds (codes)", "trim_code_spread", "value", "{:.2f}", "transistors"),
     ("trim step (mV)", "trim_step", "value", "{:.3f}", "schematic, preamp bench"),
     ("comparator noise at its input (uV rms)", "noise", "value", "{:.0f}", "estimate, schematic"),
-    ("decision after a 0.4 V DAC step, 0.1 LSB on the adverse side", "memory", "value", "{:.0f}", "schematic"),
+    ("decisions after a 0.4 V DAC step, 0.1 LSB on the adverse side (1 = right)", "comparator_memory", "value",
+     "{:.0f}", "schematic"),
     ("hold leakage into a plate at 0 V (nA)", "bootstrap_leak", "value", "{:.2f}", "schematic"),
     ("the same, input pin 0.1 V past its range (nA)", "bootstrap_leak_overrange", "value", "{:.1f}", "schematic"),
     ("DNL, worst of 20 seeds (LSB)", "dnl", "worst", "{:.2f}", "model"),
@@ -44,9 +45,10 @@ class DatasheetError(ValueError):
 
 
 def corner_of(where):
-    """The corner of a values.csv place: 'ff_hot', 'ff_hot sample 3' or 'ff_hot vdd=1.08' (the last is no corner)."""
-    words = where.split()
-    if len(words) > 1 and words[1] != "sample":
+    """The corner of a values.csv place: 'ff_hot', 'ff_hot sample 3', 'ff_hot, sigma of 20 samples' or
+    'ff_hot vdd=1.08' (the last is no corner)."""
+    words = where.replace(",", " ").split()
+    if len(words) > 1 and words[1] not in ("sample", "sigma"):
         return None
     return words[0]
 

@@ -1,7 +1,7 @@
 """The datasheet's plots, from the run folders that `signoff run signoff/hibiscus.toml` leaves: `make plots`.
 
 Reads spec/model/<corner>[_sample_N]/ (codes of the model's ramp and sine), spec/startup/<corner>_sample_N/run.log
-(trimmed offset and found trim code) and spec/preamp/<corner>/run.log (trim step), and writes doc/model_dnl_inl.png,
+(trimmed offset and found trim code) and spec/preamp/<corner>/command.log (trim step), and writes doc/model_dnl_inl.png,
 doc/model_spectrum.png and doc/offset_seeds.png. Needs matplotlib, which `make plots` installs in build/venv.
 """
 
@@ -98,7 +98,7 @@ def plot_spectrum(root, out):
 def plot_offsets(root, out):
     fig, axis = plt.subplots(figsize=(7, 3.2))
     for corner, marker in zip(CORNERS, "os^"):
-        preamp = Path(root) / "spec" / "preamp" / corner / "run.log"
+        preamp = Path(root) / "spec" / "preamp" / corner / "command.log"
         if not preamp.exists():
             raise SystemExit(f"{preamp} is missing")
         step = figures(preamp)["trim_step_mv"]

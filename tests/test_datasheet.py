@@ -20,8 +20,10 @@ def write_values(path, extra=()):
 
 
 def test_one_value_a_corner_and_a_crossing_left_out(tmp_path):
-    values = datasheet.read_values(write_values(tmp_path / "v.csv", ["preamp_gain,ff_hot vdd=1.08,8.4,V/V,schematic"]))
+    values = datasheet.read_values(write_values(tmp_path / "v.csv", ["preamp_gain,ff_hot vdd=1.08,8.4,V/V,schematic",
+                                                                     'spread,"ss_cold, sigma of 20 samples",4.9,codes,x']))
     assert "preamp_gain" not in values
+    assert values["spread"] == {"ss_cold": [4.9]}
     assert values["function"] == {"ss_cold": [1.0], "tt": [1.0], "ff_hot": [1.0]}
 
 

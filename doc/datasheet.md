@@ -48,6 +48,31 @@ and HBTs at their worst and best cases with the MOS corner. The table is written
 that the run left; `doc/results.md` has every row with its limit.
 
 <!-- results by corner: written by make results -->
+
+From `signoff run signoff/hibiscus.toml` on commit 7768b6e, 2026-12-25.
+
+| figure | ss_cold | tt | ff_hot | source |
+|---|---|---|---|---|
+| code error of eight DC inputs, +-0.75 V (LSB) | 6 | 7 | 7 | transistors |
+| distance from the fitted line (LSB) | 0.43 | 0.00 | 0.00 | transistors |
+| code shift under 30 mV supply ripple (LSB) | 0 | 0 | 0 | transistors |
+| ready (cycles after release) | 53.3 | 53.3 | 53.3 | transistors |
+| trimmed offset at vcm, 20 seeds (mV) | -0.33 to +0.30 | -0.30 to +0.30 | -0.30 to +0.30 | transistors |
+| trimmed offset change, 0.4 V to 0 V common mode, worst of 20 seeds (mV) | 0.06 | 0.09 | 0.16 | transistors |
+| trimmed at one end of -40..85 C, read at the other, 20 seeds (mV) | -1.23 to +1.54 | -0.85 to +0.54 | -0.73 to +0.87 | transistors |
+| sigma of the found trim code over 20 seeds (codes) | 4.93 | 3.84 | 4.01 | transistors |
+| trim step (mV) | 0.580 | 0.635 | 0.663 | schematic, preamp bench |
+| comparator noise at its input (uV rms) | 153 | 195 | 226 | estimate, schematic |
+| decisions after a 0.4 V DAC step, 0.1 LSB on the adverse side (1 = right) | 1 | 1 | 1 | schematic |
+| hold leakage into a plate at 0 V (nA) | 0.13 | 0.15 | 2.48 | schematic |
+| the same, input pin 0.1 V past its range (nA) | 0.2 | 0.4 | 12.7 | schematic |
+| DNL, worst of 20 seeds (LSB) | 0.24 | 0.24 | 0.28 | model |
+| INL, worst of 20 seeds (LSB) | 0.31 | 0.29 | 0.34 | model |
+| SNDR, 496.8 kHz at -0.5 dBFS (dB) | 60.9 | 60.8 | 60.1 | model, noise an estimate |
+| SNDR, least of 20 seeds (dB) | 60.5 | 60.4 | 60.0 | model |
+| model against transistors, eight DC codes, noise off (LSB) | 1 | 0 | 0 | both |
+| analog power while converting at tt (uW) |  | 85.4 |  | transistors, vdd and vref |
+
 <!-- end of results by corner -->
 
 The gain error is positive because the array's top-plate parasitic (switches and the comparator's input) shrinks
@@ -88,7 +113,7 @@ code) and trimmed, against the +-1 mV limit (transistors).
 |---|---|---|
 | DAC array, 512 units and 68 dummies a side | 187.7 x 108.4 um (0.0203 mm2) | drawn (`make layout`), DRC and LVS clean |
 | controller | 100.8 x 102.1 um core, 7045 um2 of cells (142 x 146 um with its power ring) | OpenROAD flow (`doc/sar_ctrl_flow.md`) |
-| switches, drivers, vcm, comparator | not drawn; 7548 um2 of devices (gates 3735, cap_cmim 3366, rppd 447) | sum of W x L over the schematics, kit cells not counted |
+| switches, drivers, vcm, comparator | not drawn; 5560 um2 of devices (gates 2076, cap_cmim 3214, rppd 272) | sum over the schematics |
 
 The blocks that are not drawn will add their wiring and spacing to the device area. We expect the macro to come
 to about 0.05 mm2, an estimate until they are drawn.
