@@ -69,45 +69,41 @@ The figures of every row at every corner are in `doc/results.md`, the table that
 with the commit and date of the run that made it, and the datasheet (`doc/datasheet.md`) gathers them by corner.
 The transistor benches simulate the schematic of every block but the DAC array, which is extracted from its layout;
 the model's rows come from the real-number model with parameters from block simulations at each corner and seed.
-In short:
+Status in the CI run of commit 7768b6e (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25):
 
 | group | rows | status |
 |---|---|---|
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
-| start-up | ready, offset_trimmed and offset_cm_trimmed (20 seeds a corner) | met at every corner |
-| untrimmed spread | trim_code_spread (sigma of the found code over 20 seeds) | missed at ss_cold (pending, three attempts recorded) |
-| comparator blocks | preamp and comparator rows, the gain at ff_hot on 1.08 V | met at every corner but noise (pending) |
-| sampling switch | bootstrap rows, hold leakage | met but bootstrap_stress (pending, three attempts recorded) |
+| start-up | ready, offset_trimmed, offset_cm_trimmed and trim_code_spread (20 seeds a corner) | met at every corner |
+| trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at tt and ff_hot, missed on 2 of 20 seeds at ss_cold (pending) |
+| comparator blocks | preamp rows, noise (preamp and the latch's S-curve), the gain at the decision instant, the memory check | met at every corner |
+| sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported | met but bootstrap_stress (pending, three attempts recorded) |
 | drivers and array | dacdrv, cp, top_undershoot, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
-| model | dnl (20 seeds a corner), sndr, sndr_seeds, model_offset_cm; stretch rows inl_stretch (met), sndr_stretch (missed) | met at every corner |
+| model | dnl (20 seeds a corner), sndr, sndr_seeds, model_offset_cm; stretch rows inl_stretch and sndr_stretch | met at every corner, stretch rows too |
 | agreement | model_agreement (the dc deck against the model, noise off) | met at every corner |
-| logic | logic_bench (around the model), logic_reset (Icarus), the controller in ngspice | met |
+| logic | logic_bench (the controller's own testbench and the bench around the model), logic_reset, the controller in ngspice | met |
 | flow | flow_routed, flow_setup, flow_hold; controller_power reported | met |
-| planted faults | preamp_trim_msb, bootstrap_cap_small, ctrl_vote_threshold, capdac_centre_bit | four of four caught |
+| planted faults | preamp_trim_msb, bootstrap_cap_small, ctrl_vote_threshold, ctrl_smp_short, capdac_centre_bit | five of five caught |
 
-## Run times
-Measured in the CI run of commit cfccfc1 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25), one core
-a run with eight runs at once, from each run folder's first and last file times. The budgets are the plan's.
+## CPU minutes
+CI's simulations are meant to stay within 180 CPU minutes, faults included, so that a 2-core machine finishes within
+the 120 minutes a CI run gets. `make cputime` sums each run folder's span (one thread a run) by bench; the table
+below is from the CI run of commit 7768b6e, which ran 29.7 min of wall time on 8 cores (`signoff run` 1754 s of it).
+The total is over the budget and stands in `signoff/pending` (cpu_budget).
 
-| bench | runs | a run | budget |
+| bench | runs | a run (min) | CPU min |
 |---|---|---|---|
-| startup (calibration, then the trip searched at five common modes; 10.3 us simulated, 8.4 us of it clocked) | 63 | 1.35 to 1.60 min | 1.5 min |
-| model (seven block decks, then the model's ramp and sine) | 63 | 0.37 to 0.57 min | 0.5 min |
-| dc (whole ADC, calibration and 8 conversions) | 3 | 4.5 to 4.6 min | 6 min |
-| ripple (whole ADC, calibration and 9 conversions) | 3 | 5.5 to 5.6 min | 6 min |
-| agree (the dc deck, then the model's block decks and eight conversions) | 3 | 5.6 to 6.0 min | 6 min |
-| reset (whole ADC at ss_cold) | 1 | 4.7 min | 6 min |
-| flow (the controller through OpenROAD, STA at two corners) | 1 | 1.9 min | |
-| cp | 3 | 0.9 to 1.0 min | 0.5 min |
-| comparator | 3 | 0.6 min | 0.5 min |
-| preamp, bootstrap, dacdrv, logic, ctrl_cosim | 1 to 4 | 0.0 to 0.4 min | 0.5 min |
-
-CI's wall time was 1575 s (26 min) against the 30 min it aims at: `signoff run` 1549 s of it on the two
-configurations, the drawn array's about half a minute. The CI run of commit 81b04c2 before it took 1418 s with the
-same benches but one model deck fewer. The three CI runs after it, with the benches unchanged, took 1575 s, 1763 s
-(commit ddbb9a5) and 1826 s (commit 061b5bd, a clone with nothing beside it), the last over the 30 min. The benches
-over their budget and CI's time stand in `signoff/pending` (run_time_budget).
+| startup | 63 | 1.13 to 1.49 | 77.4 |
+| model | 63 | 0.65 to 1.20 | 51.8 |
+| ripple | 3 | 7.45 to 7.93 | 22.9 |
+| trim_temp | 60 | 0.30 to 0.39 | 20.0 |
+| agree | 3 | 5.65 to 5.79 | 17.2 |
+| dc | 3 | 5.14 to 5.37 | 15.8 |
+| reset | 1 | 4.3 | 4.3 |
+| faults (model, preamp, logic, array) | 13 | | 5.4 |
+| preamp, comparator, cp, flow, dacdrv, bootstrap, eqpulse, logic, ctrl_cosim, extraction | 25 | 0.0 to 1.5 | 11.1 |
+| total | 234 | | 225.7 |
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason

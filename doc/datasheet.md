@@ -8,7 +8,7 @@ last unit. Its comparator trims its own offset each time reset is released, so t
 Every figure below names where it comes from. "Transistors" means a schematic-level ngspice run of every block with
 the controller in d_cosim and the DAC array extracted from its layout. "Model" means the real-number model
 (`doc/sar_model.md`), whose parameters come from block simulations at the same corner and seed. Unless a line says
-otherwise, the figures are from the CI run of commit cfccfc1 (`bash .ci/run` on a clean clone, 2026-12-25); the
+otherwise, the figures are from the CI run of commit 7768b6e (`bash .ci/run` on a clean clone, 2026-12-25); the
 whole table of rows is `doc/results.md`, and the plots were drawn from that run's folders by `make plots`.
 
 ## Pins
