@@ -177,6 +177,14 @@ about 1 to 2 % of the step, since an error in Ia is amplified by Ia / dI (about 
 spreads by about 3.5 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 17 % (about 5 sigma) under
 the 0.8 mV limit of the step's window.
 
+The step holds over temperature, but the offset it cancels does not quite. The input pair's current-factor
+mismatch (2 nm of length on 0.4 um, 0.5 % a device, and the mobility term) gives an offset proportional to
+Id/gm, about 1.5 times larger at 85 C than at -40 C, while its Vt term stays. At ss_cold the found code moves
+between -40 and 85 C by a sigma of 0.89 codes over 20 seeds, and two seeds of the CI run of commit 7768b6e
+read 1.54 and -1.23 mV at the other temperature. With the pair's mismatch turned off in a copy of the netlist
+the sigma falls to 0.51 codes and every seed stays within +-0.7 mV (bench trim_temp at ss_cold, 20 seeds,
+schematic, 2026-12-25). Row trim_temperature stands open in `signoff/pending`.
+
 In the start-up runs at ss_cold (`signoff sim signoff/hibiscus.toml startup --corner ss_cold
 --samples 2 -j 2`, schematic, 2026-12-25) the two seeds found codes 34 and 38, with residuals of
 -0.11 and +0.14 mV and offset changes over common mode of 0.016 and 0.032 mV.
