@@ -11,7 +11,7 @@ SHELL := /bin/bash
 #   make lint    Verilator lint of the RTL
 #   make layout  build/layout/sar_capdac.gds from layout/sar_capdac.py
 #   make crossings  each block's shortest bench at the crossing corners of benches/crossings.toml, and the dc deck
-#                at ff, 1.08 V, 85 C (outside CI; results by hand into doc/crossings.md)
+#                at ff, 1.08 V, 85 C (outside CI); the rows by corner in build/crossings/table.md for doc/crossings.md
 #   make results doc/results.md from the table that the last `signoff run` left in build/signoff/, with its CPU minutes,
 #                and the datasheet's table of results by corner
 #   make cputime the CPU minutes of the last `signoff run`, by bench, from its run folders
@@ -112,6 +112,8 @@ crossings: build
 	    --samples 0 --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.log
 	-$(SIGNOFF) sim benches/crossings.toml dc --corner ff_1v08_hot --out $(BUILD)/crossings/dc 2>&1 \
 	    | tee $(BUILD)/crossings/dc.log
+	$(PYTHON) -m measure.datasheet --crossings $(BUILD)/crossings/blocks/spec/values.csv $(CROSSINGS) \
+	    > $(BUILD)/crossings/table.md
 
 # The results table that signoff leaves for datasheets, with the commit and date of the run that made it.
 results:

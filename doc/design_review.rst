@@ -207,7 +207,8 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
        preamp's outputs were still recovering from a 0.6 V swing.
      - margin
      - Both stages' outputs equalised from the falling edge by a pulse made in the comparator from its clock.
-     - bench comparator (comparator_memory: 0.156 mV on the adverse side after a 0.4 V step).
+     - bench comparator (comparator_memory: 0.156 mV on the adverse side after a 0.4 V step; comparator_memory_high_supply
+       at ss, 1.32 V, -40 C, the crossing where the pulse is shortest against the preamp's recovery).
    * - X3
      - The trim step followed kT/q while the offset did not: trimmed at -40 C and read at 85 C, a residual drifts
        by about 0.29 of the untrimmed offset, past 1 mV for about one part in six.

@@ -1,4 +1,5 @@
 """The datasheet's table of results by corner, from a `signoff run`: `python3 -m measure.datasheet RUN_FOLDER DOC`.
+`python3 -m measure.datasheet --crossings VALUES_CSV CORNER,...` prints the rows at the crossing corners instead.
 
 RUN_FOLDER is build/signoff/hibiscus; its spec/values.csv holds every row's value at every corner and sample. The
 table replaces the lines between the two markers in DOC (doc/datasheet.md), and names the commit and date given.
@@ -116,7 +117,29 @@ def rewrite(doc, text, commit, date):
     return "\n".join(head + body + tail)
 
 
+def crossings_table(values, corners):
+    """Markdown rows: each row's value at each crossing corner (one value a corner, blank where it did not run)."""
+    rows = [row for row in values if any(corner in values[row] for corner in corners)]
+    if not rows:
+        raise DatasheetError("values.csv has no row at any of the crossing corners")
+    out = ["| row | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for row in rows:
+        cells = []
+        for corner in corners:
+            found = values[row].get(corner)
+            cells.append(cell(found, "value", "{:.4g}") if found else "")
+        out.append(f"| {row} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
 def main(argv):
+    if len(argv) == 3 and argv[0] == "--crossings":
+        try:
+            print(crossings_table(read_values(argv[1]), argv[2].split(",")))
+        except (OSError, DatasheetError) as error:
+            print(f"measure.datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 4:
         print("usage: python3 -m measure.datasheet RUN_FOLDER DOC COMMIT DATE", file=sys.stderr)
         return 2

@@ -69,3 +69,14 @@ def test_rewrite_needs_its_markers_and_keeps_the_rest(tmp_path):
     doc.write_text("# D\nno markers\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.rewrite(doc, "| t |", "abc1234", "2026-12-25")
+
+
+def test_crossings_table_puts_each_corner_in_its_column_and_skips_others(tmp_path):
+    path = tmp_path / "v.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,sf_cold,14.7,V/V,s\ngain,fs_hot,10.3,V/V,s\n"
+                    "ready,tt,53.3,cycles,s\n")
+    out = datasheet.crossings_table(datasheet.read_values(path), ["fs_hot", "sf_cold"]).splitlines()
+    assert out[2] == "| gain | 10.3 | 14.7 |"
+    assert len(out) == 3
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossings_table(datasheet.read_values(path), ["ss_1v32_cold"])

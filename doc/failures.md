@@ -482,3 +482,12 @@ difference (75 nA at tt). The gate line (250 kohm and 150 fF ahead of 2.9 pF, wi
 56 and read a residual of +1.99 mV, where +-1 mV is the limit.
 Fix: the replica at 2 Ib, Mpd2 at 120 fingers (about 1:1) and 20 kohm in the gate line. The same
 seed now finds code 34 with -0.11 mV.
+
+## sar_eqpulse: wrong decision after a DAC step at ss, 1.32 V, -40 C
+Cause: at the crossing of the slow process with the highest supply, cold, the pulse ended 12.4 ns after the
+edge (1.87 times the drivers' 3 mV point, as elsewhere), but the preamplifier, with its highest gain and slowest
+poles there, still leaned 0.26 mV toward the last decision, and the decision 0.156 mV on the adverse side came
+out wrong (`make crossings`, schematic, 2026-12-25). The supply shortens the ramp and the drivers' move together,
+while the preamplifier's recovery does not follow it.
+Fix: the ramp's MIM from a 6.2u to a 7u square (77 fF): the pulse ends at about 2.3 times the 3 mV point, the
+check is right at every crossing (bias 0.105 mV at that corner), and the case is kept as a row.

@@ -15,7 +15,7 @@ so the pulse needs nothing from the controller.
 ## Circuit
 
 The clock enters through two kit inverters (ckb, ckq). While clk is high, an NMOS holds the ramp node
-rg at vss. At the falling edge ckq falls, the NMOS turns off and a starved PMOS charges a 60 fF MIM
+rg at vss. At the falling edge ckq falls, the NMOS turns off and a starved PMOS charges a 77 fF MIM
 capacitor. A kit inverter detects rg at mid-rail, and a kit and2 gives eq = ckb and not(rg high). The
 pulse starts two gates after the edge, close to the start of the latch's reset, and ends when rg crosses
 the inverter's threshold. It also ends at once if clk rises first.
@@ -24,7 +24,7 @@ the inverter's threshold. It also ends at once if clk rises first.
 |---|---|---|
 | XS, ramp pull-up | PMOS 0.15u/2u | the starved pull-up of the bit-7 pre-driver in sar_dacdrv (0.15u/1u) at twice the length, so the ramp follows the driver's current over the corners |
 | XT, ramp reset | NMOS 1u/0.13u | the pre-driver's pull-down; empties rg within the evaluation phase |
-| XCr | cap_cmim 6.2u x 6.2u (about 60 fF) | sets the pulse length (below) |
+| XCr | cap_cmim 7u x 7u (about 77 fF) | sets the pulse length (below) |
 | XId, XAe | sg13g2_inv_1, sg13g2_and2_1 | detection at mid-rail and the gate |
 
 The DAC's bit-7 move takes as long as it does mostly because its driver's gate rises through a starved
@@ -43,8 +43,8 @@ reaches the preamplifier's output at the next edge, T later, as about A (T / tau
 input-referred, for two poles of tau each. The preamplifier as changed for noise (first-stage sinks
 and output caps, called the noise change below) has its poles near 7 ns at tt. With it and the
 comparator bench's source (500 ohm into 4.7 pF, 2.35 ns), a release when the top plate is 8 mV away
-leaves about 0.26 mV, more than the 0.156 mV the check allows. The pulse therefore ends at about 1.85
-times the drivers' time to 3 mV. At tt the bench's RC step is then within 1.3 mV. The drivers of
+leaves about 0.26 mV, more than the 0.156 mV the check allows. The pulse therefore ends at about 2.3
+times the drivers' time to 3 mV, which the crossing at ss, 1.32 V, -40 C set (below). At tt the bench's RC step is then within 1.3 mV. The drivers of
 sar_dacdrv settle faster than that RC (their last part has a time constant near 0.5 ns), so the bench
 is the conservative case. We kept its RC, which lies between today's drivers and a driver that only
 meets its 25 ns budget (a time constant near 3.2 ns).
@@ -56,15 +56,17 @@ from the clock through a kit inverter.
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | eq rises after the falling edge | 0.23 ns | 0.15 ns | 0.10 ns |
-| eq falls after the falling edge | 19.4 ns | 15.0 ns | 12.2 ns |
+| eq falls after the falling edge | 23.9 ns | 18.4 ns | 15.0 ns |
 | bit-7 move within 10 mV | 9.5 ns | 7.4 ns | 6.2 ns |
 | bit-7 move within 3 mV | 10.2 ns | 8.0 ns | 6.7 ns |
 | bit-7 move within 0.1 LSB | 11.6 ns | 9.5 ns | 8.4 ns |
-| eq falls after the 3 mV point | 9.2 ns | 7.0 ns | 5.5 ns |
-| time from eq falling to the next rising edge | 16.3 ns | 20.8 ns | 23.6 ns |
-| power at 14 MHz | 1.71 uW | 3.25 uW | 7.88 uW |
+| eq falls after the 3 mV point | 13.7 ns | 10.5 ns | 8.3 ns |
+| time from eq falling to the next rising edge | 11.9 ns | 17.3 ns | 20.8 ns |
+| power at 14 MHz | 1.81 uW | 3.73 uW | 9.42 uW |
 
-The pulse tracks the drivers in proportion: its end is 1.91, 1.87 and 1.82 times the 3 mV point. At
+The pulse tracks the drivers in proportion: its end is 2.35, 2.31 and 2.24 times the 3 mV point
+(`signoff sim signoff/hibiscus.toml eqpulse --corner tt,ss_cold,ff_hot`, schematic, 2026-12-25, with the
+77 fF MIM; the bit-7 figures above it are unchanged). At
 ff_hot most of the power is the detecting inverter's short-circuit current while the slow ramp passes
 mid-rail.
 
@@ -90,7 +92,13 @@ schematic, 2026-12-25). The figure is the memory bias defined below, the larger 
 The gain at the decision instant falls slowly with a later release, from 24.9 to 22.4 at ss_cold
 between 13 and 18 ns, so the length has room on that side. A pulse ending near 1.75 times the 3 mV
 point (a 5.9u square MIM) met the check by 0.08 mV at every corner, but five mismatch samples at ss_cold
-took the bias to 0.114 mV, and the MIM was grown to 6.2u.
+took the bias to 0.114 mV, and the MIM was grown to 6.2u. At the crossing of ss with 1.32 V at -40 C the
+6.2u pulse (ending 12.4 ns after the edge, 1.87 times the 3 mV point) left a bias of 0.26 mV and the
+adverse decision came out wrong: the higher supply shortens both the drivers' move and the ramp, but not
+the preamplifier's recovery, which is slowest cold. With a 7u square (77 fF) the check is right at every
+crossing and the bias there is 0.105 mV, and the gain at the edge at ss_cold is 16.1 (20.5 before),
+still twice the 8 needed (`signoff sim benches/crossings.toml comparator eqpulse`, schematic,
+2026-12-25). That crossing is kept as the row comparator_memory_high_supply.
 
 ## Memory check
 
