@@ -19,103 +19,92 @@ XIt5b t5q t5b vdd vss sg13g2_inv_1
 XIe1 eqb eq vdd vss sg13g2_inv_1
 XIe2 eqq eqb vdd vss sg13g2_inv_1
 
-* ---- cal switches: short, since this kit's short NMOS leaks least at Vgs = 0 (0.3u/0.5u leaked about
-* 3 nA into a low top plate at ff_hot); 0.6u for 18 kohm at ss_cold (86 ns with 4.8 pF)
+* ---- cal shorts
+* The shortest NMOS leaks least at Vgs = 0 into a low top plate; 0.6u keeps R x 4.8 pF under 125 ns.
 XMcp inp calq vcm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMcn inn calq vcm vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ---- bias
-* Rf: about 106 kohm, 0.8 / 1.8 / 2.9 uA through the level shifter Mf (ss_cold / tt / ff_hot)
+* level shifters: Vrb = vcm + Vsg(Mf) - Vgs(Mn) across Rb
 XRf vdd s1 vss rppd w=0.5u l=20u b=9
-* Mf: PMOS follower from vcm (gate only: vcm carries no DC), s1 = vcm + Vsg
 XMf vss vcm s1 s1 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Mn: NMOS follower, Vrb = s1 - Vgs (its Vgs moves with Mf's Vsg over the corners)
 XMn pb s1 nb vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Rb: about 209 kohm, Ib = Vrb / Rb = 2.1 / 2.6 / 3.2 uA
 XRb nb vss vss rppd w=0.5u l=40u b=9
-* Mb: mirror input, 5 fingers of 10u/2u at 0.1 uA/sq (weak-moderate inversion: low Vsg, low
-* Vsd,sat); L = 2u for the tail's output resistance (offset against common mode)
+* mirror unit 10u/2u at 0.1 uA/sq; every current below is a number of its fingers
 XMb pb pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-* Mt: tail, 20 fingers of the same unit: 4 x Ib = 8.2 / 10.5 / 13 uA; saturated with 0.15 V
-* at ss_cold (0.17 V across it at input common mode 0.4 V)
+* tail, 4 Ib: saturated with 0.17 V at common mode 0.4 V, ss_cold
 XMt tail pb vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
-* ---- input pair: W x L = 1.8 um2 for sigma(dVt) 2.3 mV. 4.5u/0.4u rather than 6u/0.3u: less
-* overlap, so the input capacitance changes by 4.7 fF rather than 5.1 between the decision states.
-* 5 uA each at 0.45 uA/sq; the drains near 0.15 V leave Vsd >= 0.2 V at common mode 0 at ff_hot
+* ---- input pair
+* 1.8 um2 for 2.3 mV of dVt; a larger pair changes the input capacitance by more than 5 fF
 XMip d1n inp tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 XMin d1p inn tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
-* ---- first-stage loads: rppd in parallel with an NMOS sink that takes 1.2 Ib (0.6 of the side
-* current), so the resistor is twice the plain load's at the same 0.15 V and A1 about 3.4 at tt
-* 190 squares of 1u (49 kohm), 188 um2: 0.2 % a resistor
+* ---- first-stage loads
+* rppd beside a sink of 0.6 of the side current: twice the resistor at the same 0.15 V, A1 about 3.4
 XRlp d1p vss vss rppd w=1u l=94u b=1
 XRln d1n vss vss rppd w=1u l=94u b=1
-* sink bias: 6 mirror fingers (1.2 Ib) into a diode of the sinks' own size
+* sink bias, 1.2 Ib
 XMp1 nd1 pb vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMd1 nd1 nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
-* 192 um2, W/L 6: saturated at 0.12 V, and 0.28 mV of dVt a sink
+* sinks: 192 um2, saturated at 0.12 V
 XMs1p d1p nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
 XMs1n d1n nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
 
-* ---- second stage: PMOS pair at the first stage's fixed output common mode
-* Mt2: tail, 40 fingers of the mirror unit (8 x Ib): the current sets how fast the stage recovers
-* from a 0.4 V DAC step within the reset phase
+* ---- second stage
+* tail, 8 Ib: sets the recovery from a 0.4 V DAC step within the reset phase
 XMt2 tail2 pb vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-* 9.6 um2: sigma(dVt) 1.0 mV at the first stage's drains; short enough that its gate does not
-* slow the first stage
+* pair at the first stage's fixed output level, 1.0 mV of dVt at d1
 XM2p outp d1n tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XM2n outn d1p tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* ---- second-stage loads: 2.4 x Ib into each sink leaves 0.4 of the side current in Rl2
-* (about 56 kohm, 0.24 V at tt), so A2 is 2.5 times what the resistor alone gives at that voltage
+* ---- second-stage loads
+* rppd beside sinks of 2.4 Ib, so A2 is 2.5 times the resistor's alone
 XRl2p outp vss vss rppd w=0.5u l=55u b=1
 XRl2n outn vss vss rppd w=0.5u l=55u b=1
 XMpl nd pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 XMdn nd nd vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-* 12 fingers of Mdn's 2u/2u unit (2.4 x Ib), 48 um2: little drain capacitance for the larger Rl2
+* sinks, 12 fingers of the 2u/2u unit
 XMsp outp nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMsn outn nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-* 2 x 10 fF across the outputs, one each way so that the bottom plates load both sides alike:
-* the output pole near 60 MHz, still 3x the first stage's, cuts the second stage's wideband noise
+* 2 x 10 fF across the outputs, one each way so that both sides see the same bottom plate; cut the
+* second stage's wideband noise
 XCo1 outp outn cap_cmim w=2.6u l=2.6u
 XCo2 outn outp cap_cmim w=2.6u l=2.6u
 
-* ---- equaliser: one NMOS across each pair of nodes, on while eq = 1. Its channel charge at the
-* release splits evenly between two like nodes, so it moves the common mode and not the difference
+* ---- equaliser
+* The channel charge at the release splits evenly between two like nodes: common mode, not offset.
 XEq1 d1p eqq d1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEq2 outp eqq outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- trim reference: a replica of the input pair at its current density, driven by vref/26
-* (30.8 mV), whose current difference sets the unit. Then Iu / Id follows the replica's
-* tanh(Vd gm / 2 Id) / (gm / Id) and the step 2 Iu / gm stays within a few % over temperature.
-* divider: 26 segments of 80 squares (21 kohm), 1.5 uA from vref, replica gates at 0.28 and 0.31 V
+* ---- trim reference
+* A replica of the input pair at its current density, driven by vref/26 (30.8 mV), sets the unit, so
+* the step 2 Iu / gm holds over temperature.
+* divider, 1.5 uA from vref
 XRd1 vref rhi vss rppd w=0.5u l=40u b=15
 XRd2 rhi rlo vss rppd w=0.5u l=40u b=0
 XRd3 rlo vss vss rppd w=0.5u l=40u b=8
-* replica tail 2 Ib (10 mirror fingers): its difference, 1.5 uA in Mpd2 at tt, is the array's full scale
+* replica tail, 2 Ib
 XMrt rt pb vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-* Ib each on 9u/1.6u: the input pair's W/L halved, 14 um2 for 0.8 mV of pair dVt (3 % of Vd)
+* Ib each, the input pair's density; 14 um2 for 3 % of Vd
 XMr1 ra rlo rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 XMr2 rb rhi rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
-* difference: Ia sunk at x by Mca, Ib sourced into x by Mpy, the rest (Ia - Ib) drawn from Mpd2.
-* Both replica drains sit on like diodes. Mirrors 20u/4u (80 um2, about 1 % each)
+* difference Ia - Ib into x
 XMda ra ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMca x ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMdb rb rb vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMcb py rb vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMpx py py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMpy x py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* Mpd2: 120 fingers of the unit's 0.3u/10u, near the array's 130, so Iu = 1/60 of the difference
+* about the array's size, so the replica's noise is not multiplied into the loads at the end codes
 XMpd2 x x vdd vdd sg13_lv_pmos w=36u l=10u ng=120 as=6.93p ad=6.84p ps=82.8u pd=81.6u
-* gate-line filter: 20 kohm, pole 0.7 to 0.85 MHz with the 5.6 pF of gate on x and pd2
+* gate-line filter, pole 0.7 to 0.85 MHz with the 5.6 pF of gate; the unit must settle within the
+* 16-cycle wait after reset
 XRtf x pd2 vss rppd w=0.5u l=38u b=0
 XCtf pd2 vdd cap_cmim w=10u l=10u
 
-* ---- trim units (bit i = 2^(i+1) fingers of Mpd2) and their steering switches
-* Code k puts k units toward d1n and 63 - k toward d1p, and the fixed unit always goes to d1p, so
-* outp = 1 when (inp - inn) + Vos - (k - 32) x step (+ step/2 while cal = 1) > 0, step = 2 Iu / gm.
-* (switches 0.3u/0.13u: a few hundred ohms against tens of nA; bit = 1 steers toward d1n)
+* ---- trim units, bit i = 2^(i+1) fingers, and their steering switches
+* Code k steers k units to d1n and 63 - k to d1p, so the trip moves by (k - 32) x step.
 XMu0 u0 pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XMu1 u1 pd2 vdd vdd sg13_lv_pmos w=1.2u l=10u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 XMu2 u2 pd2 vdd vdd sg13_lv_pmos w=2.4u l=10u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
@@ -134,18 +123,15 @@ XSn4 sn t4q u4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XSp4 sp t4b u4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSn5 sn t5q u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSp5 sp t5b u5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* fixed unit into d1p: centres the code at 32 (zero trim at k = 32); the size of bit 0, one unit
+* fixed unit into d1p: zero trim at code 32
 XMuf sp pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-* half-step unit: into d1p while cal = 1 (+step/2), else into vss. The size of bit 0: one unit added to one
-* side alone is half a step, since a code moves one unit from one side to the other. Its two switches are
-* the size of the trim steering switches
+* half-step unit, into d1p only while cal = 1
 XMuc uc pd2 vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XScp sp calq uc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XScd vss calb uc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ---- cascodes: all trim current into d1p passes through Mkp, all into d1n through Mkn (gates
-* at vss; 8u wide so the NMOS switches stay on at ss_cold). Each drain then sees one identical
-* device whatever the code, and the code-dependent capacitance of the unit drains stays behind it
+* ---- cascodes
+* Each drain sees one identical device whatever the code; 8u keeps the NMOS switches on at ss_cold.
 XMkp d1p vss sp sp sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMkn d1n vss sn sn sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
