@@ -69,14 +69,15 @@ The figures of every row at every corner are in `doc/results.md`, the table that
 with the commit and date of the run that made it, and the datasheet (`doc/datasheet.md`) gathers them by corner.
 The transistor benches simulate the schematic of every block but the DAC array, which is extracted from its layout;
 the model's rows come from the real-number model with parameters from block simulations at each corner and seed.
-Status in the CI run of commit 7768b6e (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25):
+Status in the CI run of commit f5b7cf4 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25; exit 0,
+SIGNOFF OPEN for hibiscus with 69 of 71 rows met, SIGNOFF PASS for the drawn array):
 
 | group | rows | status |
 |---|---|---|
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
 | start-up | ready, offset_trimmed, offset_cm_trimmed and trim_code_spread (20 seeds a corner) | met at every corner |
 | trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at tt and ff_hot, missed on 2 of 20 seeds at ss_cold (pending) |
-| comparator blocks | preamp rows, noise (preamp and the latch's S-curve), the gain at the decision instant, the memory check | met at every corner |
+| comparator blocks | preamp rows, noise (preamp and the latch's S-curve), the gain at the decision instant, the memory check (and at ss, 1.32 V, -40 C) | met at every corner |
 | sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported | met but bootstrap_stress (pending, three attempts recorded) |
 | drivers and array | dacdrv, cp, top_undershoot, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
@@ -89,21 +90,21 @@ Status in the CI run of commit 7768b6e (`bash .ci/run` on a clean clone with an 
 ## CPU minutes
 CI's simulations are meant to stay within 180 CPU minutes, faults included, so that a 2-core machine finishes within
 the 120 minutes a CI run gets. `make cputime` sums each run folder's span (one thread a run) by bench; the table
-below is from the CI run of commit 7768b6e, which ran 29.7 min of wall time on 8 cores (`signoff run` 1754 s of it).
+below is from the CI run of commit f5b7cf4, which took 29.2 min of wall time on 8 cores (`signoff run` 1721 s of it).
 The total is over the budget and stands in `signoff/pending` (cpu_budget).
 
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
-| startup | 63 | 1.13 to 1.49 | 77.4 |
-| model | 63 | 0.65 to 1.20 | 51.8 |
-| ripple | 3 | 7.45 to 7.93 | 22.9 |
-| trim_temp | 60 | 0.30 to 0.39 | 20.0 |
-| agree | 3 | 5.65 to 5.79 | 17.2 |
-| dc | 3 | 5.14 to 5.37 | 15.8 |
-| reset | 1 | 4.3 | 4.3 |
-| faults (model, preamp, logic, array) | 13 | | 5.4 |
-| preamp, comparator, cp, flow, dacdrv, bootstrap, eqpulse, logic, ctrl_cosim, extraction | 25 | 0.0 to 1.5 | 11.1 |
-| total | 234 | | 225.7 |
+| startup | 63 | 1.04 to 1.43 | 75.1 |
+| model | 63 | 0.66 to 1.03 | 50.2 |
+| ripple | 3 | 6.64 to 7.00 | 20.5 |
+| trim_temp | 60 | 0.29 to 0.42 | 19.7 |
+| agree | 3 | 5.61 to 5.89 | 17.4 |
+| dc | 3 | 5.02 to 5.17 | 15.3 |
+| reset | 1 | 4.5 | 4.5 |
+| faults (model, preamp, logic, array) | 13 | | 5.9 |
+| comparator, preamp, cp, flow, dacdrv, bootstrap, eqpulse, logic, ctrl_cosim, extraction | 26 | 0.0 to 1.6 | 12.6 |
+| total | 235 | | 221.3 |
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason

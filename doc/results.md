@@ -1,22 +1,22 @@
 # Results
 
 Written by `make results` from the table that `signoff run signoff/hibiscus.toml` left (build/signoff/hibiscus/spec/table.md), run on commit
-7768b6e on 2026-12-25. Rows of the transistor benches are from the schematic
+f5b7cf4 on 2026-12-25. Rows of the transistor benches are from the schematic
 with the DAC array extracted from its layout; model rows come from the real-number model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | largest \|code - ideal code\| of eight DC inputs across +-0.75 V, at typical (transistors) | at most 24 | 7 | LSB | tt | 7 | 7 | met on the schematic |
 | largest \|code - ideal code\| of eight DC inputs across +-0.75 V (transistors) | at most 24 | 7 | LSB | tt | 6 | 7 | met on the schematic |
-| residual comparator offset at Vcm after the start-up search, 20 mismatch seeds (transistors: comparator and controller) | at least -1, at most 1 | -0.3287 | mV | ss_cold sample 19 | -0.3287 | 0.2982 | met on the schematic |
+| residual comparator offset at Vcm after the start-up search, 20 mismatch seeds (transistors: comparator and controller) | at least -1, at most 1 | -0.3284 | mV | ss_cold sample 16 | -0.3284 | 0.3264 | met on the schematic |
 | clock cycles from reset release to ready (transistors) | at most 80 | 53.268 | cycles | ss_cold | 53.264 | 53.268 | met on the schematic |
 | largest distance of a code from the line fitted through the codes of eight DC inputs across +-0.75 V (transistors, extracted DAC) | at most 2 | 0.42829 | LSB | ss_cold | 0.000278 | 0.42829 | met on the schematic |
 | largest code change of DC inputs under 30 mV p-p, 7 MHz, 1 ns-edge square ripple on the supply (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| power of the analog blocks from supply and reference while converting at 1 MS/s (transistors) | at most 180 | 85.405 | uW | tt | 85.405 | 85.405 | met on the schematic |
-| largest \|DNL\| over 20 mismatch seeds at each corner, the worst of which the specification names (model, extracted DAC, the kit's capacitor statistics) | at most 0.8 | 0.2833 | LSB | ff_hot sample 11 | 0.09384 | 0.2833 | met on the schematic |
-| largest \|INL\| over 20 mismatch seeds at each corner (model, extracted DAC) | at most 0.5 | 0.3369 | LSB | ff_hot sample 5 | 0.125 | 0.3369 | met on the schematic (stretch) |
-| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 57 | 60.11 | dB | ff_hot | 60.11 | 60.86 | met on the schematic |
-| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 59.5 | 60.11 | dB | ff_hot | 60.11 | 60.86 | met on the schematic (stretch) |
+| power of the analog blocks from supply and reference while converting at 1 MS/s (transistors) | at most 180 | 85.884 | uW | tt | 85.884 | 85.884 | met on the schematic |
+| largest \|DNL\| over 20 mismatch seeds at each corner, the worst of which the specification names (model, extracted DAC, the kit's capacitor statistics) | at most 0.8 | 0.3311 | LSB | ff_hot sample 13 | 0.09313 | 0.3311 | met on the schematic |
+| largest \|INL\| over 20 mismatch seeds at each corner (model, extracted DAC) | at most 0.5 | 0.2961 | LSB | ff_hot sample 5 | 0.1331 | 0.2961 | met on the schematic (stretch) |
+| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 57 | 60.18 | dB | ff_hot | 60.18 | 60.9 | met on the schematic |
+| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s (model; noise is an estimate from .noise) | at least 59.5 | 60.18 | dB | ff_hot | 60.18 | 60.9 | met on the schematic (stretch) |
 | largest difference between model and transistor codes of the eight DC inputs | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
@@ -24,12 +24,12 @@ with the DAC array extracted from its layout; model rows come from the real-numb
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 | 4.01 | ns | tt | 4.01 | 4.01 | met |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
 | controller power from its OpenROAD flow at 14 MHz (reported) | no limit | 98.09 | uW | tt | 98.09 | 98.09 | measured (stretch) |
-| largest change of the trimmed offset from common mode 0.4 V to 0.2, 0.1, 0.05 and 0 V, each trip searched (transistors, 20 seeds) | at most 0.3 | 0.16347 | mV | ff_hot sample 12 | 0.0147 | 0.16347 | met on the schematic |
-| sigma of the trim code found over 20 seeds (a coarse check of the untrimmed spread against the trim range) | at most 6.4 | 4.9311 | codes | ss_cold, sigma of 20 samples | 3.8426 | 4.9311 | met on the schematic |
-| least top-plate voltage while converting (a DAC move must not send a top plate below ground) | at least -0.1 | -0.048918 | V | ff_hot | -0.048918 | -0.026314 | met on the schematic |
+| largest change of the trimmed offset from common mode 0.4 V to 0.2, 0.1, 0.05 and 0 V, each trip searched (transistors, 20 seeds) | at most 0.3 | 0.19021 | mV | ff_hot sample 16 | 0.0151 | 0.19021 | met on the schematic |
+| sigma of the trim code found over 20 seeds (a coarse check of the untrimmed spread against the trim range) | at most 6.4 | 4.9204 | codes | ss_cold, sigma of 20 samples | 3.935 | 4.9204 | met on the schematic |
+| least top-plate voltage while converting (a DAC move must not send a top plate below ground) | at least -0.1 | -0.048924 | V | ff_hot | -0.048924 | -0.026314 | met on the schematic |
 | top-plate difference held when reset falls (the bench sets the worst case, about 0.75 V) | at least 0.5 | 0.75002 | V | ss_cold | 0.75002 | 0.75002 | met on the schematic |
 | cal is high one cycle after reset falls mid-conversion | at least 0.9 | 1 | x vdd | ss_cold | 1 | 1 | met on the schematic |
-| top-plate difference left at the first decision of the trim search after a reset at +0.75 V | at most 0.1 | 0.0053 | mV | ss_cold | 0.0053 | 0.0053 | met on the schematic |
+| top-plate difference left at the first decision of the trim search after a reset at +0.75 V | at most 0.1 | 0.0048 | mV | ss_cold | 0.0048 | 0.0048 | met on the schematic |
 | clock cycles from the second reset release to ready | at most 80 | 53.268 | cycles | ss_cold | 53.268 | 53.268 | met on the schematic |
 | difference between the trim words found before and after the reset (the same word: the same residual offset as the start-up run) | at most 0 | 0 | codes | ss_cold | 0 | 0 | met on the schematic |
 | largest \|code - ideal code\| of +0.75 V and -0.75 V converted after the reset | at most 24 | 6 | LSB | ss_cold | 6 | 6 | met on the schematic |
@@ -66,20 +66,21 @@ with the DAC array extracted from its layout; model rows come from the real-numb
 | input-referred noise, worst of trim codes 0, 32, 63: the preamp's (.noise) and the latch's decision noise (S-curve of a clocked transient with seeded noise on its input pair) over the gain at the decision instant, in power (estimates) | at most 250 | 225.67 | uV rms | ff_hot | 153.04 | 225.67 | met on the schematic |
 | decisions of the latch's noise run still open when read (the S-curve counts only resolved ones) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | preamp and bias power from vdd | at most 70 | 66.917 | uW | tt | 66.917 | 66.917 | met on the schematic |
-| clock to output for 0.4 mV past the trip, worst of common mode 0, 0.1, 0.2, 0.4 V and both signs | at most 25 | 1.66 | ns | ss_cold | 0.9217 | 1.66 | met on the schematic |
-| largest change of the offset from input common mode 0.4 V to 0.2, 0.1 and 0 V, each searched (2 uV last step, about 0.05 mV numerical scatter) | at most 0.3 | 0.0033205 | mV | ff_hot | 0.0016843 | 0.0033205 | met on the schematic |
+| clock to output for 0.4 mV past the trip, worst of common mode 0, 0.1, 0.2, 0.4 V and both signs | at most 25 | 1.692 | ns | ss_cold | 0.9287 | 1.692 | met on the schematic |
+| largest change of the offset from input common mode 0.4 V to 0.2, 0.1 and 0 V, each searched (2 uV last step, about 0.05 mV numerical scatter) | at most 0.3 | 0.0016963 | mV | ss_cold | 0.001673 | 0.0016963 | met on the schematic |
 | the three decisions after 0.4 V DAC steps in the reset phase are right | at least 1 | 1 | 1 = correct | tt | 1 | 1 | met on the schematic |
-| time from the output crossing vdd/2 to the falling edge, after a 0.4 V DAC step | at least 0 | 33.996 | ns | ss_cold | 33.996 | 34.716 | met on the schematic |
-| latch and equaliser pulse power at 14 MHz with a decision change every period | at most 15 | 6.4008 | uW | tt | 6.4008 | 6.4008 | met on the schematic |
+| time from the output crossing vdd/2 to the falling edge, after a 0.4 V DAC step | at least 0 | 33.972 | ns | ss_cold | 33.972 | 34.715 | met on the schematic |
+| latch and equaliser pulse power at 14 MHz with a decision change every period | at most 15 | 6.1844 | uW | tt | 6.1844 | 6.1844 | met on the schematic |
 | after a 0.4 V DAC step (common mode 0.4 to 0.2 V), decisions 0.1 LSB (0.156 mV) past the trip on the side the last decision does not favour, both signs, are right | at least 1 | 1 | 1 = correct | tt | 1 | 1 | met on the schematic |
-| input-referred error toward the last decision after a 0.4 V DAC step, from the preamp's output before the edge (reported) | at most 0.1 | 0.073562 | mV | ss_cold | 0.049742 | 0.073562 | met on the schematic (stretch) |
-| preamp gain 0.3 ns before the rising edge with the real equaliser pulse, common mode 0.2 V | at least 8 | 16.998 | V/V | ff_hot | 16.998 | 20.167 | met on the schematic |
-| time from the driver's bit-7 move settling within 3 mV to the end of the equaliser pulse | at least 1 | 5.4736 | ns | ff_hot | 5.4736 | 9.2402 | met on the schematic |
-| supply power of the equaliser pulse generator at 14 MHz | at most 5 | 3.248 | uW | tt | 3.248 | 3.248 | met on the schematic |
+| the memory check as comparator_memory, at ss_cold with vdd 1.32 V | at least 1 | 1 | 1 = correct | ss_cold vdd=1.32 | 1 | 1 | met on the schematic |
+| input-referred error toward the last decision after a 0.4 V DAC step, from the preamp's output before the edge (reported) | at most 0.1 | 0.042992 | mV | ss_cold | 0.014082 | 0.042992 | met on the schematic (stretch) |
+| preamp gain 0.3 ns before the rising edge with the real equaliser pulse, common mode 0.2 V | at least 8 | 16.142 | V/V | ss_cold | 16.142 | 18.282 | met on the schematic |
+| time from the driver's bit-7 move settling within 3 mV to the end of the equaliser pulse | at least 1 | 8.2775 | ns | ff_hot | 8.2775 | 13.697 | met on the schematic |
+| supply power of the equaliser pulse generator at 14 MHz | at most 5 | 3.728 | uW | tt | 3.728 | 3.728 | met on the schematic |
 | failed checks of the controller's reset, trim search and conversion frame inside ngspice | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | clock cycles from reset release to ready in the controller logic check | at most 80 | 54 | cycles | tt | 54 | 54 | met |
 | largest offset change from common mode 0.4 V to 0.2, 0.1, 0.05 and 0 V with the found trim word, 20 seeds (model's block runs: schematic comparator) | at most 0.3 | 0.1679 | mV | ff_hot sample 12 | 0.001581 | 0.1679 | met on the schematic |
-| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s, over 20 mismatch seeds (model; noise is an estimate from .noise) | at least 57 | 59.98 | dB | ff_hot sample 5 | 59.98 | 61 | met on the schematic |
+| SNDR, near-Nyquist input at -0.5 dBFS, 1 MS/s, over 20 mismatch seeds (model; noise is an estimate from .noise) | at least 57 | 59.94 | dB | ff_hot sample 5 | 59.94 | 60.94 | met on the schematic |
 | residual offset at vcm trimmed at -40 C and read at 85 C, or trimmed at 85 C and read at -40 C, the worse way, at the corner's process and supply, 20 seeds (transistors, noise-free) | at least -1, at most 1 | 1.5391 | mV | ss_cold sample 15 | -1.2266 | 1.5391 | missed on the schematic |
 
 ## The drawn array
@@ -100,37 +101,37 @@ Each run's span from its first file to its last in its run folder, one thread a 
 
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
-| startup | 63 | 1.13 to 1.49 | 77.4 |
-| model | 63 | 0.65 to 1.20 | 51.8 |
-| ripple | 3 | 7.45 to 7.93 | 22.9 |
-| trim_temp | 60 | 0.30 to 0.39 | 20.0 |
-| agree | 3 | 5.65 to 5.79 | 17.2 |
-| dc | 3 | 5.14 to 5.37 | 15.8 |
-| reset | 1 | 4.32 to 4.32 | 4.3 |
-| preamp | 6 | 0.37 to 0.52 | 2.7 |
-| comparator | 3 | 0.80 to 0.84 | 2.5 |
-| cp | 3 | 0.76 to 0.82 | 2.4 |
-| faults | 4 | 0.01 to 1.35 | 2.1 |
-| model (fault bootstrap_cap_small) | 3 | 0.65 to 0.74 | 2.1 |
-| flow | 1 | 1.51 to 1.51 | 1.5 |
-| preamp (fault preamp_trim_msb) | 3 | 0.37 to 0.47 | 1.2 |
-| dacdrv | 3 | 0.31 to 0.31 | 0.9 |
-| bootstrap | 3 | 0.27 to 0.31 | 0.9 |
-| eqpulse | 3 | 0.05 to 0.05 | 0.2 |
+| startup | 63 | 1.04 to 1.43 | 75.1 |
+| model | 63 | 0.66 to 1.03 | 50.2 |
+| ripple | 3 | 6.64 to 7.00 | 20.5 |
+| trim_temp | 60 | 0.29 to 0.42 | 19.7 |
+| agree | 3 | 5.61 to 5.89 | 17.4 |
+| dc | 3 | 5.02 to 5.17 | 15.3 |
+| reset | 1 | 4.47 to 4.47 | 4.5 |
+| comparator | 4 | 0.82 to 0.94 | 3.5 |
+| preamp | 6 | 0.40 to 0.55 | 2.8 |
+| cp | 3 | 0.84 to 0.93 | 2.6 |
+| faults | 4 | 0.02 to 1.45 | 2.3 |
+| model (fault bootstrap_cap_small) | 3 | 0.70 to 0.84 | 2.3 |
+| flow | 1 | 1.60 to 1.60 | 1.6 |
+| preamp (fault preamp_trim_msb) | 3 | 0.39 to 0.52 | 1.3 |
+| dacdrv | 3 | 0.33 to 0.34 | 1.0 |
+| bootstrap | 3 | 0.30 to 0.33 | 0.9 |
+| eqpulse | 3 | 0.05 to 0.06 | 0.2 |
 | ctrl_cosim | 1 | 0.01 to 0.01 | 0.0 |
 | sar_capdac (extraction) | 1 | 0.01 to 0.01 | 0.0 |
 | sar_capdac (extraction) (fault bootstrap_cap_small) | 1 | 0.01 to 0.01 | 0.0 |
+| logic (fault ctrl_vote_threshold) | 1 | 0.00 to 0.00 | 0.0 |
 | logic (fault ctrl_smp_short) | 1 | 0.00 to 0.00 | 0.0 |
 | logic | 1 | 0.00 to 0.00 | 0.0 |
-| logic (fault ctrl_vote_threshold) | 1 | 0.00 to 0.00 | 0.0 |
-| total | 234 | | 225.7 |
+| total | 235 | | 221.3 |
 
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
 | drc | 1 | 0.08 to 0.08 | 0.1 |
 | capdac | 3 | 0.01 to 0.01 | 0.0 |
 | faults | 1 | 0.02 to 0.02 | 0.0 |
-| rules | 3 | 0.00 to 0.01 | 0.0 |
+| rules | 3 | 0.01 to 0.01 | 0.0 |
 | sar_capdac (extraction) | 1 | 0.01 to 0.01 | 0.0 |
 | sar_capdac (extraction) (fault capdac_centre_bit) | 1 | 0.01 to 0.01 | 0.0 |
 | total | 10 | | 0.2 |

@@ -180,7 +180,7 @@ the 0.8 mV limit of the step's window.
 The step holds over temperature, but the offset it cancels does not quite. The input pair's current-factor
 mismatch (2 nm of length on 0.4 um, 0.5 % a device, and the mobility term) gives an offset proportional to
 Id/gm, about 1.5 times larger at 85 C than at -40 C, while its Vt term stays. At ss_cold the found code moves
-between -40 and 85 C by a sigma of 0.89 codes over 20 seeds, and two seeds of the CI run of commit 7768b6e
+between -40 and 85 C by a sigma of 0.89 codes over 20 seeds, and two seeds of the CI runs of commits 7768b6e and f5b7cf4
 read 1.54 and -1.23 mV at the other temperature. With the pair's mismatch turned off in a copy of the netlist
 the sigma falls to 0.51 codes and every seed stays within +-0.7 mV (bench trim_temp at ss_cold, 20 seeds,
 schematic, 2026-12-25). Row trim_temperature stands open in `signoff/pending`.
