@@ -28,7 +28,7 @@ XMNC cbot s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * cbot to vin; sets how fast g follows vin
 XMNB vin g cbot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * ctop to g, n-wells on ctop. MP2B (0.15/4u) slows g's rise to about 10 ns so that the top plate keeps up:
-* g must never lead vout by more than vdd when vout starts 0.75 V below vin.
+* g must never sit more than vdd above vout when vout starts 0.75 V below vin.
 XMP2 n1 x ctop ctop sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP2B g cbot n1 ctop sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * g to vdd - Vt as track starts, so that g's load charges from vdd and not from cb alone (cbot would dip below vss)
