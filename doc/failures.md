@@ -491,3 +491,10 @@ out wrong (`make crossings`, schematic, 2026-12-25). The supply shortens the ram
 while the preamplifier's recovery does not follow it.
 Fix: the ramp's MIM from a 6.2u to a 7u square (77 fF): the pulse ends at about 2.3 times the 3 mV point, the
 check is right at every crossing (bias 0.105 mV at that corner), and the case is kept as a row.
+
+## startup bench: "timestep too small" during the supply ramp with the new preamp
+Cause: with the first-stage sinks and the trim replica added to sar_preamp, one of two mismatch seeds of the
+start-up deck at ss_cold stopped on its least time step 85 ns into the 100 ns supply ramp (`signoff sim
+signoff/hibiscus.toml startup --corner ss_cold --samples 2`, schematic, 2026-12-25).
+Fix: a 2 ns step cap on the deck's transient, as the whole-ADC decks have; both seeds then ran, in about the same
+time as before.
