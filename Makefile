@@ -57,7 +57,7 @@ $(BUILD)/sar_ctrl_cosim.so: $(RTL)
 	printf 'VL_DATA(8,in_v,3,0)\nVL_DATA(,out_a,16,0)\nVL_DATA(,out_b,20,0)\n' | diff - $(BUILD)/ports.txt \
 	    || (echo "vlnggen port order differs from rtl/sar_ctrl.spice"; rm -f $@; exit 1)
 
-# The model and its stimulus bench, built once and run by the model and agree benches.
+# The model and its stimulus bench, built once and run by the model and dc benches.
 MODEL_SV := rtl/sar_ctrl.sv model/sar_afe_model.sv model/sar_adc_model.sv model/sar_model_run.sv
 
 model: $(BUILD)/model/Vsar_model_run

@@ -1,8 +1,8 @@
 """The command benches: block simulations at the run's corner and seed, then the real-number model.
 
 `python3 -m model.bench model` prints model.dnl_lsb, inl_lsb, sndr_db and the offset change with common mode;
-`python3 -m model.bench agree` runs the dc deck on transistors and the model on the same eight inputs, noise off,
-and prints code_diff_lsb; `python3 -m model.bench trim_temp` trims the comparator at one end of the temperature
+`python3 -m model.bench dc` runs the dc deck on transistors, prints its figures and code errors, then runs the
+model on the same eight inputs, noise off, and prints code_diff_lsb; `python3 -m model.bench trim_temp` trims the comparator at one end of the temperature
 range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck and the latch's
 decision noise, and adds the two into the comparator's noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
@@ -19,6 +19,7 @@ from pathlib import Path
 from measure import codes as codes_measure
 from measure import density, scurve, spectrum
 from measure import figures as figure_lines
+from measure.__main__ import dc as code_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -328,8 +329,9 @@ def model_bench(workdir):
     print(f"enob = {spec.enob:.4g}")
 
 
-def agree_bench(workdir):
-    """The dc deck on transistors against the model on the same eight inputs, noise off."""
+def dc_bench(workdir):
+    """The dc deck on transistors, its figures and code errors, then the model on the same eight inputs with noise
+    off, and the largest code difference between the two."""
     source = (ROOT / "benches" / "dc.sp").read_text().splitlines()
     # the controller's include names the cosim library by $ROOT, which signoff fills in for decks: so does this copy
     control = (ROOT / "rtl" / "sar_ctrl.spice").read_text().replace("$ROOT", str(ROOT))
@@ -338,17 +340,12 @@ def agree_bench(workdir):
             for line in source[1:]]
     deck = [source[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{STDCELLS}"] + body
-    path = workdir / "dc.sp"
-    path.write_text("\n".join(deck) + "\n")
-    log, errors = workdir / "dc.log", workdir / "dc.err"
-    with open(log, "w") as out, open(errors, "w") as err:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out, stderr=err).returncode
-    for line in log.read_text().splitlines() + errors.read_text().splitlines():
-        if fatal(line):
-            raise BenchError(f"dc deck: {line.strip()} (see {log})")
-    if status != 0:
-        raise BenchError(f"ngspice stopped on the dc deck (exit {status}); see {log}")
-    vins, transistor = codes_measure.paired(log.read_text(), "vin", "code", least=8)
+    values, text = simulate("dc", workdir, deck, with_log=True)
+    vins, transistor = codes_measure.paired(text, "vin", "code", least=8)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in code_figures(text).items():
+        print(f"{name} = {value:.6g}")
 
     params, _ = characterise(workdir)
     params_path = write_params(workdir, params)
@@ -356,7 +353,14 @@ def agree_bench(workdir):
     modelled = modelled[8:]
     for k, (vin, a, b) in enumerate(zip(vins, transistor, modelled), start=1):
         print(f"  input {k}: {vin:+.4f} V, transistors {int(a)}, model {b}")
-    print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(transistor, modelled)):.4g}")
+    print(f"code_diff_lsb = {code_diff_lsb(transistor, modelled):.4g}")
+
+
+def code_diff_lsb(transistor, modelled):
+    """Largest |transistor code - model code| over inputs paired in order; unequal counts fail."""
+    if len(transistor) != len(modelled) or not transistor:
+        raise BenchError(f"{len(transistor)} transistor codes against {len(modelled)} model codes")
+    return max(abs(a - b) for a, b in zip(transistor, modelled))
 
 
 NOISE_CODES = (0, 32, 63)
@@ -424,7 +428,7 @@ def trim_temp_bench(workdir):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"model": model_bench, "agree": agree_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench}
+BENCHES = {"model": model_bench, "dc": dc_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench}
 
 
 def main(argv):
@@ -434,7 +438,7 @@ def main(argv):
     workdir = Path(env("SIGNOFF_DIR"))
     try:
         BENCHES[argv[1]](workdir)
-    except (BenchError, density.MeasureError if hasattr(density, "MeasureError") else BenchError) as error:
+    except (BenchError, codes_measure.MeasureError) as error:
         print(f"{argv[1]} bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -220,3 +220,21 @@ def test_noise_without_a_code_or_a_gain_fails():
         bench.noise_figures(figures, 1000.0)
     with pytest.raises(bench.BenchError):
         bench.noise_figures(preamp_figures(1.0, 1.0, 1.0, gain=0.0), 1000.0)
+
+
+def test_code_difference_is_the_largest_either_sign_and_order():
+    assert bench.code_diff_lsb([512, 100, 900], [512, 102, 899]) == 2
+    assert bench.code_diff_lsb([512, 102, 899], [512, 100, 900]) == 2
+    assert bench.code_diff_lsb([10, 20], [13, 20]) == 3
+
+
+def test_code_difference_needs_equal_nonempty_lists():
+    with pytest.raises(bench.BenchError):
+        bench.code_diff_lsb([512, 100], [512])
+    with pytest.raises(bench.BenchError):
+        bench.code_diff_lsb([], [])
+
+
+def test_the_agree_bench_is_gone_and_dc_runs_both():
+    assert "agree" not in bench.BENCHES
+    assert bench.BENCHES["dc"] is bench.dc_bench
