@@ -1,12 +1,17 @@
-startup: calibration of the comparator, then its trip searched at five input common modes with the found trim word
+startup: calibration of the comparator, then its trip searched at input common mode 0.4 V and 0 V with the found trim word
 * The comparator, the array's top plates as its input load (bottom plates driven by the bench, standing in for the
 * drivers), sar_vcm fed from the reference through 50 ohm, the kit clock buffers and the controller in d_cosim.
 * After ready the bench runs its own binary search of the trip on the top plates: at each falling edge it moves the
 * top-plate difference against the decision just held, by a step that halves every cycle. At common mode 0.4 V it
 * starts at the trim's residual with a 1 mV step (7 decisions, reach +-2 mV, last step 16 uV). Then it moves both
-* bottom plates together to 0.2, 0.1, 0.05 and 0 V and searches each from the last trip with a 0.5 mV step (6
-* decisions, reach +-1 mV, last step 16 uV). Both reaches are twice the limits they serve, so a trip past a limit
-* still reads past it.
+* bottom plates together to 0 V and searches from the last trip with a 0.5 mV step (6 decisions, reach +-1 mV, last
+* step 16 uV). Both reaches are twice the limits they serve, so a trip past a limit still reads past it.
+* The common modes between, 0.2, 0.1 and 0.05 V, are left to the model's block runs, whose row model_offset_cm takes
+* the same change at every one of them, at the same corners over 20 seeds, from DC trips of the seeded comparator
+* with the trim word the model's controller found. What those runs can't see is the clocked decision's own share
+* (the equaliser's release and the latch's kick), so the clocked trip is kept at the end of the range, 0 V, where
+* the last bits are decided and the preamp's output common mode is lowest; the comparator bench reads the clocked
+* change at 0.2, 0.1 and 0 V on the nominal devices (offset_vs_cm).
 
 .include ../analog/sar_comparator.spice
 .include ../rtl/sar_ctrl.spice
@@ -20,7 +25,7 @@ startup: calibration of the comparator, then its trip searched at five input com
 .param trel = {t0 + 30*tck + tck/4}
 * first search decision at rising edge 86; a segment a common mode: its decisions, then the move and a settling cycle
 .param ts0 = {t0 + 86*tck}
-.param tstop = {ts0 + 40*tck}
+.param tstop = {ts0 + 16*tck}
 * top-plate share of a bottom-plate move (Cp about 1.5 %)
 .param ashare = 0.985
 
@@ -39,20 +44,19 @@ Rrst rsts rst_n 50
 
 * stimulus
 * trip search: one step a cycle in the low phase, against the held decision. Cycle c of the search: segment 0 is
-* c = 0..8, segment j = 1..4 is c = 9 + 8 (j - 1) .. 8 + 8 j
+* c = 0..8, segment 1 is c = 9..16
 Vwin win 0 PULSE(0 1 {ts0 + tck/2 + 3n} 0.1n 0.1n 9.9n {tck})
 Bcyc cyc 0 V = (time > {ts0}) ? floor((time - {ts0})/{tck}) : -1
 Bidx idx 0 V = v(cyc) - 9 - 8*floor((v(cyc) - 9)/8 + 1e-6)
-Bstep stp 0 V = (v(cyc) > -0.5) * (v(cyc) < 40.5) * ((v(cyc) < 6.5) * 1e-3 * pow(0.5, max(v(cyc), 0))
+Bstep stp 0 V = (v(cyc) > -0.5) * (v(cyc) < 16.5) * ((v(cyc) < 6.5) * 1e-3 * pow(0.5, max(v(cyc), 0))
 + + (v(cyc) > 8.5) * (v(idx) < 5.5) * 0.5e-3 * pow(0.5, max(v(idx), 0)))
 Bsearch 0 srch I = v(win) * v(stp) * (v(dout_p) > {vdd/2} ? -1 : 1) / 10n
 Csearch srch 0 1
 Rsearch srch 0 1e12
 
-* common-mode steps of the bottom plates, in the low phase of the cycle after each segment's last decision
+* common-mode step of the bottom plates, in the low phase of the cycle after segment 0's last decision
 .func tm(j) {ts0 + (j*8 + 7)*tck + tck/2 + 2n}
-Vcms cms 0 PWL(0 0 {tm(0)} 0 {tm(0) + 20n} {0.2/ashare} {tm(1)} {0.2/ashare} {tm(1) + 20n} {0.3/ashare}
-+ {tm(2)} {0.3/ashare} {tm(2) + 20n} {0.35/ashare} {tm(3)} {0.35/ashare} {tm(3) + 20n} {0.4/ashare})
+Vcms cms 0 PWL(0 0 {tm(0)} 0 {tm(0) + 20n} {0.4/ashare})
 Bbp bps 0 V = v(vrefs) - v(cms) + v(srch)/(2*{ashare})
 Bbn bns 0 V = v(vrefs) - v(cms) - v(srch)/(2*{ashare})
 Rbp bps bp 50
@@ -87,7 +91,7 @@ let tck = 1/14e6
 let t0 = 20n
 let trel = t0 + 30*tck + tck/4
 let ts0 = t0 + 86*tck
-let tstop = ts0 + 40*tck
+let tstop = ts0 + 16*tck
 tran 0.5n $&tstop 0 2n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
@@ -108,10 +112,10 @@ end
 echo "trim_code = $&trim_code"
 
 * trip at each common mode: the top-plate difference after the last step of its segment
-let trip = vector(5)
-let cmv = vector(5)
+let trip = vector(2)
+let cmv = vector(2)
 let j = 0
-while j < 5
+while j < 2
   let tq = ts0 + (j*8 + 7)*tck - 2n
   meas tran vtp find v(topp) at=$&tq
   meas tran vtn find v(topn) at=$&tq
@@ -126,20 +130,8 @@ let offset_cm_change_mv = vecmax(change)
 let c = cmv[0]
 echo "cm_0p4_v = $&c"
 let c = cmv[1]
-echo "cm_0p2_v = $&c"
-let c = cmv[2]
-echo "cm_0p1_v = $&c"
-let c = cmv[3]
-echo "cm_0p05_v = $&c"
-let c = cmv[4]
 echo "cm_0_v = $&c"
 let d = trip[1] - trip[0]
-echo "offset_change_0p2_mv = $&d"
-let d = trip[2] - trip[0]
-echo "offset_change_0p1_mv = $&d"
-let d = trip[3] - trip[0]
-echo "offset_change_0p05_mv = $&d"
-let d = trip[4] - trip[0]
 echo "offset_change_0_mv = $&d"
 echo "offset_cm_change_mv = $&offset_cm_change_mv"
 .endc

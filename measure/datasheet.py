@@ -18,6 +18,7 @@ END = "<!-- end of results by corner -->"
 LINES = [
     ("code error of eight DC inputs, +-0.75 V (LSB)", "function", "value", "{:.0f}", "transistors"),
     ("distance from the fitted line (LSB)", "dc_linearity", "value", "{:.2f}", "transistors"),
+    ("gain error, slope of the fitted line against the ideal (%)", "gain_error", "value", "{:+.2f}", "transistors"),
     ("code shift under 30 mV supply ripple (LSB)", "supply_ripple", "value", "{:.0f}", "transistors"),
     ("ready (cycles after release)", "ready", "value", "{:.1f}", "transistors"),
     ("trimmed offset at vcm, 20 seeds (mV)", "offset_trimmed", "range", "{:+.2f}", "transistors"),
@@ -26,6 +27,8 @@ LINES = [
     ("trimmed at one end of -40..85 C, read at the other, 20 seeds (mV)", "trim_temperature", "range", "{:+.2f}",
      "transistors"),
     ("sigma of the found trim code over 20 seeds (codes)", "trim_code_spread", "value", "{:.2f}", "transistors"),
+    ("untrimmed offset sigma, the code's sigma times the trim step (mV)", ("trim_code_spread", "trim_step"),
+     "product", "{:.2f}", "transistors, step from the preamp bench"),
     ("trim step (mV)", "trim_step", "value", "{:.3f}", "schematic, preamp bench"),
     ("comparator noise at its input (uV rms)", "noise", "value", "{:.0f}", "estimate, schematic"),
     ("decisions after a 0.4 V DAC step, 0.1 LSB on the adverse side (1 = right)", "comparator_memory", "value",
@@ -92,13 +95,28 @@ def cell(values, how, fmt):
     raise DatasheetError(f"unknown way to show values: {how}")
 
 
+def product(values, rows, corner, fmt):
+    """The product of two rows' single values at a corner (blank where either did not run there)."""
+    found = [values[row].get(corner) for row in rows]
+    if not all(found):
+        return ""
+    if any(len(each) != 1 for each in found):
+        raise DatasheetError(f"{' x '.join(rows)} at {corner}: one value of each was expected")
+    return fmt.format(found[0][0] * found[1][0])
+
+
 def table(values):
     out = ["| figure | " + " | ".join(CORNERS) + " | source |", "|---" * (len(CORNERS) + 2) + "|"]
     for label, row, how, fmt, source in LINES:
-        if row not in values:
-            raise DatasheetError(f"values.csv has no row {row}")
+        rows = row if isinstance(row, tuple) else (row,)
+        for name in rows:
+            if name not in values:
+                raise DatasheetError(f"values.csv has no row {name}")
         cells = []
         for corner in CORNERS:
+            if how == "product":
+                cells.append(product(values, rows, corner, fmt))
+                continue
             found = values[row].get(corner)
             cells.append(cell(found, how, fmt) if found else "")
         if not any(cells):

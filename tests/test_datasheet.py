@@ -8,6 +8,8 @@ from measure import datasheet
 def write_values(path, extra=()):
     lines = ["row,where,value,unit,netlist"]
     for label, row, how, fmt, source in datasheet.LINES:
+        if how == "product":
+            continue
         for corner in datasheet.CORNERS:
             if how == "value":
                 lines.append(f"{row},{corner},1,x,schematic")
@@ -80,3 +82,33 @@ def test_crossings_table_puts_each_corner_in_its_column_and_skips_others(tmp_pat
     assert len(out) == 3
     with pytest.raises(datasheet.DatasheetError):
         datasheet.crossings_table(datasheet.read_values(path), ["ss_1v32_cold"])
+
+
+def test_untrimmed_sigma_is_the_code_sigma_times_the_step(tmp_path):
+    path = write_values(tmp_path / "v.csv")
+    text = path.read_text()
+    text = text.replace("trim_code_spread,ss_cold,1,", "trim_code_spread,ss_cold,4,")
+    text = text.replace("trim_step,ss_cold,1,", "trim_step,ss_cold,0.5,")
+    text = text.replace("trim_step,ff_hot,1,", "trim_step,ff_hot,0.25,")
+    path.write_text(text)
+    out = datasheet.table(datasheet.read_values(path))
+    line = next(row for row in out.splitlines() if row.startswith("| untrimmed offset sigma"))
+    assert line.split(" | ")[1:4] == ["2.00", "1.00", "0.25"]
+
+
+def test_untrimmed_sigma_blank_without_a_step_and_fails_on_two_values(tmp_path):
+    values = {"trim_code_spread": {"tt": [4.0], "ff_hot": [3.0]}, "trim_step": {"tt": [0.5]}}
+    rows = ("trim_code_spread", "trim_step")
+    assert datasheet.product(values, rows, "tt", "{:.2f}") == "2.00"
+    assert datasheet.product(values, rows, "ff_hot", "{:.2f}") == ""
+    values["trim_step"]["tt"] = [0.5, 0.6]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.product(values, rows, "tt", "{:.2f}")
+
+
+def test_gain_error_keeps_its_sign(tmp_path):
+    path = write_values(tmp_path / "v.csv")
+    path.write_text(path.read_text().replace("gain_error,tt,1,", "gain_error,tt,-1.35,"))
+    out = datasheet.table(datasheet.read_values(path))
+    line = next(row for row in out.splitlines() if row.startswith("| gain error"))
+    assert line.split(" | ")[2] == "-1.35"

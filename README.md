@@ -82,7 +82,7 @@ SIGNOFF OPEN for hibiscus with 69 of 71 rows met, SIGNOFF PASS for the drawn arr
 | drivers and array | dacdrv, cp, top_undershoot, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
 | model | dnl (20 seeds a corner), sndr, sndr_seeds, model_offset_cm; stretch rows inl_stretch and sndr_stretch | met at every corner, stretch rows too |
-| agreement | model_agreement (the dc deck against the model, noise off) | met at every corner |
+| agreement | model_agreement (the dc bench: the dc deck and the model on the same eight inputs, noise off) | met at every corner |
 | logic | logic_bench (the controller's own testbench and the bench around the model), logic_reset, the controller in ngspice | met |
 | flow | flow_routed, flow_setup, flow_hold; controller_power reported | met |
 | planted faults | preamp_trim_msb, bootstrap_cap_small, ctrl_vote_threshold, ctrl_smp_short, capdac_centre_bit | five of five caught |
@@ -122,7 +122,7 @@ The total is over the budget and stands in `signoff/pending` (cpu_budget).
   S-curve fit, the `name = number` reader, the CPU minutes by bench, the datasheet's table and plots, each with its
   tests in `tests/`.
 - `model/`: the real-number model (`sar_afe_model.sv`, `sar_adc_model.sv`), its stimulus bench
-  (`sar_model_run.sv`) and the command benches (`bench.py`: model, agree, the preamp with the latch's noise, and
+  (`sar_model_run.sv`) and the command benches (`bench.py`: model, dc with the model beside it, the preamp with the latch's noise, and
   the trim over temperature; tests in `tests/test_model_bench.py`); `doc/sar_model.md`. `flow/`: the controller's OpenROAD flow script, its SDC and STA.
 - `signoff/`: the configurations, the locked limits' copy and the open items. `tests/`: cases written here
   (`cases/`), the planted faults (`faults/`), the controller's Icarus bench (`ctrl_tb.sv`) and the logic bench around
