@@ -483,6 +483,69 @@ difference (75 nA at tt). The gate line (250 kohm and 150 fF ahead of 2.9 pF, wi
 Fix: the replica at 2 Ib, Mpd2 at 120 fingers (about 1:1) and 20 kohm in the gate line. The same
 seed now finds code 34 with -0.11 mV.
 
+## sar_preamp: trimmed offset moves with temperature at ss_cold (open)
+Trimmed at -40 C and read at 85 C, or the other way round, seeds 15 and 9 of the trim_temp bench at ss_cold read
++1.54 and -1.23 mV against +-1 mV (20 seeds, schematic, 2026-12-25).
+
+Cause: the bit-5 steering switches (0.3u/0.13u NMOS), not the input pair. At ss, 1.08 V, -40 C a switch's gate
+is only 0.65 V above its source (sn or sp, 0.43 V behind the cascodes), so it runs in weak inversion with the
+0.73 uA of bit 5. In the nominal circuit it drops 0.15 V at code 32 and 0.35 V at codes 16 and 48, which leaves
+Mu5 with 0.29 V across it. The switch's dVt sigma is 20 mV, so on some seeds Mu5 leaves saturation when cold.
+On seed 15, Sn5 sits 20 mV high, Mu5's drain rises to 1.00 V and it carries 0.746 uA of its 0.817 uA at code 32.
+That leaves d1n 71 nA short at -40 C (about 0.9 mV at the input) and nearly nothing short at 85 C. On seed 9,
+Sp5 sits 32 mV high and does the same to d1p below code 32. The carry error of 0.070 step at ss_cold (0.008 at
+tt) is the same loss in the nominal circuit.
+
+We found it by setting groups of devices back to nominal in each seed's trim_temp deck (ngspice `alter` on
+delvto, factuo, l and w, and on the resistors' nsmm values) and reading the clocked trip at a fixed code at both
+temperatures. The table gives the trip's change from -40 C to 85 C (ss, 1.08 V, hand runs of the bench's
+netlists, schematic, 2026-12-25):
+
+| devices set to nominal | seed 15, code 32 | seed 9, code 31 |
+|---|---|---|
+| none | +1.13 mV | -1.09 mV |
+| input pair | +1.13 mV | -0.77 mV |
+| latch | +0.88 mV | |
+| trim replica, mirrors, units, switches and cascodes | +0.39 mV | -0.53 mV |
+| steering switches and cascodes only | +0.39 mV | -0.53 mV |
+| every device | -0.02 mV | -0.05 mV |
+
+The pair's own share is seed 9's 0.33 mV, where its two devices differ by 5.2 nm in length.
+
+Fix, measured on a copy of the preamplifier but not yet in the circuit: each switch sized to its bit's current
+(bits 3, 4 and 5 at 0.6u, 1.2u and 2.4u, the others as they are). The bit-5 switch then drops 4 mV at ss_cold
+and Mu5 keeps its whole current at every code. With that change the trim_temp bench read -0.63 to +0.49 mV at
+ss_cold (worst seeds 9, 7 and 18), -0.74 to +0.52 mV at tt and -0.71 to +0.87 mV at ff_hot (worst seed 9 at
+both), 20 seeds a corner, schematic, 2026-12-25. The preamp bench met every row at tt, ss_cold and ff_hot, with
+a carry error of 0.005 step and a step of 0.587 mV at ss_cold, and the same input capacitance and noise.
+
+## sar_preamp: trim over temperature, attempt 2: a longer input pair
+Tried: the input pair at 3u/0.6u, the same 1.8 um2 as before (so the same dVt) at 1.5 times the length, against
+the 2 nm length term. A single device in a hand DC deck (ss, 4.2 uA, -40 and 85 C) puts the pair's drift from
+its length, width and mobility terms at 0.139 mV of sigma, against 0.160 mV for 4.5u/0.4u (an estimate).
+Result at ss_cold (trim_temp bench, 20 seeds, schematic, 2026-12-25): seed 15 read +2.52 mV and seeds 6 and 8
+-0.65 and -0.62 mV, so one seed lies outside +-1 mV (sigma 0.66 mV against 0.54 mV). Seed 9 read -0.38 mV only
+because its code at -40 C moved from 30 to 32, which puts bit 5 on its stronger switch. Seed 15 got worse
+because the pair's gm fell by about a quarter, so the same lost switch current is a larger input offset.
+Side effects at tt (preamp bench, schematic): gain 16.8, noise 241.6 uV, input capacitance change 4.05 fF, and
+a step of 0.843 mV, over its 0.8 mV limit, because the replica no longer runs at the pair's current density.
+At ss_cold the tail headroom fell to 0.135 V against 0.15 V.
+Not kept: the row got worse, and the tail headroom and the step miss their limits.
+
+## sar_preamp: trim over temperature, attempt 3: the input pair deeper in weak inversion
+Tried: the input pair at 9u/0.4u, twice as wide at the same current, with the replica widened to 18u/1.6u so
+that it still runs at the pair's current density. Id/gm at ss falls from 54 to 43 mV at -40 C and from 71 to
+58 mV at 85 C, and the estimate above gives 0.137 mV of drift sigma.
+Result at ss_cold (trim_temp bench, 20 seeds, schematic, 2026-12-25): seeds 9 and 15 read -3.09 and +3.05 mV
+and seed 10 +2.05 mV, five seeds outside +-1 mV (sigma 1.23 mV). The step keeps its value, so each unit
+carries about a quarter more current, and the bit-5 switches lose more of it when cold.
+Side effects at tt (preamp bench, schematic): input capacitance change 9.28 fF against 5 fF, gain 26.6, noise
+158 uV, step 0.620 mV, power 67.4 uW.
+Not kept: the row and the input capacitance change both miss.
+We did not build the other option, a trim step that follows the pair's Id/gm. The found code mostly cancels
+dVt (2.3 mV sigma, against about 0.3 mV for the current factor), so a step that grows 1.3 times from -40 to
+85 C would move the residual by about 0.3 of the untrimmed offset, some 0.8 mV of sigma.
+
 ## sar_eqpulse: wrong decision after a DAC step at ss, 1.32 V, -40 C
 Cause: at the crossing of the slow process with the highest supply, cold, the pulse ended 12.4 ns after the
 edge (1.87 times the drivers' 3 mV point, as elsewhere), but the preamplifier, with its highest gain and slowest
