@@ -512,7 +512,7 @@ netlists, schematic, 2026-12-25):
 
 The pair's own share is seed 9's 0.33 mV, where its two devices differ by 5.2 nm in length.
 
-Fix, measured on a copy of the preamplifier but not yet in the circuit: each switch sized to its bit's current
+Fix: each switch sized to its bit's current
 (bits 3, 4 and 5 at 0.6u, 1.2u and 2.4u, the others as they are). The bit-5 switch then drops 4 mV at ss_cold
 and Mu5 keeps its whole current at every code. With that change the trim_temp bench read -0.63 to +0.49 mV at
 ss_cold (worst seeds 9, 7 and 18), -0.74 to +0.52 mV at tt and -0.71 to +0.87 mV at ff_hot (worst seed 9 at

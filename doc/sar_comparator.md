@@ -177,15 +177,16 @@ about 1 to 2 % of the step, since an error in Ia is amplified by Ia / dI (about 
 spreads by about 3.5 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 17 % (about 5 sigma) under
 the 0.8 mV limit of the step's window.
 
-The step holds over temperature, but the trimmed offset does not quite. At ss_cold two of the 20 seeds of the
-trim_temp bench read +1.54 and -1.23 mV at the other temperature (seeds 15 and 9, schematic, 2026-12-25), and
-row trim_temperature stands open in `signoff/pending`. Most of that drift comes from the bit-5 steering
-switches. At ss, -40 C a 0.3u/0.13u switch carries bit 5's 0.73 uA in weak inversion, so its 20 mV of dVt sigma
-decides whether Mu5 stays saturated when cold. The carry error of 0.070 step at ss_cold is the same loss. The
-input pair's current-factor mismatch (2 nm of length on 0.4 um and the mobility term) gives an offset that
-follows Id/gm, about 1.3 times larger at 85 C than at -40 C, but it moves the trimmed offset by only about
-0.16 mV of sigma (a single-device estimate). The measurements, a longer and a wider pair that were tried, and
-switches sized to their bit's current are in `doc/failures.md`.
+The step holds over temperature, and since the steering switches were sized to their bits' currents, so does the
+trimmed offset. With every switch at 0.3u/0.13u, two of the 20 seeds of the trim_temp bench read +1.54 and -1.23 mV
+at ss_cold at the other temperature (seeds 15 and 9, schematic, 2026-12-25). Most of that drift came from the bit-5
+switches. At ss, -40 C a 0.3u/0.13u switch carried bit 5's 0.73 uA in weak inversion and dropped up to 0.35 V, so its
+20 mV of dVt sigma decided whether Mu5 stayed saturated when cold. The carry error of 0.070 step at ss_cold was the
+same loss. The switches of bits 3, 4 and 5 are now 0.6u, 1.2u and 2.4u wide, the bit-5 switch drops 4 mV at
+ss_cold, and Mu5 keeps its whole current at every code. The input pair's current-factor mismatch (2 nm of length on
+0.4 um and the mobility term) gives an offset that follows Id/gm, about 1.3 times larger at 85 C than at -40 C, but
+it moves the trimmed offset by only about 0.16 mV of sigma (a single-device estimate). The measurements, and a
+longer and a wider pair that were tried first, are in `doc/failures.md`.
 
 In the start-up runs at ss_cold (`signoff sim signoff/hibiscus.toml startup --corner ss_cold
 --samples 2 -j 2`, schematic, 2026-12-25) the two seeds found codes 34 and 38, with residuals of
