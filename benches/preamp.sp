@@ -1,4 +1,4 @@
-preamp: DC operating points, trim, input capacitance, equaliser and .noise of sar_preamp with the latch as its load
+preamp: DC operating points, trim, input capacitance, the equaliser's offset and .noise of sar_preamp with the latch as its load
 * The preamp and the latch (held in reset, clk = 0) have separate supplies so that the preamp's
 * power is its own. The inner wire loads are those of sar_comparator (5 fF on each output), and
 * vcm comes from sar_vcm on the 50 ohm reference.
@@ -9,8 +9,7 @@ VDDL vddl 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
-Vip inp ips dc 0.4 ac 1
-Vstep ips 0 dc 0 pulse(0 0 5n 1n 1n 1 2)
+Vip inp 0 dc 0.4 ac 1
 Vin inn 0 dc 0.4
 Vcal cal 0 0
 Veq eq 0 dc 0 pulse(0 0 5n 50p 50p 10n 1)
@@ -281,12 +280,10 @@ set trip_4_32 = "$trip_c0_32"
 set gain_4_32 = "$gain_c0_32"
 
 * ---------------------------------------------------------------------------------------
-* equaliser: a falling clock edge at 5 ns, eq high for the next 10 ns, the decision at the rising
-* edge 35.7 ns after the falling one. Three runs at each common mode, code 32:
-*   1) the input at the trip throughout: what is left at the decision is the release's own offset
-*   2) 50 mV on the other side of the trip before the edge (the preamp clipped), 0.5 mV past it after
-*   3) as 2 with eq held low, for comparison
-set gdec_min = 1e3
+* equaliser's own offset: a falling clock edge at 5 ns, eq high for the next 10 ns, the input at the trip
+* throughout (code 32). What is left at the rising edge 35.7 ns after the falling one, referred to the input
+* through the DC gain, is what the release's charge does to the trip. The gain at the latch's edge with the
+* real equaliser and latch clock comes from benches/decision.sp.
 set eqshift_max = 0
 foreach cmi 4 0
   let cmv = $cmi/10
@@ -302,111 +299,95 @@ foreach cmi 4 0
   alter vip dc = $&x
   let x = $cm - $tr/2
   alter vin dc = $&x
-  foreach run 1 2 3
-    * the transient starts from the source's dc value, so it is set to the pulse's first level
-    if $run = 1
-      alter vstep dc = 0
-      alter @vstep[pulse] = [ 0 0 5n 1n 1n 1 2 ]
-    else
-      alter vstep dc = -50e-3
-      alter @vstep[pulse] = [ -50e-3 0.5e-3 5n 1n 1n 1 2 ]
-    end
-    if $run = 3
-      alter @veq[pulse] = [ 0 0 5n 50p 50p 10n 1 ]
-    else
-      alter @veq[pulse] = [ 0 $vddv 5n 50p 50p 10n 1 ]
-    end
-    tran 0.1n 40.7n 0 0.2n
-    let vd = v(pop) - v(pon)
-    let vend = vd[length(vd) - 1]
-    set vd_{$run} = "$&vend"
-    destroy all
-  end
-  let gd = ($vd_2 - $vd_1)/0.5e-3
-  let gc = ($vd_3 - $vd_1)/0.5e-3
-  let sh = 0 - $vd_1/$gdc*1e3
-  echo "  cm $cm: gain at the decision $&gd (eq held low $&gc, DC $gdc), release offset $&sh mV"
-  if gd < $gdec_min
-    set gdec_min = "$&gd"
-  end
+  alter @veq[pulse] = [ 0 $vddv 5n 50p 50p 10n 1 ]
+  tran 0.1n 40.7n 0 0.2n
+  let vd = v(pop) - v(pon)
+  let vend = vd[length(vd) - 1]
+  let sh = 0 - vend/$gdc*1e3
+  echo "  cm $cm: release offset $&sh mV"
   if abs(sh) > $eqshift_max
     let x = abs(sh)
     set eqshift_max = "$&x"
   end
+  destroy all
 end
-echo "gain_decision_min = $gdec_min"
 echo "eq_offset_shift_mv = $eqshift_max"
-alter vstep dc = 0
-alter @vstep[pulse] = [ 0 0 5n 1n 1n 1 2 ]
 alter @veq[pulse] = [ 0 0 5n 50p 50p 10n 1 ]
 
 * ---------------------------------------------------------------------------------------
-* noise at cm 0.4 V and trim codes 0, 32 and 63, each at its own trip: the output noise from
-* 1 kHz to 10 GHz over the DC gain there. At the end codes the units sit on one side, so the
-* noise of their gate line reaches the difference.
-set npre_max = 0
-set gnoise_min = 1e3
-foreach code 0 32 63
-  let c = $code
-  let b0 = c - 2*floor(c/2)
-  let b1 = floor(c/2) - 2*floor(c/4)
-  let b2 = floor(c/4) - 2*floor(c/8)
-  let b3 = floor(c/8) - 2*floor(c/16)
-  let b4 = floor(c/16) - 2*floor(c/32)
-  let b5 = floor(c/32) - 2*floor(c/64)
-  let x = b0*$vddv
-  alter vt0 dc = $&x
-  let x = b1*$vddv
-  alter vt1 dc = $&x
-  let x = b2*$vddv
-  alter vt2 dc = $&x
-  let x = b3*$vddv
-  alter vt3 dc = $&x
-  let x = b4*$vddv
-  alter vt4 dc = $&x
-  let x = b5*$vddv
-  alter vt5 dc = $&x
-  if $code = 0
-    set tr = "$trip_4_0"
+* noise at cm 0.4 and 0 V and trim codes 0, 32 and 63, each at its own trip. Each spectrum (input-referred and
+* output density from 100 Hz to 10 GHz) goes to noise_cmC_codeK.txt, from which the preamp command bench takes
+* the white density and the flicker for the noise at the latch's edge; the DC gain there goes with it. At the end
+* codes the units sit on one side, so the noise of their gate line reaches the difference.
+foreach cmi 4 0
+  let cmv = $cmi/10
+  set cm = "$&cmv"
+  foreach code 0 32 63
+    let c = $code
+    let b0 = c - 2*floor(c/2)
+    let b1 = floor(c/2) - 2*floor(c/4)
+    let b2 = floor(c/4) - 2*floor(c/8)
+    let b3 = floor(c/8) - 2*floor(c/16)
+    let b4 = floor(c/16) - 2*floor(c/32)
+    let b5 = floor(c/32) - 2*floor(c/64)
+    let x = b0*$vddv
+    alter vt0 dc = $&x
+    let x = b1*$vddv
+    alter vt1 dc = $&x
+    let x = b2*$vddv
+    alter vt2 dc = $&x
+    let x = b3*$vddv
+    alter vt3 dc = $&x
+    let x = b4*$vddv
+    alter vt4 dc = $&x
+    let x = b5*$vddv
+    alter vt5 dc = $&x
+    if $cmi = 4
+      if $code = 0
+        set tr = "$trip_4_0"
+      end
+      if $code = 32
+        set tr = "$trip_4_32"
+      end
+      if $code = 63
+        set tr = "$trip_4_63"
+      end
+    else
+      if $code = 0
+        set tr = "$trip_0_0"
+      end
+      if $code = 32
+        set tr = "$trip_0_32"
+      end
+      if $code = 63
+        set tr = "$trip_0_63"
+      end
+    end
+    let x = $cm + $tr/2 + 0.25e-3
+    alter vip dc = $&x
+    let x = $cm - $tr/2 - 0.25e-3
+    alter vin dc = $&x
+    op
+    let d1 = v(pop) - v(pon)
+    set d1 = "$&d1"
+    let x = $cm + $tr/2 - 0.25e-3
+    alter vip dc = $&x
+    let x = $cm - $tr/2 + 0.25e-3
+    alter vin dc = $&x
+    op
+    let g = ($d1 - (v(pop) - v(pon)))/1e-3
+    echo "noise_gain_cm{$cmi}_code{$code} = $&g"
+    let x = $cm + $tr/2
+    alter vip dc = $&x
+    let x = $cm - $tr/2
+    alter vin dc = $&x
+    op
+    destroy all
+    noise v(pop,pon) vip dec 20 100 10e9
+    setplot noise1
+    wrdata noise_cm{$cmi}_code{$code}.txt inoise_spectrum onoise_spectrum
+    destroy all
   end
-  if $code = 32
-    set tr = "$trip_4_32"
-  end
-  if $code = 63
-    set tr = "$trip_4_63"
-  end
-  let x = 0.4 + $tr/2 + 0.25e-3
-  alter vip dc = $&x
-  let x = 0.4 - $tr/2 - 0.25e-3
-  alter vin dc = $&x
-  op
-  let d1 = v(pop) - v(pon)
-  set d1 = "$&d1"
-  let x = 0.4 + $tr/2 - 0.25e-3
-  alter vip dc = $&x
-  let x = 0.4 - $tr/2 + 0.25e-3
-  alter vin dc = $&x
-  op
-  let g = ($d1 - (v(pop) - v(pon)))/1e-3
-  set g = "$&g"
-  let x = 0.4 + $tr/2
-  alter vip dc = $&x
-  let x = 0.4 - $tr/2
-  alter vin dc = $&x
-  op
-  noise v(pop,pon) vip dec 10 1e3 10e9
-  let n = onoise_total/$g*1e6
-  echo "noise_preamp_code{$code}_uv = $&n"
-  echo "noise_gain_code{$code} = $g"
-  if n > $npre_max
-    set npre_max = "$&n"
-  end
-  if $g < $gnoise_min
-    set gnoise_min = "$g"
-  end
-  destroy all
 end
-echo "noise_preamp_uv_est = $npre_max"
-echo "noise_gain_min = $gnoise_min"
 .endc
 .end

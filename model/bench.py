@@ -14,10 +14,11 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from measure import codes as codes_measure
-from measure import density, scurve, spectrum
+from measure import decision_noise, density, scurve, spectrum
 from measure import figures as figure_lines
 from measure.__main__ import dc as code_figures
 
@@ -363,45 +364,104 @@ def code_diff_lsb(transistor, modelled):
     return max(abs(a - b) for a, b in zip(transistor, modelled))
 
 
-NOISE_CODES = (0, 32, 63)
+NOISE_CASES = tuple(f"cm{cm}_code{code}" for cm in (4, 0) for code in (0, 32, 63))   # cm in tenths of a volt
+# The flicker counts from the first bin of the sndr row's record (1 MS/s over 4096 conversions; slower drift is an
+# offset to that record) up to half the 14 MHz decision rate, where the white floor takes over.
+FLICKER_BAND = (1e6 / 4096, 7e6)
+
+Case = namedtuple("Case", "spectrum response release edge dc_gain")
 
 
-def latch_noise(workdir, output_cm):
+def latch_noise(workdir, output_cm, header=None, params=None):
     """The latch's decision noise at its own input (V rms), from the S-curve of latch_noise.sp at the preamp's
-    output common mode, without mismatch (an offset would only move the trip)."""
-    values, text = run_deck("latch_noise", workdir, nominal_header(workdir), {"lcm": output_cm}, with_log=True)
+    output common mode; without mismatch unless a header is given (an offset would only move the trip)."""
+    header = header or nominal_header(workdir)
+    values, text = run_deck("latch_noise", workdir, header, {"lcm": output_cm, **(params or {})}, with_log=True)
     try:
         found = scurve.figures(text)
     except scurve.MeasureError as error:
         raise BenchError(f"latch_noise: {error}") from None
     found["undecided"] = need(values, "undecided", "latch_noise")
+    found["gate_noise_nv"] = need(values, "gate_noise_nv", "latch_noise")
     return found
 
 
-def noise_figures(preamp, latch_uv):
-    """The comparator's input-referred noise at trim codes 0, 32 and 63: the preamp's own, and the latch's over
-    the preamp's gain at the decision instant, added in power; the worst of the three as noise_uv_est."""
-    gain = need(preamp, "gain_decision_min", "preamp")
-    if gain <= 0:
-        raise BenchError(f"preamp: gain at the decision instant {gain:g}")
-    out = {"noise_latch_uv": latch_uv, "noise_latch_share_uv": latch_uv / gain}
-    for code in NOISE_CODES:
-        own = need(preamp, f"noise_preamp_code{code}_uv", "preamp")
-        out[f"noise_code{code}_uv"] = math.hypot(own, latch_uv / gain)
-    out["noise_uv_est"] = max(out[f"noise_code{code}_uv"] for code in NOISE_CODES)
+def read_text(path):
+    try:
+        return path.read_text()
+    except OSError:
+        raise BenchError(f"{path.name} is missing: the deck that writes it did not run to its end") from None
+
+
+def noise_case(workdir, preamp, decision, case):
+    """One case's spectrum (preamp.sp), step response, release, latch's edge (decision.sp) and DC gain."""
+    try:
+        spectrum = decision_noise.split_spectrum(
+            *decision_noise.read_spectrum(read_text(workdir / f"noise_{case}.txt"), f"noise_{case}.txt"), *FLICKER_BAND)
+        response = decision_noise.read_response(read_text(workdir / f"decision_{case}.txt"), f"decision_{case}.txt")
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    release = need(decision, f"release_{case}_ns", "decision") * 1e-9
+    edge = need(decision, f"td_{case}_ns", "decision") * 1e-9
+    if not need(decision, f"fall_{case}_ns", "decision") * 1e-9 < release < edge:
+        raise BenchError(f"decision: the falling edge, the release and the latch's edge are out of order at {case}")
+    return Case(spectrum, response, release, edge, need(preamp, f"noise_gain_{case}", "preamp"))
+
+
+def decision_noise_figures(cases, latch_sigma):
+    """Each case's input-referred noise at the latch's edge by the equation of measure/decision_noise.py, its parts
+    and the gain there; the worst noise is noise_uv_est and the least gain gain_decision_min."""
+    if set(cases) != set(NOISE_CASES):
+        raise BenchError(f"the noise cases are {sorted(cases)}, not {sorted(NOISE_CASES)}")
+    out = {}
+    try:
+        for name in NOISE_CASES:
+            case = cases[name]
+            gain = decision_noise.gain_at(case.response, case.edge)
+            h2 = decision_noise.h2_integral(case.response, case.release, case.edge)
+            total = decision_noise.noise_at_decision(case.spectrum.white, case.spectrum.flicker, h2, gain, latch_sigma)
+            white = decision_noise.noise_at_decision(case.spectrum.white, 0.0, h2, gain, 0.0)
+            out[f"noise_{name}_uv"] = total * 1e6
+            out[f"noise_white_{name}_uv"] = white * 1e6
+            out[f"noise_flicker_{name}_uv"] = math.sqrt(case.spectrum.flicker) * 1e6
+            out[f"noise_settled_{name}_uv"] = math.sqrt(case.spectrum.settled / case.dc_gain ** 2
+                                                         + case.spectrum.flicker) * 1e6
+            out[f"white_density_{name}_nv"] = math.sqrt(case.spectrum.white) * 1e9
+            out[f"gain_td_{name}"] = gain
+            out[f"gain_td_over_dc_{name}"] = gain / case.dc_gain
+            out[f"amplify_{name}_ns"] = (case.edge - case.release) * 1e9
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    out["noise_uv_est"] = max(out[f"noise_{name}_uv"] for name in NOISE_CASES)
+    out["gain_decision_min"] = min(out[f"gain_td_{name}"] for name in NOISE_CASES)
+    out["noise_latch_uv"] = latch_sigma * 1e6
+    out["noise_latch_share_uv"] = latch_sigma / out["gain_decision_min"] * 1e6
     return out
 
 
+def duty_params():
+    """The clock's low phase for decision.sp, where the run sets one (a row's at = {duty = ...})."""
+    duty = os.environ.get("SIGNOFF_DUTY")
+    return {"duty": float(duty)} if duty else {}
+
+
 def preamp_bench(workdir):
-    """The preamp deck, then the latch's decision noise at its output level; the noise row adds both."""
+    """The preamp deck (DC, trim, .noise spectra), the step response to the latch's edge (decision.sp) and the latch's
+    decision noise at the preamp's output level; the noise row is the equation at each case's latch's edge."""
     preamp = run_deck("preamp", workdir, env("SIGNOFF_HEADER"))
+    decision = run_deck("decision", workdir, env("SIGNOFF_HEADER"), duty_params())
     output_cm = (need(preamp, "vocm_min_v", "preamp") + need(preamp, "vocm_max_v", "preamp")) / 2
     latch = latch_noise(workdir, output_cm)
+    cases = {name: noise_case(workdir, preamp, decision, name) for name in NOISE_CASES}
+    figures = decision_noise_figures(cases, latch["noise_uv"] * 1e-6)
     for name, value in preamp.items():
         print(f"{name} = {value:.6g}")
+    edge = need(decision, "rise_cm4_code32_ns", "decision")
+    print(f"latch_delay_ns = {need(decision, 'td_cm4_code32_ns', 'decision') - edge:.4g}")
+    print(f"release_after_fall_ns = {need(decision, 'release_cm4_code32_ns', 'decision') - need(decision, 'fall_cm4_code32_ns', 'decision'):.4g}")
     print(f"noise_latch_sd_uv = {latch['noise_sd_uv']:.4g}")
     print(f"noise_latch_undecided = {latch['undecided']:.4g}")
-    for name, value in noise_figures(preamp, latch["noise_uv"]).items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

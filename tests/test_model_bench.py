@@ -195,31 +195,53 @@ def test_trim_temp_missing_residual_fails():
         bench.worst_signed([])
 
 
-def preamp_figures(code0, code32, code63, gain=20.0):
-    return {"noise_preamp_code0_uv": code0, "noise_preamp_code32_uv": code32, "noise_preamp_code63_uv": code63,
-            "gain_decision_min": gain}
+def noise_cases(densities, gains=None):
+    # one-pole responses (tau 6 ns, released at 10 ns, the latch's edge at 28 ns) with the given white densities
+    cases = {}
+    for k, name in enumerate(bench.NOISE_CASES):
+        gain = (gains or [20.0] * 6)[k]
+        times = [8e-9 + 0.05e-9 * j for j in range(500)]
+        values = [gain * (1 - math.exp(-(t - 10e-9) / 6e-9)) if t > 10e-9 else 0.0 for t in times]
+        spectrum = bench.decision_noise.Spectrum(densities[k], (50e-6) ** 2, densities[k] * gain ** 2 / 24e-9, 7e6)
+        cases[name] = bench.Case(spectrum, bench.decision_noise.Response(times, values), 10e-9, 28e-9, gain)
+    return cases
 
 
-def test_noise_adds_the_latch_over_the_gain_in_power():
-    out = bench.noise_figures(preamp_figures(200.0, 200.0, 200.0), 2000.0)
-    # 2 mV at the latch over a gain of 20 is 100 uV: sqrt(200^2 + 100^2); a factor of 2 in either would miss
-    assert out["noise_latch_share_uv"] == pytest.approx(100.0)
-    assert out["noise_code32_uv"] == pytest.approx(223.607, abs=1e-3)
+def test_noise_at_the_decision_known_answer():
+    out = bench.decision_noise_figures(noise_cases([(40e-9) ** 2] * 6), 2e-3)
+    g = 20.0 * (1 - math.exp(-3))
+    white = (40e-9) ** 2 / (4 * 6e-9) / math.tanh(18e-9 / 12e-9)
+    assert out["gain_decision_min"] == pytest.approx(g, rel=1e-3)
+    assert out["noise_latch_share_uv"] == pytest.approx(2e-3 / g * 1e6, rel=1e-3)
+    assert out["noise_uv_est"] == pytest.approx(math.sqrt(white + (50e-6) ** 2 + (2e-3 / g) ** 2) * 1e6, rel=0.01)
+    # settled: white x noise bandwidth 1/(4 tau) with the flicker, against the higher figure at the edge
+    assert out["noise_settled_cm4_code0_uv"] == pytest.approx(math.sqrt((40e-9) ** 2 / 24e-9 + (50e-6) ** 2) * 1e6)
+    assert out["noise_cm4_code0_uv"] > out["noise_settled_cm4_code0_uv"]
 
 
-def test_noise_takes_the_worst_code_in_either_order():
-    for figures in (preamp_figures(150.0, 200.0, 240.0), preamp_figures(240.0, 200.0, 150.0)):
-        out = bench.noise_figures(figures, 0.0)
-        assert out["noise_uv_est"] == pytest.approx(240.0)
+def test_noise_takes_the_worst_case_and_the_least_gain_in_either_order():
+    densities = [(30e-9) ** 2, (35e-9) ** 2, (45e-9) ** 2, (38e-9) ** 2, (33e-9) ** 2, (31e-9) ** 2]
+    gains = [20.0, 18.0, 22.0, 15.0, 21.0, 19.0]
+    for order in (1, -1):
+        out = bench.decision_noise_figures(noise_cases(densities[::order], gains[::order]), 1e-3)
+        worst = bench.NOISE_CASES[2] if order == 1 else bench.NOISE_CASES[3]
+        assert out["noise_uv_est"] == out[f"noise_{worst}_uv"]
+        assert out["gain_decision_min"] == pytest.approx(15.0 * (1 - math.exp(-3)), rel=1e-3)
 
 
-def test_noise_without_a_code_or_a_gain_fails():
-    figures = preamp_figures(150.0, 200.0, 240.0)
-    del figures["noise_preamp_code63_uv"]
-    with pytest.raises(bench.BenchError):
-        bench.noise_figures(figures, 1000.0)
-    with pytest.raises(bench.BenchError):
-        bench.noise_figures(preamp_figures(1.0, 1.0, 1.0, gain=0.0), 1000.0)
+def test_noise_without_a_case_or_with_a_swapped_response_fails():
+    cases = noise_cases([(40e-9) ** 2] * 6)
+    del cases[bench.NOISE_CASES[4]]
+    with pytest.raises(bench.BenchError, match="cases"):
+        bench.decision_noise_figures(cases, 1e-3)
+    cases = noise_cases([(40e-9) ** 2] * 6, gains=[20.0, 20.0, -20.0, 20.0, 20.0, 20.0])
+    with pytest.raises(bench.BenchError, match="sign"):
+        bench.decision_noise_figures(cases, 1e-3)
+
+
+def test_a_missing_deck_output_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 20.0}, {}, "cm4_code0")
 
 
 def test_code_difference_is_the_largest_either_sign_and_order():
