@@ -445,22 +445,73 @@ def duty_params():
     return {"duty": float(duty)} if duty else {}
 
 
-def preamp_bench(workdir):
+NoiseRow = namedtuple("NoiseRow", "preamp decision latch cases figures")
+
+
+def noise_row(workdir):
     """The preamp deck (DC, trim, .noise spectra), the step response to the latch's edge (decision.sp) and the latch's
-    decision noise at the preamp's output level; the noise row is the equation at each case's latch's edge."""
+    decision noise at the preamp's output level, and the noise at the latch's edge from them."""
     preamp = run_deck("preamp", workdir, env("SIGNOFF_HEADER"))
     decision = run_deck("decision", workdir, env("SIGNOFF_HEADER"), duty_params())
     output_cm = (need(preamp, "vocm_min_v", "preamp") + need(preamp, "vocm_max_v", "preamp")) / 2
     latch = latch_noise(workdir, output_cm)
     cases = {name: noise_case(workdir, preamp, decision, name) for name in NOISE_CASES}
-    figures = decision_noise_figures(cases, latch["noise_uv"] * 1e-6)
-    for name, value in preamp.items():
+    return NoiseRow(preamp, decision, latch, cases, decision_noise_figures(cases, latch["noise_uv"] * 1e-6))
+
+
+def preamp_bench(workdir):
+    """The preamp's rows and the noise row."""
+    row = noise_row(workdir)
+    for name, value in row.preamp.items():
         print(f"{name} = {value:.6g}")
-    edge = need(decision, "rise_cm4_code32_ns", "decision")
-    print(f"latch_delay_ns = {need(decision, 'td_cm4_code32_ns', 'decision') - edge:.4g}")
-    print(f"release_after_fall_ns = {need(decision, 'release_cm4_code32_ns', 'decision') - need(decision, 'fall_cm4_code32_ns', 'decision'):.4g}")
-    print(f"noise_latch_sd_uv = {latch['noise_sd_uv']:.4g}")
-    print(f"noise_latch_undecided = {latch['undecided']:.4g}")
+    edge = need(row.decision, "rise_cm4_code32_ns", "decision")
+    print(f"latch_delay_ns = {need(row.decision, 'td_cm4_code32_ns', 'decision') - edge:.4g}")
+    release = need(row.decision, "release_cm4_code32_ns", "decision") - need(row.decision, "fall_cm4_code32_ns", "decision")
+    print(f"release_after_fall_ns = {release:.4g}")
+    print(f"noise_latch_sd_uv = {row.latch['noise_sd_uv']:.4g}")
+    print(f"noise_latch_undecided = {row.latch['undecided']:.4g}")
+    for name, value in row.figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+CHECK_CASE = "cm4_code32"
+CHECK_LEVEL = 0.6                 # the S-curve's level step over the expected sigma: levels within +-1.2 sigma
+
+
+def check_figures(scurve_uv, scurve_sd_uv, equation_uv):
+    """The S-curve's sigma against the equation's figure, in the S-curve's standard deviations."""
+    if not scurve_sd_uv > 0:
+        raise BenchError(f"the S-curve's sigma has a standard deviation of {scurve_sd_uv!r}")
+    return {"noise_scurve_uv": scurve_uv, "noise_scurve_sd_uv": scurve_sd_uv, "noise_equation_uv": equation_uv,
+            "noise_check_sd": abs(scurve_uv - equation_uv) / scurve_sd_uv}
+
+
+def noise_check_bench(workdir):
+    """The noise row's runs, then the whole comparator clocked at 14 MHz with seeded noise at the preamp's input (its
+    white density) and at the latch's pair, and the sigma of its S-curve against the equation at the same case. The
+    flicker is left out of both: over the run it is an offset."""
+    row = noise_row(workdir)
+    case = row.cases[CHECK_CASE]
+    latch_sigma = row.latch["noise_uv"] * 1e-6
+    try:
+        gain = decision_noise.gain_at(case.response, case.edge)
+        h2 = decision_noise.h2_integral(case.response, case.release, case.edge)
+        expected = decision_noise.noise_at_decision(case.spectrum.white, 0.0, h2, gain, latch_sigma)
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    params = {"cmv": 0.4, "code": 32, "trip": need(row.decision, f"trip_{CHECK_CASE}_mv", "decision") * 1e-3,
+              "lstep": CHECK_LEVEL * expected, "sp": case.spectrum.white,
+              "sv": (need(row.latch, "gate_noise_nv", "latch_noise") * 1e-9) ** 2}
+    values, text = run_deck("noise_check", workdir, env("SIGNOFF_HEADER"), {**params, **duty_params()}, with_log=True)
+    try:
+        fit = scurve.figures(text)
+    except scurve.MeasureError as error:
+        raise BenchError(f"noise_check: {error}") from None
+    figures = check_figures(fit["noise_uv"], fit["noise_sd_uv"], expected * 1e6)
+    figures["noise_check_trip_uv"] = fit["trip_uv"]
+    figures["noise_check_undecided"] = need(values, "undecided", "noise_check")
+    figures["latch_edge_ns"] = need(values, "latch_edge_ns", "noise_check")
+    figures["noise_with_flicker_uv"] = row.figures[f"noise_{CHECK_CASE}_uv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -488,7 +539,8 @@ def trim_temp_bench(workdir):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"model": model_bench, "dc": dc_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench}
+BENCHES = {"model": model_bench, "dc": dc_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench,
+           "noise_check": noise_check_bench}
 
 
 def main(argv):

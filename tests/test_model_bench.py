@@ -260,3 +260,14 @@ def test_code_difference_needs_equal_nonempty_lists():
 def test_the_agree_bench_is_gone_and_dc_runs_both():
     assert "agree" not in bench.BENCHES
     assert bench.BENCHES["dc"] is bench.dc_bench
+
+
+def test_the_check_counts_the_difference_in_standard_deviations_either_side():
+    assert bench.check_figures(250.0, 25.0, 200.0)["noise_check_sd"] == pytest.approx(2.0)
+    assert bench.check_figures(150.0, 25.0, 200.0)["noise_check_sd"] == pytest.approx(2.0)
+    assert bench.check_figures(210.0, 20.0, 200.0)["noise_check_sd"] == pytest.approx(0.5)
+
+
+def test_the_check_without_a_standard_deviation_fails():
+    with pytest.raises(bench.BenchError):
+        bench.check_figures(210.0, 0.0, 200.0)
