@@ -4,6 +4,7 @@ latch_noise: decision noise of sar_latch, from the S-curve of clocked decisions 
 * pairs' noise can't be reached from a bench without changing the block, and is left out.
 
 .param lcm = 0.24
+.param lcentre = 0
 .param nper = 24
 .param lstep = 0.4m
 .param tper = 5n
@@ -19,14 +20,15 @@ VDD vdd 0 {vdd}
 .param tk = 9*tper/32 - 25p
 Vck clk 0 pulse(0 {vdd} {tk} 50p 50p {3*tper/4 - 50p} {tper})
 
-* stimulus: five differential levels, -2 to 2 lstep, nper decisions each; a level moves in reset
+* stimulus: five differential levels, lcentre - 2 lstep to lcentre + 2 lstep, nper decisions each; a level moves in
+* reset. The model bench centres them on its seeded latch's own trip.
 .param tl = 0.2*tper
 Vid vid 0 pwl(0 {-2*lstep} {nper*tper + tl} {-2*lstep} {nper*tper + tl + 0.1n} {-lstep}
 + {2*nper*tper + tl} {-lstep} {2*nper*tper + tl + 0.1n} 0
 + {3*nper*tper + tl} 0 {3*nper*tper + tl + 0.1n} {lstep}
 + {4*nper*tper + tl} {lstep} {4*nper*tper + tl + 0.1n} {2*lstep})
-Bsp sp 0 V = {lcm} + 0.5*v(vid)
-Bsn sn 0 V = {lcm} - 0.5*v(vid)
+Bsp sp 0 V = {lcm} + 0.5*({lcentre} + v(vid))
+Bsn sn 0 V = {lcm} - 0.5*({lcentre} + v(vid))
 
 * gate noise
 * Knot k holds two unit Gaussians, drawn anew by trrandom in every reset, and passes them through a
@@ -38,8 +40,8 @@ Bsn sn 0 V = {lcm} - 0.5*v(vid)
 * two sources breaking at the same instant stopped a run on its least time step.
 .subckt noise_knot np nn k=0
 Vw w 0 pulse(0 0.5 {tk + (k - 2)*ts} {ts} {ts} {ts} {tper})
-Vrp rp 0 dc 0 trrandom(1 {tper} {0.1*tper} 1 0)
-Vrn rn 0 dc 0 trrandom(1 {tper} {0.1*tper} 1 0)
+Vrp rp 0 dc 0 trrandom(2 {tper} {0.1*tper} 1 0)
+Vrn rn 0 dc 0 trrandom(2 {tper} {0.1*tper} 1 0)
 Bp 0 np I = v(w)*v(rp)
 Bn 0 nn I = v(w)*v(rn)
 .ends noise_knot
@@ -86,10 +88,11 @@ Bkelvin kelvin 0 V = temper + 273.15
 Vper per 0 {tper}
 Vcount count 0 {nper}
 Vstep step 0 {lstep}
+Vcentre centre 0 {lcentre}
 
 .control
 set noaskquit
-save v(clk) v(xlat.oa) v(xlat.ob) v(xlat.tl) v(xlat.xa) v(inp) v(per) v(count) v(step) v(vdd) v(kelvin) onoise_spectrum
+save v(clk) v(xlat.oa) v(xlat.ob) v(xlat.tl) v(xlat.xa) v(inp) v(per) v(count) v(step) v(centre) v(vdd) v(kelvin) onoise_spectrum
 
 * analysis: the integration phase, without noise
 * The phase runs from the clock edge until the outputs' common mode reaches 0.3 V, where the NMOS pair
@@ -104,6 +107,8 @@ let x = v(count)[0]
 set nper = "$&x"
 let x = v(step)[0]
 set lstep = "$&x"
+let x = v(centre)[0]
+set lcentre = "$&x"
 let x = v(vdd)[0]/2
 set vh = "$&x"
 let cm = 0.5*(v(xlat.oa) + v(xlat.ob))
@@ -166,7 +171,7 @@ echo "undecided = $&undecided"
 let j = 0
 while j < 5
   let ones = mean(one[j*$nper + 1,j*$nper + $nper])*$nper
-  let level = (j - 2)*$lstep
+  let level = $lcentre + (j - 2)*$lstep
   echo "vid_$&j = $&level"
   echo "ones_$&j = $&ones"
   echo "count_$&j = $nper"

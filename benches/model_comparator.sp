@@ -4,10 +4,11 @@ model_comparator: the preamp's trips, gains and noise for the real-number model
 * One nested DC sweep: the differential input vd over +-40 mV in 4 mV steps (inner), and a selector sel = 0..41
 * (outer) that sets the common mode and trim word: sel = 7 g + c, where g = 0..4 is common mode 0.4, 0.2, 0.1, 0.05,
 * 0 V with cal = 0, g = 5 is vcm with cal = 1, and c = 0..6 is trim code 0, 1, 2, 4, 8, 16, 32. The sweep goes to
-* model_comparator_dc.txt, where the model bench interpolates each trip (outp = outn) and its gain. .noise
-* gives the preamp's output noise at each common mode with trim code 32, which the bench refers to the input over
-* the DC gain there, an estimate from .noise. The latch, held in reset, is the load. The reference pin's voltage,
-* after the 50 ohm source and the loads on it, is the model's vref.
+* model_comparator_dc.txt, where the model bench interpolates each trip (outp = outn) and its gain. .noise gives the
+* preamp's noise spectrum at each common mode with trim code 32 (model_noise_G.txt, input-referred and output density),
+* from which the bench takes the white density and the flicker for the noise at the latch's edge, an estimate. The
+* latch, held in reset, is the load. The reference pin's voltage, after the 50 ohm source and the loads on it, is the
+* model's vref.
 VDDP vddp 0 {vdd}
 VDDL vddl 0 {vdd}
 VREF vrefs 0 {vref}
@@ -54,16 +55,17 @@ let vo = v(pop) - v(pon)
 wrdata model_comparator_dc.txt vo
 destroy all
 
-* noise at each common mode, trim code 32, balanced
+* noise spectrum at each common mode, trim code 32, balanced
 foreach grp 0 1 2 3 4
   let x = 7*$grp + 6
   alter vsel dc = $&x
   op
   let x = (v(pop) + v(pon))/2
   echo "out_cm_{$grp} = $&x"
-  noise v(pop,pon) vvd dec 10 1e3 10e9
-  let x = onoise_total
-  echo "noise_out_{$grp} = $&x"
+  destroy all
+  noise v(pop,pon) vvd dec 10 100 10e9
+  setplot noise1
+  wrdata model_noise_{$grp}.txt inoise_spectrum onoise_spectrum
   destroy all
 end
 .endc

@@ -12,11 +12,10 @@ model_latch: the latch's trip for the real-number model
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}
 
-* clock and reset
+* clock and reset (the buffer is placed after the latch, below)
 Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {tper/2 - 1n} {tper})
 Rck ckraw ckin 50
 Xwck ckin 0 cparasitic c=50f
-Xckb clk ckin vddb 0 sg13g2_buf_4
 
 * stimulus
 Vw win 0 pulse(0 1 {tck0 + tper/2 + 1.5n} 0.5n 0.5n 4n {tper})
@@ -29,9 +28,12 @@ Xw1 lip 0 cparasitic c=5f
 Xw2 lin 0 cparasitic c=5f
 
 * device
+* The latch comes before the clock buffer, as it comes first in benches/latch_noise.sp: under the same seed both decks
+* then draw the same mismatch for it, and the model bench centres that deck's S-curve on this trip.
 Xls lip lin clk lop lon vddl 0 sar_latch
 Xw3 lop 0 cparasitic c=10f
 Xw4 lon 0 cparasitic c=10f
+Xckb clk ckin vddb 0 sg13g2_buf_4
 
 * analysis
 .control

@@ -57,7 +57,7 @@ Bsn inn 0 V = {cmv} - 0.5*({trip} + v(vid))
 
 * preamp noise: one-sided density 2 sigma^2 tsp = sp at low frequency. Its sinc^2 roll-off takes 1.5 % of the power
 * that the preamp's band passes at tt (0.7 % in rms); a shorter step costs a breakpoint a step in every period.
-Vnp inp srcp dc 0 trrandom(1 {tsp} {0.37*tsp} {noise*sqrt(sp/(2*tsp))} 0)
+Vnp inp srcp dc 0 trrandom(2 {tsp} {0.37*tsp} {noise*sqrt(sp/(2*tsp))} 0)
 
 * latch noise, as benches/latch_noise.sp: knot k holds two unit Gaussians, redrawn a quarter period after the
 * latch's edge, and passes them through a trapezoid of height 1/2 from tke + (k - 2) ts, tke = the latch's edge
@@ -65,8 +65,8 @@ Vnp inp srcp dc 0 trrandom(1 {tsp} {0.37*tsp} {noise*sqrt(sp/(2*tsp))} 0)
 .param tke = {tck0 + tlat - 25p}
 .subckt noise_knot np nn k=0
 Vw w 0 pulse(0 0.5 {tke + (k - 2)*ts} {ts} {ts} {ts} {tper})
-Vrp rp 0 dc 0 trrandom(1 {tper} {tke + 0.25*tper} 1 0)
-Vrn rn 0 dc 0 trrandom(1 {tper} {tke + 0.25*tper} 1 0)
+Vrp rp 0 dc 0 trrandom(2 {tper} {tke + 0.25*tper} 1 0)
+Vrn rn 0 dc 0 trrandom(2 {tper} {tke + 0.25*tper} 1 0)
 Bp 0 np I = v(w)*v(rp)
 Bn 0 nn I = v(w)*v(rn)
 .ends noise_knot

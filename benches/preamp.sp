@@ -383,7 +383,7 @@ foreach cmi 4 0
     alter vin dc = $&x
     op
     destroy all
-    noise v(pop,pon) vip dec 20 100 10e9
+    noise v(pop,pon) vip dec 10 100 10e9
     setplot noise1
     wrdata noise_cm{$cmi}_code{$code}.txt inoise_spectrum onoise_spectrum
     destroy all

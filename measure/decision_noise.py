@@ -6,6 +6,7 @@ S/2 x integral of h^2 from the release to t_d, over g(t_d)^2. The flicker part i
 band the deck names, and the latch's decision noise as its sigma over g(t_d).
 """
 
+import bisect
 import math
 from collections import namedtuple
 
@@ -51,11 +52,12 @@ def gain_at(response, t):
     """g(t), linear between the samples."""
     _inside(response, t, "time")
     times, gains = response.times, response.gains
-    for k in range(len(times) - 1):
-        if times[k] <= t <= times[k + 1] and times[k + 1] > times[k]:
-            f = (t - times[k]) / (times[k + 1] - times[k])
-            return gains[k] + f * (gains[k + 1] - gains[k])
-    return gains[-1]
+    k = min(max(bisect.bisect_right(times, t) - 1, 0), len(times) - 2)
+    while k > 0 and times[k + 1] == times[k]:
+        k -= 1
+    if times[k + 1] == times[k]:
+        return gains[k]
+    return gains[k] + (t - times[k]) / (times[k + 1] - times[k]) * (gains[k + 1] - gains[k])
 
 
 def h2_integral(response, start, stop):

@@ -211,9 +211,62 @@ def comparator_trips(workdir, values):
         values[f"trip_{group}_{([0] + list(TRIM_BITS))[code]}"] = x0 - y0 * (x1 - x0) / (y1 - y0)
         if code == 6:
             values[f"gain_{group}"] = (y1 - y0) / (x1 - x0)
-    for group in range(len(CM_GRID)):
-        values[f"noise_{group}"] = need(values, f"noise_out_{group}", "model_comparator") / values[f"gain_{group}"]
     return values
+
+
+MODEL_LATCH_LEVELS = {"nper": 12, "lstep": 0.25e-3}   # 60 decisions within +-0.5 mV of the seeded latch's trip
+MEMORY_GAIN_STEP = 1e-3           # model_memory: period 8 less period 7, +0.5 mV against -0.5 mV
+GRID = 0.05e-9
+
+
+def memory_response(workdir, memory):
+    """The preamp's step response over period 7 of model_memory (period 8's output less period 7's, a period later,
+    over 1 mV), on a 0.05 ns grid, with the release and the latch's edge."""
+    try:
+        raw = decision_noise.read_response(read_text(workdir / "model_memory_g.txt"), "model_memory_g.txt")
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    period = need(memory, "gain_period_ns", "model_memory") * 1e-9
+    fall, release, edge = (need(memory, f"gain_{name}_ns", "model_memory") * 1e-9 for name in ("fall", "release", "edge"))
+    if not fall < release < edge < fall + period:
+        raise BenchError("model_memory: the falling edge, the release and the latch's edge are out of order")
+    steps = int((edge - fall + 0.6e-9) / GRID) + 1
+    times = [fall - 0.5e-9 + k * GRID for k in range(steps)]
+    try:
+        gains = [(decision_noise.gain_at(raw, t + period) - decision_noise.gain_at(raw, t)) / MEMORY_GAIN_STEP
+                 for t in times]
+    except decision_noise.MeasureError as error:
+        raise BenchError(f"model_memory_g.txt: {error}") from None
+    return decision_noise.Response(times, gains), release, edge
+
+
+def model_noise(workdir, comparator, response, release, edge, latch_sigma):
+    """The model's noise parameters at each common mode of the grid: the preamp's noise at the latch's edge (its white
+    density and flicker from model_comparator's .noise at that common mode, through the step response of
+    model_memory at 0.2 V) and the gain at the latch's edge, the DC gain there scaled as at 0.2 V. The shape of the
+    response hardly moves with the input's common mode, since the first stage's output common mode is fixed."""
+    try:
+        gain = decision_noise.gain_at(response, edge)
+        h2 = decision_noise.h2_integral(response, release, edge)
+    except decision_noise.MeasureError as error:
+        raise BenchError(f"model_memory: {error}") from None
+    ratio = gain / need(comparator, "gain_1", "model_comparator")
+    if not 0 < ratio < 1.2:
+        raise BenchError(f"model_memory: the gain at the latch's edge is {ratio:g} of the DC gain at 0.2 V")
+    lines = []
+    for group in range(len(CM_GRID)):
+        name = f"model_noise_{group}.txt"
+        try:
+            split = decision_noise.split_spectrum(*decision_noise.read_spectrum(read_text(workdir / name), name),
+                                                  *FLICKER_BAND)
+            group_gain = need(comparator, f"gain_{group}", "model_comparator") * ratio
+            noise = decision_noise.noise_at_decision(split.white, split.flicker, h2, gain, 0.0)
+        except decision_noise.MeasureError as error:
+            raise BenchError(str(error)) from None
+        lines.append(("noise_pre", group, noise))
+        lines.append(("gain_decision", group, group_gain))
+    lines.append(("noise_latch", 0, latch_sigma))
+    return lines
 
 
 def characterise(workdir):
@@ -221,13 +274,18 @@ def characterise(workdir):
     header = env("SIGNOFF_HEADER")
     comparator = comparator_trips(workdir, run_deck("model_comparator", workdir, header))
     out_cm = need(comparator, "out_cm_0", "model_comparator")
-    latch = run_deck("model_latch", workdir, seeded_header(workdir, LATCH_SEED_OFFSET), {"lcm": out_cm})
-    latch_sigma = latch_noise(workdir, out_cm)["noise_uv"] * 1e-6
+    latch_header = seeded_header(workdir, LATCH_SEED_OFFSET)
+    latch = run_deck("model_latch", workdir, latch_header, {"lcm": out_cm})
+    # The latch's share of the noise power is a few percent, so its sigma to a third is enough: 60 decisions on the
+    # run's own seeded latch (the same header and seed as model_latch), centred on its trip.
+    latch_sigma = latch_noise(workdir, out_cm, latch_header,
+                              {**MODEL_LATCH_LEVELS, "lcentre": need(latch, "latch_trip", "model_latch")})["noise_uv"] * 1e-6
     dac = run_deck("model_dac", workdir, header)
     settling = run_deck("model_settling", workdir, header)
     sampling = run_deck("model_sampling", workdir, header, {"fin": SINE_HZ, "amp": SINE_AMPLITUDE})
     leakage = run_deck("model_leakage", workdir, header)
     memory = run_deck("model_memory", workdir, header)
+    noise_lines = model_noise(workdir, comparator, *memory_response(workdir, memory), latch_sigma)
 
     lines = [("vref", 0, need(comparator, "vref_v", "model_comparator")),
              ("vcm", 0, need(comparator, "vcm_v", "model_comparator")),
@@ -243,8 +301,7 @@ def characterise(workdir):
             lines.append(("trip_bit", group * 10 + k, need(comparator, f"trip_{group}_{code}", "model_comparator") - base))
     for group in range(len(CM_GRID)):
         lines.append(("gain", group, need(comparator, f"gain_{group}", "model_comparator")))
-        lines.append(("noise_pre", group, need(comparator, f"noise_{group}", "model_comparator")))
-    lines.append(("noise_latch", 0, latch_sigma))
+    lines += noise_lines
     lines.append(("latch_trip", 0, need(latch, "latch_trip", "model_latch")))
     lines.append(("memory", 0, need(memory, "memory_v", "model_memory")))
     for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):

@@ -40,8 +40,9 @@ module sar_afe_model (
   real cm_grid [0:NCM-1] = '{0.4, 0.2, 0.1, 0.05, 0.0};
   real trip_base [0:NCM];         // trip at trim code 0 (index NCM: at vcm with cal = 1)
   real trip_bit [0:NCM][0:5];     // change of the trip when trim bit k alone is set
-  real gain [0:NCM-1];            // preamp gain, for the latch's share
-  real noise_pre [0:NCM-1];       // preamp noise, input-referred, V rms
+  real gain [0:NCM-1];            // preamp DC gain, for the latch's trip
+  real gain_decision [0:NCM-1];   // preamp gain at the latch's edge, for the latch's noise (0: the DC gain)
+  real noise_pre [0:NCM-1];       // preamp noise at the latch's edge, input-referred, V rms
   real noise_latch = 0.0;         // latch noise at its own input, V rms
   real latch_trip = 0.0;          // latch trip at its own input
   real memory = 0.0;              // lean toward the last decision after a DAC step, input-referred
@@ -72,6 +73,7 @@ module sar_afe_model (
     end
     for (int g = 0; g < NCM; g++) begin
       gain[g] = 10.0;
+      gain_decision[g] = 0.0;
       noise_pre[g] = 0.0;
     end
     for (int k = 0; k < 6; k++) begin
@@ -101,6 +103,7 @@ module sar_afe_model (
           "trip_base":   trip_base[checked(index, NCM + 1)] = value;
           "trip_bit":    trip_bit[checked(index / 10, NCM + 1)][checked(index % 10, 6)] = value;
           "gain":        gain[checked(index, NCM)] = value;
+          "gain_decision": gain_decision[checked(index, NCM)] = value;
           "noise_pre":   noise_pre[checked(index, NCM)] = value;
           "noise_latch": noise_latch = value;
           "latch_trip":  latch_trip = value;
@@ -201,7 +204,7 @@ module sar_afe_model (
   function automatic real noise_rms(input real cm);
     int g;
     g = (cm >= 0.3) ? 0 : (cm >= 0.15) ? 1 : (cm >= 0.075) ? 2 : (cm >= 0.025) ? 3 : 4;
-    return $sqrt(noise_pre[g] ** 2 + (noise_latch / gain[g]) ** 2);
+    return $sqrt(noise_pre[g] ** 2 + (noise_latch / ((gain_decision[g] > 0.0) ? gain_decision[g] : gain[g])) ** 2);
   endfunction
 
   // ---- top plates ----

@@ -23,28 +23,23 @@ def known_trips():
     return trips, gains
 
 
-def noise_values():
-    return {f"noise_out_{g}": 1e-3 * (g + 1) for g in range(5)}
-
-
 def test_trips_and_gains_known_answer(tmp_path):
     trips, gains = known_trips()
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
-    values = bench.comparator_trips(tmp_path, noise_values())
+    values = bench.comparator_trips(tmp_path, {})
     codes = [0] + list(bench.TRIM_BITS)
     for case, trip in enumerate(trips):
         group, code = divmod(case, 7)
         assert values[f"trip_{group}_{codes[code]}"] == pytest.approx(trip, abs=1e-12)
     for group in range(5):
         assert values[f"gain_{group}"] == pytest.approx(gains[7 * group + 6], rel=1e-9)
-        assert values[f"noise_{group}"] == pytest.approx(1e-3 * (group + 1) / gains[7 * group + 6], rel=1e-9)
 
 
 def test_a_trip_off_grid_is_interpolated_not_snapped(tmp_path):
     trips, gains = known_trips()
     trips[3] = 0.0021   # between grid points 0.000 and 0.004
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
-    values = bench.comparator_trips(tmp_path, noise_values())
+    values = bench.comparator_trips(tmp_path, {})
     assert values["trip_0_4"] == pytest.approx(0.0021, abs=1e-12)
 
 
@@ -53,7 +48,7 @@ def test_a_swapped_sign_finds_no_trip(tmp_path):
     gains[10] = -gains[10]
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
     with pytest.raises(bench.BenchError, match="0 trips"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
 
 
 def test_a_trip_outside_the_sweep_fails(tmp_path):
@@ -61,7 +56,7 @@ def test_a_trip_outside_the_sweep_fails(tmp_path):
     trips[20] = 0.05
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
     with pytest.raises(bench.BenchError, match="trips within"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
 
 
 def test_a_short_or_garbled_or_missing_sweep_fails(tmp_path):
@@ -71,23 +66,95 @@ def test_a_short_or_garbled_or_missing_sweep_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(bench.BenchError, match="rows"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
     lines[5] = "0.01 nonsense"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(bench.BenchError, match="garbled"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
     path.unlink()
     with pytest.raises(OSError):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
 
 
-def test_a_missing_noise_figure_fails(tmp_path):
-    trips, gains = known_trips()
-    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
-    values = noise_values()
-    del values["noise_out_3"]
-    with pytest.raises(bench.BenchError, match="noise_out_3"):
-        bench.comparator_trips(tmp_path, values)
+PERIOD = 71.4e-9
+FALL, RELEASE, EDGE = 400e-9, 418e-9, 436e-9
+
+
+def memory_trace(path, gain=20.0, tau=6e-9):
+    # period 7 at -0.5 mV and period 8 at +0.5 mV, each a one-pole rise from its release, on a common part that
+    # repeats every period (the release's own offset) and must drop out
+    rows = []
+    for k in range(6000):
+        t = 380e-9 + k * 0.037e-9
+        common = 0.004 * math.sin(2 * math.pi * (t - FALL) / PERIOD)
+        if t < FALL + PERIOD:
+            signed, start = -0.5e-3, RELEASE
+        else:
+            signed, start = 0.5e-3, RELEASE + PERIOD
+        rise = gain * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0
+        rows.append(f" {t:.12e}  {common + signed * rise:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def memory_values():
+    return {"gain_period_ns": PERIOD * 1e9, "gain_fall_ns": FALL * 1e9, "gain_release_ns": RELEASE * 1e9,
+            "gain_edge_ns": EDGE * 1e9}
+
+
+def test_memory_response_is_the_difference_of_the_two_periods(tmp_path):
+    memory_trace(tmp_path / "model_memory_g.txt")
+    response, release, edge = bench.memory_response(tmp_path, memory_values())
+    assert (release, edge) == pytest.approx((RELEASE, EDGE), rel=1e-12)
+    assert bench.decision_noise.gain_at(response, EDGE) == pytest.approx(20.0 * (1 - math.exp(-3)), rel=1e-3)
+    assert bench.decision_noise.gain_at(response, RELEASE - 0.3e-9) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_memory_response_missing_or_out_of_order_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.memory_response(tmp_path, memory_values())
+    memory_trace(tmp_path / "model_memory_g.txt")
+    values = memory_values()
+    values["gain_release_ns"] = (EDGE + 1e-9) * 1e9
+    with pytest.raises(bench.BenchError, match="order"):
+        bench.memory_response(tmp_path, values)
+
+
+def write_spectrum(path, floor):
+    freqs = [100 * 10 ** (k / 20) for k in range(161)]
+    rows = []
+    for f in freqs:
+        vin = math.sqrt(floor ** 2 + (500e-9) ** 2 * 1e3 / f + floor ** 2 * (f / 10e6) ** 2)
+        rows.append(f" {f:.8e} {vin:.8e} {f:.8e} {vin * 20 / math.sqrt(1 + (f / 30e6) ** 2):.8e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_model_noise_follows_each_common_modes_density_and_gain(tmp_path):
+    memory_trace(tmp_path / "model_memory_g.txt")
+    response, release, edge = bench.memory_response(tmp_path, memory_values())
+    for group in range(5):
+        write_spectrum(tmp_path / f"model_noise_{group}.txt", (30 + 2 * group) * 1e-9)
+    gains = {f"gain_{group}": 25.0 - group for group in range(5)}
+    lines = {(name, index): value for name, index, value in
+             bench.model_noise(tmp_path, gains, response, release, edge, 600e-6)}
+    g = 20.0 * (1 - math.exp(-3))
+    for group in range(5):
+        # the latch's share goes over each common mode's DC gain scaled as at 0.2 V (gain_1 = 24)
+        assert lines[("gain_decision", group)] == pytest.approx((25.0 - group) * g / 24.0, rel=1e-3)
+    assert lines[("noise_pre", 4)] > lines[("noise_pre", 0)]
+    assert lines[("noise_latch", 0)] == 600e-6
+    split = bench.decision_noise.split_spectrum(*bench.decision_noise.read_spectrum(
+        (tmp_path / "model_noise_2.txt").read_text()), *bench.FLICKER_BAND)
+    white = split.white / (4 * 6e-9) / math.tanh(18e-9 / 12e-9)
+    assert lines[("noise_pre", 2)] == pytest.approx(math.sqrt(white + split.flicker), rel=0.01)
+
+
+def test_model_noise_without_a_spectrum_fails(tmp_path):
+    memory_trace(tmp_path / "model_memory_g.txt")
+    response, release, edge = bench.memory_response(tmp_path, memory_values())
+    for group in range(4):
+        write_spectrum(tmp_path / f"model_noise_{group}.txt", 30e-9)
+    with pytest.raises(bench.BenchError, match="model_noise_4"):
+        bench.model_noise(tmp_path, {f"gain_{group}": 20.0 for group in range(5)}, response, release, edge, 6e-4)
 
 
 def sampling_values(coefficients, side="p", count=10):
