@@ -4,7 +4,9 @@ decision: the preamp's step response from the equaliser's release to the latch's
 * decision, then 5 ns before the falling edge step to the trip + vstep (xcp) and the trip - vstep (xcn). The
 * difference of the two preamp outputs over 2 vstep is the gain g(t): the release's own offset, the latch's reset
 * kick (both latches decided alike) and what the equaliser leaves of the first input drop out of it. The latch
-* evaluates again only at the next rising edge of clkd, its edge t_d, so nothing kicks back before t_d.
+* evaluates again only at the next rising edge of clkd, its edge t_d (clkd crossing vdd/2), so nothing kicks back
+* before t_d. The latch's own inverter switches a little below mid-rail on a slow clkd edge, so the gain is read 0.3 ns
+* before t_d, ahead of that kick.
 * Each case (input common mode 0.4 and 0 V, trim codes 0, 32 and 63, each at its own trip) writes g(t) from just
 * before the falling edge to past t_d into decision_cmC_codeK.txt, and prints the release, t_d and g(t_d).
 .include ../analog/sar_comparator.spice
@@ -130,7 +132,8 @@ foreach cmi 4 0
     meas tran tk when v(clkp)=$vh rise=1 from=$&tf
     meas tran td when v(xcp.clkd)=$vh rise=1 from=$&tr
     let g = (v(xcp.pop) - v(xcp.pon) - v(xcn.pop) + v(xcn.pon))/(2*$vstep)
-    meas tran gtd find g at=$&td
+    let x = td - 0.3n
+    meas tran gtd find g at=$&x
     set case = cm{$cmi}_code{$code}
     let x = $t*1e3
     echo "trip_{$case}_mv = $&x"

@@ -6,7 +6,7 @@ latch_noise: decision noise of sar_latch, from the S-curve of clocked decisions 
 .param lcm = 0.24
 .param lcentre = 0
 .param nper = 24
-.param lstep = 0.4m
+.param lstep = 1m
 .param tper = 5n
 .param ts = 40p
 .param sv = 1e-16

@@ -214,7 +214,7 @@ def comparator_trips(workdir, values):
     return values
 
 
-MODEL_LATCH_LEVELS = {"nper": 12, "lstep": 0.25e-3}   # 60 decisions within +-0.5 mV of the seeded latch's trip
+MODEL_LATCH_LEVELS = {"nper": 12, "lstep": 0.6e-3}    # 60 decisions within +-1.2 mV of the seeded latch's trip
 MEMORY_GAIN_STEP = 1e-3           # model_memory: period 8 less period 7, +0.5 mV against -0.5 mV
 GRID = 0.05e-9
 
@@ -228,6 +228,7 @@ def memory_response(workdir, memory):
         raise BenchError(str(error)) from None
     period = need(memory, "gain_period_ns", "model_memory") * 1e-9
     fall, release, edge = (need(memory, f"gain_{name}_ns", "model_memory") * 1e-9 for name in ("fall", "release", "edge"))
+    edge -= LATCH_GUARD
     if not fall < release < edge < fall + period:
         raise BenchError("model_memory: the falling edge, the release and the latch's edge are out of order")
     steps = int((edge - fall + 0.6e-9) / GRID) + 1
@@ -427,6 +428,9 @@ NOISE_CASES = tuple(f"cm{cm}_code{code}" for cm in (4, 0) for code in (0, 32, 63
 FLICKER_BAND = (1e6 / 4096, 7e6)
 
 Case = namedtuple("Case", "spectrum response release edge dc_gain")
+# The noise and the gain are read this long before the latch's edge (its clock crossing mid-rail): on a slow clock
+# edge the latch's own inverter switches a little earlier, and its kick back must not enter g(t) or h.
+LATCH_GUARD = 0.3e-9
 
 
 def latch_noise(workdir, output_cm, header=None, params=None):
@@ -459,7 +463,7 @@ def noise_case(workdir, preamp, decision, case):
     except decision_noise.MeasureError as error:
         raise BenchError(str(error)) from None
     release = need(decision, f"release_{case}_ns", "decision") * 1e-9
-    edge = need(decision, f"td_{case}_ns", "decision") * 1e-9
+    edge = need(decision, f"td_{case}_ns", "decision") * 1e-9 - LATCH_GUARD
     if not need(decision, f"fall_{case}_ns", "decision") * 1e-9 < release < edge:
         raise BenchError(f"decision: the falling edge, the release and the latch's edge are out of order at {case}")
     return Case(spectrum, response, release, edge, need(preamp, f"noise_gain_{case}", "preamp"))

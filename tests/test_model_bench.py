@@ -104,8 +104,10 @@ def memory_values():
 def test_memory_response_is_the_difference_of_the_two_periods(tmp_path):
     memory_trace(tmp_path / "model_memory_g.txt")
     response, release, edge = bench.memory_response(tmp_path, memory_values())
-    assert (release, edge) == pytest.approx((RELEASE, EDGE), rel=1e-12)
-    assert bench.decision_noise.gain_at(response, EDGE) == pytest.approx(20.0 * (1 - math.exp(-3)), rel=1e-3)
+    # read ahead of the latch's own kick, 0.3 ns before its clock's edge
+    assert (release, edge) == pytest.approx((RELEASE, EDGE - 0.3e-9), rel=1e-12)
+    window = EDGE - 0.3e-9 - RELEASE
+    assert bench.decision_noise.gain_at(response, edge) == pytest.approx(20.0 * (1 - math.exp(-window / 6e-9)), rel=1e-3)
     assert bench.decision_noise.gain_at(response, RELEASE - 0.3e-9) == pytest.approx(0.0, abs=1e-4)
 
 
@@ -136,7 +138,8 @@ def test_model_noise_follows_each_common_modes_density_and_gain(tmp_path):
     gains = {f"gain_{group}": 25.0 - group for group in range(5)}
     lines = {(name, index): value for name, index, value in
              bench.model_noise(tmp_path, gains, response, release, edge, 600e-6)}
-    g = 20.0 * (1 - math.exp(-3))
+    window = EDGE - 0.3e-9 - RELEASE
+    g = 20.0 * (1 - math.exp(-window / 6e-9))
     for group in range(5):
         # the latch's share goes over each common mode's DC gain scaled as at 0.2 V (gain_1 = 24)
         assert lines[("gain_decision", group)] == pytest.approx((25.0 - group) * g / 24.0, rel=1e-3)
@@ -144,7 +147,7 @@ def test_model_noise_follows_each_common_modes_density_and_gain(tmp_path):
     assert lines[("noise_latch", 0)] == 600e-6
     split = bench.decision_noise.split_spectrum(*bench.decision_noise.read_spectrum(
         (tmp_path / "model_noise_2.txt").read_text()), *bench.FLICKER_BAND)
-    white = split.white / (4 * 6e-9) / math.tanh(18e-9 / 12e-9)
+    white = split.white / (4 * 6e-9) / math.tanh(window / 12e-9)
     assert lines[("noise_pre", 2)] == pytest.approx(math.sqrt(white + split.flicker), rel=0.01)
 
 
@@ -338,3 +341,15 @@ def test_the_check_counts_the_difference_in_standard_deviations_either_side():
 def test_the_check_without_a_standard_deviation_fails():
     with pytest.raises(bench.BenchError):
         bench.check_figures(210.0, 0.0, 200.0)
+
+
+def test_a_case_is_read_ahead_of_the_latchs_edge_and_its_edges_in_order(tmp_path):
+    write_spectrum(tmp_path / "noise_cm4_code0.txt", 35e-9)
+    times = [40e-9 + 0.1e-9 * k for k in range(600)]
+    (tmp_path / "decision_cm4_code0.txt").write_text("".join(f" {t:.10e} {0.0:.4e}\n" for t in times))
+    decision = {"fall_cm4_code0_ns": 41.0, "release_cm4_code0_ns": 59.0, "td_cm4_code0_ns": 77.0}
+    case = bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 22.0}, decision, "cm4_code0")
+    assert case.edge == pytest.approx(76.7e-9) and case.release == pytest.approx(59e-9) and case.dc_gain == 22.0
+    decision["release_cm4_code0_ns"] = 78.0
+    with pytest.raises(bench.BenchError, match="order"):
+        bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 22.0}, decision, "cm4_code0")

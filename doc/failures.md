@@ -498,3 +498,13 @@ start-up deck at ss_cold stopped on its least time step 85 ns into the 100 ns su
 signoff/hibiscus.toml startup --corner ss_cold --samples 2`, schematic, 2026-12-25).
 Fix: a 2 ns step cap on the deck's transient, as the whole-ADC decks have; both seeds then ran, in about the same
 time as before.
+
+## latch_noise bench: the latch's decision noise read 0.58 of its value
+Cause: the gate sources' values came from `trrandom(1 ...)`, which in ngspice draws uniformly from -1 to 1
+(variance 1/3), not a unit Gaussian (type 2). The injected density was a third of the one sized from the latch's
+drain noise, so every S-curve sigma of the latch read 1/sqrt(3) of its value. It showed when the noise check's
+S-curve of the whole comparator, built with the same sources, read 124 +- 12 uV against 218 uV from the equation
+at tt (`signoff sim signoff/hibiscus.toml noise_check --corner tt`, schematic, 2026-12-25); a lone trrandom source
+of type 1 and unit width gave a mean square of 0.332.
+Fix: type 2 in benches/latch_noise.sp and benches/noise_check.sp. The check then read 210 +- 22 uV against 224 uV,
+and the latch's sigma at its own input rose by about 1.7 times (doc/sar_latch.md).
