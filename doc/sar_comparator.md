@@ -73,22 +73,13 @@ switches add about 1 fF to each node. The equaliser holds both stages at balance
 plates move after a decision, so the preamplifier starts every decision from zero rather than
 from the last one's clipped output.
 
-The preamp bench shows it with a falling clock edge at 5 ns, eq high for 10 ns and the decision
-at the rising edge 35.7 ns after the falling one (code 32). Before the edge the input sits 50 mV
-on the wrong side of the trip, so the preamplifier is clipped, and at the edge it steps to 0.5 mV
-past the trip. The gain at the decision is the differential output at the rising edge over
-0.5 mV. A run with the input at the trip throughout gives what the release leaves at the
-decision, referred to the input through the DC gain.
-
-| at the decision instant | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
-|---|---|---|---|---|
-| gain, least of common mode 0.4 and 0 V | 24.3 | 20.4 | 16.4 | 13.5 |
-| DC gain at the same points | 27.3 | 21.8 | 17.1 | 14.2 |
-| gain with eq held low, common mode 0 (the memory of the 50 mV) | -42.8 | -16.7 | 0.68 | -0.64 |
-| offset left by the release | 0.0003 mV | 0.0002 mV | 0.0002 mV | 0.0007 mV |
-
-These are the same preamp bench runs. The release offset is that of the nominal circuit, so it is a check of the symmetry only. With
-eq held low the output at the decision still has the sign of the input before the edge.
+The preamp bench checks the release's own charge with an ideal pulse: a falling clock edge at 5 ns,
+eq high for the next 10 ns and the input at the trip throughout (code 32). What is left at the rising
+edge 35.7 ns after the falling one, referred to the input through the DC gain, is the offset left by the
+release: 0.0008, 0.0003, 0.0002 and 0.0007 mV at ss_cold, tt, ff_hot and ff, 1.08 V, 85 C (preamp bench,
+schematic, 2026-12-25). It is that of the nominal circuit, so it checks the symmetry only. The gain that
+the preamplifier builds up from the real equaliser's release to the latch's edge is given in the noise
+section below.
 
 ### Trim
 Code k puts k units toward d1n and 63 - k toward d1p, and a fixed unit always goes to d1p, so
@@ -163,14 +154,10 @@ pb. The controller's first trim decision comes about 3.3 us after the supplies.
 | range (smaller reach from code 32) | 18.0 mV | 19.7 mV | 20.6 mV | 19.7 mV | 19.8 mV |
 | carry error at 31 to 32 | 0.070 step | 0.008 step | 0.004 step | 0.008 step | 0.002 step |
 | cal half step | 0.503 step | 0.498 step | 0.497 step | 0.499 step | 0.500 step |
-| noise at code 0 | 151.3 uV | 189.8 uV | 217.7 uV | 156.4 uV | 219.8 uV |
-| noise at code 32 | 151.8 uV | 192.1 uV | 222.9 uV | 156.0 uV | 224.3 uV |
-| noise at code 63 | 151.7 uV | 189.7 uV | 217.9 uV | 156.2 uV | 219.9 uV |
 
 Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` and
 `signoff sim signoff/hibiscus.toml preamp --corner tt --at temp=-40,85`, 2026-12-25. The step at
-tt moves by a factor of 1.004 from -40 to 85 C, against 1.29 for a unit taken from the tail. The
-noise at the end codes is within 2.3 % of code 32's at every corner.
+tt moves by a factor of 1.004 from -40 to 85 C, against 1.29 for a unit taken from the tail.
 
 The replica's pair dVt (0.82 mV over 14.4 um2) is 2.7 % of Vd. The copies of Ia and Ib each add
 about 1 to 2 % of the step, since an error in Ia is amplified by Ia / dI (about 2), so the step
@@ -269,31 +256,105 @@ The latch, its sizes and its decision noise are described in `doc/sar_latch.md`.
 6.0 mV at its own input (see the offset section), over the 5 mV budget, and reaches the
 comparator's input divided by the preamplifier's gain.
 
-## Noise
+## Noise at the decision
 
-The noise row adds two estimates in power. The preamplifier is a continuous-time amplifier, so its
-noise is estimated by .noise: the preamp deck integrates the differential output noise from 1 kHz
-to 10 GHz, with the latch in reset as the load, and divides it by the DC gain at the trip, at
-trim codes 0, 32 and 63, each at its own trip. The latch's decision noise comes from the S-curve
-of a clocked transient with seeded noise on its input pair (`benches/latch_noise.sp`,
-`doc/sar_latch.md`) at the preamplifier's output level, and is divided by the preamplifier's gain
-at the decision instant. The command bench preamp (`python3 -m model.bench preamp`) runs both
-and prints the worst code's sum as noise_uv_est.
+The preamplifier is linear and the equaliser resets it before every decision, so its noise at the
+latch's edge follows from its step response. With g(t) its gain a time t after the equaliser's
+release and h = dg/dt, a white input density S (one-sided) gives at the latch's edge t_d the
+input-referred noise
 
-| estimate (preamp command bench, schematic, 2026-12-25) | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| preamp alone, worst of codes 0, 32, 63 | 152 uV | 192 uV | 223 uV |
-| latch at its own input (S-curve, 120 decisions) | 478 uV | 701 uV | 575 uV |
-| gain at the decision instant | 24.3 | 20.4 | 16.4 |
-| sum (row noise, at most 250 uV) | 153 uV | 195 uV | 226 uV |
+    v_n^2 = S/2 x integral from 0 to t_d of h(u)^2 du / g(t_d)^2 + flicker + (sigma_latch / g(t_d))^2
 
-The previous circuit gave 222 / 280 / 328 uV for the preamplifier alone. Raising A1 from 1.9 to
-3.4 took the figure at tt from 280 to 215 uV, and the output capacitors from 215 to 192 uV. About
-40 % of the noise power at tt lies below 10 MHz, and the band from 1 kHz to 100 kHz alone gives
-54 uV, nearly all of it the input pair's flicker noise, which only a larger pair would lower. The
-first-stage sinks make about as much noise as the pair's own channel, since their gm is 0.85 of
-the pair's, which is why A1 bought less than its square. At ff, 1.08 V, 85 C the preamplifier
-alone is 236 uV, a crossing outside the row's corners.
+For one pole of time constant tau the first term is S/(4 tau) x coth(t_d / (2 tau)). It falls to the
+settled S/(4 tau) after a few time constants, and it is twice that at t_d = 1.1 tau, where the
+preamplifier has had too little time to average its own noise. The flicker hardly changes within an
+amplification, so it counts in full, and the latch's decision noise reaches the input over the gain at
+its edge. The preamp command bench (`python3 -m model.bench preamp`, the equation in
+`measure/decision_noise.py`) takes every term from its own runs, at input common mode 0.4 and 0 V and at
+trim codes 0, 32 and 63, each at its own trip, and the noise row is the worst of the six.
+
+| term | run |
+|---|---|
+| S, flicker | .noise of benches/preamp.sp from 100 Hz to 10 GHz |
+| g(t), h, release, t_d | benches/decision.sp, a noise-free transient of the comparator with its equaliser and delayed latch clock |
+| sigma_latch | benches/latch_noise.sp, the S-curve of 120 latch decisions at the preamplifier's output level (doc/sar_latch.md) |
+
+The input-referred density has a floor near 7 MHz. Below it the excess over the floor is the flicker,
+integrated from 244 Hz to 7 MHz: the record of the sndr row is 4096 conversions at 1 MS/s, whose first
+bin is 244 Hz, and slower drift is an offset to it, while above half the 14 MHz decision rate the white
+floor takes over. S is the rest of the density averaged with the weight |H|^2, so the equation gives the
+.noise figure once the preamplifier has settled. That average includes the second stage, whose noise
+referred to the input rises above 10 MHz and makes S about 9 % larger than the floor in rms.
+
+The decision deck clocks two comparators as the comparator bench does (a kit sg13g2_buf_4 on a 1 ns-edge
+source, 50 % duty unless a row sets `duty`). Both inputs sit 2 mV past the trip for a first decision and
+step 5 ns before the falling edge to the trip plus and minus 0.25 mV. The difference of the two
+preamplifier outputs over 0.5 mV is g(t): the release's own offset and the latch's reset kick, the same on
+both since both latches decided alike, drop out of it. The release is the equaliser's gate falling through
+vdd/2, and t_d is the latch's clock (clkd) crossing vdd/2. On a slow clkd edge the latch's own inverter
+switches a little below mid-rail, so g and h are read 0.3 ns before t_d, ahead of its kick. The decks
+read t_d from the simulation, so the figures follow sar_clkdelay's delay.
+
+| at the latch's edge, worst case (common mode 0 V, code 32) | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
+|---|---|---|---|---|
+| equaliser's release after the falling edge | 23.9 ns | 18.5 ns | 14.8 ns | 19.4 ns |
+| latch's edge after the rising edge (sar_clkdelay as it stands) | 0.11 ns | 0.03 ns | 0.03 ns | 0.05 ns |
+| amplification, release to the read | 11.6 ns | 17.0 ns | 20.5 ns | 16.1 ns |
+| white density S | 31.1 nV/rtHz | 38.1 nV/rtHz | 42.8 nV/rtHz | 45.8 nV/rtHz |
+| gain g(t_d), and over the DC gain | 16.4, 0.60 | 17.9, 0.82 | 15.7, 0.92 | 12.0, 0.84 |
+| white part at the edge | 210 uV | 221 uV | 242 uV | 274 uV |
+| white part, settled | 142 uV | 185 uV | 223 uV | 235 uV |
+| flicker, 244 Hz to 7 MHz | 69 uV | 77 uV | 84 uV | 83 uV |
+| latch: sigma at its input, over g(t_d) | 796 uV, 48 uV | 1084 uV, 61 uV | 1301 uV, 83 uV | 1492 uV, 125 uV |
+| noise at the latch's edge (row noise, at most 250 uV) | 226 uV | 242 uV | 269 uV | 313 uV |
+
+Estimates from `signoff sim signoff/hibiscus.toml preamp --corner CORNER` (the last column is the run at
+ff_hot with vdd 1.08 V), schematic, 2026-12-25, with sar_clkdelay still the placeholder of two
+inverters. Common mode 0 V is the worse at every corner, because the gain is lower there, and code 32 the
+worse by 1 to 2 %, since its white floor is higher while the end codes carry the trim units' gate-line
+noise below their 0.7 to 0.8 MHz pole as flicker. The least gain at the latch's edge over the six cases,
+row preamp_gain_decision, is 16.1, 17.6 and 15.3 at ss_cold, tt and ff_hot. With the placeholder the
+latch decides on the clock's rising edge, so at ss_cold the preamplifier has about one time constant
+and its white noise at the edge is 1.5 times its settled value, while at the fast corners it is within
+10 % of settled and the settled noise, the flicker and the latch already fill the budget.
+
+At the crossings of `benches/crossings.toml` (the preamp bench at each, schematic, 2026-12-25):
+
+| crossing | noise at the latch's edge | least gain at the latch's edge |
+|---|---|---|
+| ff, 1.08 V, 85 C | 313 uV | 11.7 |
+| ss, 1.32 V, -40 C | 183 uV | 26.2 |
+| ss, bcs, 1.08 V, -40 C | 198 uV | 19.1 |
+| ff, wcs, 1.32 V, 85 C | 280 uV | 15.0 |
+| sf, -40 C | 185 uV | 23.1 |
+| sf, 85 C | 312 uV | 12.0 |
+| fs, -40 C | 183 uV | 25.6 |
+| fs, 85 C | 309 uV | 13.0 |
+
+The gain at the latch's edge is least at ff, 1.08 V, 85 C, and row preamp_gain_decision_duty holds it
+there at 45 % and 55 % low phase (benches/decision.sp alone): 10.4 and 12.5 (`signoff sim
+signoff/hibiscus.toml decision --corner ff_hot`, schematic, 2026-12-25).
+
+The noise row misses at ff_hot and at every hot crossing. A later latch's edge helps only where the
+preamplifier has not settled; at ff_hot the white part is already within 10 % of its settled value, and
+the settled preamplifier, its flicker and the latch over the DC gain come to 250 uV at ff_hot and
+271 uV at ff, 1.08 V, 85 C however late the latch decides. The lever is the first stage's gm within the preamplifier's 70 uW, which lowers S and, through
+the gain, the latch's share.
+
+### The equation checked
+The noise check (`python3 -m model.bench noise_check`, benches/noise_check.sp) clocks the whole
+comparator at 14 MHz, built from its blocks as sar_comparator is, with two seeded sources added: a
+trrandom source of density S in series with inp (a new Gaussian value every 2 ns, whose sinc^2 roll-off
+takes 1.5 % of the power that the preamplifier's band passes) and the latch's gate sources of
+benches/latch_noise.sp between the preamplifier's outputs and the latch. It makes 300 decisions at five
+levels within 1.2 times the expected sigma of the trip (common mode 0.4 V, code 32), reads each just
+before the next falling edge and fits the S-curve with measure/scurve.py. The flicker is left out of both
+sides, since over a run of 21 us it is an offset.
+
+CHECK_TABLE
+
+The run takes 5.5 min of CPU at tt, 4.4 of them the 300 clocked decisions, and the row
+noise_equation_check holds the two within two of the S-curve's standard deviations at tt only.
 
 ## Figures
 

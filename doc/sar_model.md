@@ -39,8 +39,13 @@ input's voltages. At each rising edge the comparator decides
 where dv_k is the differential step of the move made at the falling edge before, eps_k the part of it still missing
 at the decision, cm = (v_top,p + v_top,n) / 2, n_cmp a Gaussian draw of the comparator's noise at that common
 mode, and m the comparator's lean toward the decision it holds (d = +1 for dout_p = 1, -1 for 0), what the
-equaliser leaves of its memory after a DAC step. The noise is the preamplifier's at that common mode and the
-latch's over the preamplifier's gain, added in power. The trip is the preamplifier's trip plus the latch's over the preamplifier's gain,
+equaliser leaves of its memory after a DAC step. The noise is the preamplifier's at the latch's edge at that common
+mode and the latch's over the preamplifier's gain at that edge, added in power:
+
+    n_cmp^2 = S/2 x integral_release^t_d h(u)^2 du / g(t_d)^2 + flicker + (sigma_latch / g(t_d))^2
+
+with S the preamplifier's white input density and its flicker from .noise, and g(t) its gain a time t after the
+equaliser's release, h = dg/dt (doc/sar_comparator.md, Noise at the decision). The trip is the preamplifier's trip plus the latch's over the preamplifier's gain,
 
     V_trip(cm, trim) = V_0(cm) + sum_k trim_k w_k(cm) + V_latch / A(cm)
 
@@ -54,9 +59,10 @@ signoff's models and cells, then writes `model_params.txt` into its run folder.
 
 | parameters | deck (benches/) | what is simulated |
 |---|---|---|
-| V_0, w_k, A, preamp noise | model_comparator.sp | nested DC sweep of the differential input at five common modes and at vcm with cal = 1, trim code 0 and each bit alone; .noise of the preamp loaded by the latch |
+| V_0, w_k, A, S and flicker | model_comparator.sp | nested DC sweep of the differential input at five common modes and at vcm with cal = 1, trim code 0 and each bit alone; .noise spectra of the preamp loaded by the latch at the five common modes, trim code 32 |
 | V_latch | model_latch.sp | the latch clocked through the kit buffer, its trip searched in 14 decisions at the preamp's output common mode |
-| latch noise | latch_noise.sp | the S-curve of the latch's clocked decisions with seeded noise on its input pair, at the preamp's output common mode, at the corner without mismatch (as the preamp bench's noise row) |
+| latch noise | latch_noise.sp | the S-curve of 60 clocked decisions of the run's own seeded latch (the header of model_latch), with seeded noise on its input pair, centred on model_latch's trip |
+| g(t), h, the release and t_d | model_memory.sp | periods 7 and 8 of the comparator with its equaliser and delayed latch clock at 0.2 V: -0.5 mV and +0.5 mV, both after a decision at -0.5 mV, their difference over 1 mV |
 | r_k, C_top | model_dac.sp | a 1 MHz test current into each top plate of the extracted array with the switches, the preamp and wire loads; each bottom plate's returned current |
 | eps_k | model_settling.sp | both drivers on the extracted array making the moves of a conversion at 14 MHz |
 | c, d | model_sampling.sp | both switches on the extracted array sampling the -0.5 dBFS, 496.8 kHz sine ten times at spread phases; least squares of the held error |
@@ -65,11 +71,19 @@ signoff's models and cells, then writes `model_params.txt` into its run folder.
 | vref, vcm | model_comparator.sp | the reference pin after its 50 ohm source and its loads, and vcm from sar_vcm |
 
 Mismatch comes from the kit's statistical models at the run's seed in every deck, the cap_cmim units of the array
-included (sigma 1 % over the square root of the unit's area in um^2). The latch deck runs with the seed plus 7919,
-so that its devices do not draw the same numbers as the preamp's in the other deck. The latch's noise deck runs
-without mismatch, since an offset would only move its S-curve. The comparator's noise is an estimate (ngspice's
-devices are silent in transient): the preamplifier's from .noise, the latch's from its noise sources sized from
-its input pair's own drain noise (`doc/sar_latch.md`).
+included (sigma 1 % over the square root of the unit's area in um^2). The latch decks run with the seed plus 7919,
+so that their devices do not draw the same numbers as the preamp's in the other decks. The latch comes first in both
+latch decks (model_latch places its clock buffer after it), so it draws the same mismatch in both, and the noise
+deck's five levels are centred on model_latch's trip. The comparator's noise is an estimate (ngspice's devices are
+silent in transient): the preamplifier's from .noise, the latch's from its noise sources sized from its input
+pair's own drain noise (`doc/sar_latch.md`).
+
+The step response is taken once, at 0.2 V, and its shape serves every common mode: the first stage's output common
+mode is fixed, so the poles hardly move with the input's. Each common mode has its own S and flicker (referred to
+the input through its own DC gain) and its own gain at the latch's edge, its DC gain times g(t_d) over the DC gain at
+0.2 V. The latch's sigma comes from 60 decisions, known to about a quarter. Its share of the noise power is 5 to
+16 % (ss_cold to ff_hot, preamp bench), so that leaves the comparator's noise within about 2 to 4 % in rms, a few
+hundredths of a dB of SNDR.
 
 The latch's search ends within microvolts of its trip, where the kit's MOS models now and then stop a transient on
 its least time step (tt seed 11 of the 60 in the CI run of commit c7f52dc). The bench then runs that deck once more with a 0.2 ns step
