@@ -37,8 +37,7 @@ it lasts 200 ps at ff_hot, 266 ps at tt and 397 ps at ss_cold.
 | decision time, 0.4 mV at the comparator's input | 1.69 ns | 1.17 ns | 0.96 ns | 25 ns |
 | power at 14 MHz, a decision change every period | 2.8 uW | 3.5 uW | 4.7 uW | 15 uW at tt |
 | offset sigma at its own input (six seeds) | 6.0 mV | | | 5 mV |
-| decision noise at its own input, input pair (500 decisions) | 420 +- 30 uV | 645 +- 52 uV | 790 +- 72 uV | |
-| the same referred to the comparator's input | 28 uV | 53 uV | 80 uV | |
+| decision noise at its own input, input pair (500 decisions) | 717 +- 57 uV | 982 +- 71 uV | 1158 +- 84 uV | |
 
 The first three rows come from the comparator bench and are described in doc/sar_comparator.md, where the
 offset over its budget is discussed. The noise is described below. All are schematic runs of 2026-12-25.
@@ -92,25 +91,25 @@ longest, the doubled window gave 457 +- 33 uV against 420 +- 30 uV.
 
 | run | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| bench, 120 decisions | 458 +- 68 uV | 701 +- 122 uV | 575 +- 90 uV |
-| bench with nper = 100, 500 decisions | 420 +- 30 uV | 645 +- 52 uV | 790 +- 72 uV |
-| trip of the same 500 decisions | 39 +- 31 uV | 37 +- 41 uV | 34 +- 48 uV |
+| bench, 120 decisions | 752 +- 120 uV | 1084 +- 159 uV | 1301 +- 197 uV |
+| bench with nper = 100, 500 decisions | 717 +- 57 uV | 982 +- 71 uV | 1158 +- 84 uV |
+| trip of the same 500 decisions | 44 +- 63 uV | 80 +- 74 uV | -7 +- 82 uV |
+| sqrt(sv / phase), from the table above | 526 uV | 691 uV | 830 uV |
 | design review's estimate, 4kT / (gm T_int) | 0.97 mV | 1.25 mV | 1.42 mV |
-| previous .noise figure, to 5 GHz | 4.23 mV | 3.64 mV | 3.66 mV |
 
-The runs are `signoff sim signoff/hibiscus.toml latch_noise --corner CORNER`, schematic, 2026-12-25, and
-the same deck with `.param nper = 100`. At tt and ff_hot the sigma lies within one standard deviation of
-sqrt(sv / phase), so the latch integrates for about the phase defined above. At ss_cold it is lower, as if
-the latch integrated for 620 ps rather than 397 ps, and a longer noise window does not change that. The
-sigma is about half the design review's estimate (X1), which took gm at the static point of the old .noise
-deck (xa near 1.13 V, M1 in triode). The trips are zero within their uncertainty, as they should be for a
-nominal latch.
+The runs are benches/latch_noise.sp alone at each corner (lcm 0.24 V, levels 1 mV apart), schematic,
+2026-12-25, and the same deck with `.param nper = 100`. The sigma is 1.36 to 1.42 times sqrt(sv / phase),
+so the latch integrates its input pair's noise for about half the phase defined above. It lies within the
+design review's estimate (X1), which took gm at the static point of the old .noise deck (xa near 1.13 V,
+M1 in triode). The trips are zero within their uncertainty, as they should be for a nominal latch.
 
-Divided by the preamplifier's least gain over common mode (14.9, 12.1 and 9.86), the latch adds 28, 53 and
-80 uV at the comparator's input. Added in power to the preamplifier's 222, 280 and 328 uV, the comparator
-comes to 224, 285 and 338 uV, against 354, 402 and 475 uV with the previous latch figure. The latch is 1 to
-10 % of the 250 uV budget in power, so it needs no change for noise. The noise row is missed by the
-preamplifier alone.
+The gate sources draw Gaussian values (trrandom of type 2). The figures of the two window checks above and
+of the regenerative pairs below were made with uniform values of a third of the power (type 1, see
+doc/failures.md), so their sigmas read 0.58 of their value, while their ratios to each other stand.
+
+The comparator's noise row divides the latch's sigma by the preamplifier's gain at the latch's edge
+(doc/sar_comparator.md, Noise at the decision). There the latch adds 48, 61 and 83 uV at ss_cold, tt and
+ff_hot, 5 to 10 % of the noise power, and up to 16 % at the hot crossings, where the gain is least.
 
 Every decision resolved before it was read, at every corner. The bench prints the count of those that
 did not as `undecided`. Such a decision would leave the SR latch at the previous one.
@@ -131,14 +130,16 @@ time after it, since they are off before), with the input pair silent. The runs 
 | all three, in power | | | | 757 uV |
 
 The regenerative pairs thus add about 17 % to the bench's figure at tt. The bench leaves them out. With
-them the comparator's noise at tt grows from 285 to 287 uV.
+them the latch's share of the comparator's noise at tt grows from 61 to about 71 uV, which adds about 3 uV
+to the comparator's 242 uV.
 
 ### Run time
 
 One run of the bench at tt takes 12.0 s of CPU (0.20 min), of which about 1.5 s is the start and the
 integration-phase analysis and about 0.1 s each decision. With 24 decisions a level the sigma is known to
-about 17 %, which is enough for a share of a few percent of the budget; the model bench can pass a larger
-`nper` where a closer figure is wanted, at 5 s of CPU for every ten more decisions a level.
+about 15 %, which leaves the comparator's noise within 1 to 2.5 % in rms, since the latch's share of its
+power is 5 to 16 %. The model bench runs 12 decisions a level on each run's own seeded latch, centred on its
+trip (`lcentre`, doc/sar_model.md), at 5 s of CPU for every ten decisions a level.
 
 ## Design failures
 
