@@ -7,6 +7,7 @@ latch_noise: decision noise of sar_latch, from the S-curve of clocked decisions 
 .param lcentre = 0
 .param nper = 24
 .param lstep = 1m
+.param lscale = 0
 .param tper = 5n
 .param ts = 40p
 .param sv = 1e-16
@@ -89,10 +90,11 @@ Vper per 0 {tper}
 Vcount count 0 {nper}
 Vstep step 0 {lstep}
 Vcentre centre 0 {lcentre}
+Vscale scale 0 {lscale}
 
 .control
 set noaskquit
-save v(clk) v(xlat.oa) v(xlat.ob) v(xlat.tl) v(xlat.xa) v(inp) v(per) v(count) v(step) v(centre) v(vdd) v(kelvin) onoise_spectrum
+save v(clk) v(xlat.oa) v(xlat.ob) v(xlat.tl) v(xlat.xa) v(inp) v(per) v(count) v(step) v(centre) v(scale) v(vdd) v(kelvin) onoise_spectrum
 
 * analysis: the integration phase, without noise
 * The phase runs from the clock edge until the outputs' common mode reaches 0.3 V, where the NMOS pair
@@ -109,6 +111,8 @@ let x = v(step)[0]
 set lstep = "$&x"
 let x = v(centre)[0]
 set lcentre = "$&x"
+let x = v(scale)[0]
+set lscale = "$&x"
 let x = v(vdd)[0]/2
 set vh = "$&x"
 let cm = 0.5*(v(xlat.oa) + v(xlat.ob))
@@ -145,6 +149,13 @@ foreach k 0 1 2 3 4 5 6 7
 end
 let sv = $sidsum/$gm2sum
 alterparam sv = $&sv
+* with lscale set, the levels are lscale sqrt(sv / phase) apart, about 0.7 of the sigma that the bench finds, so
+* that a short run centred on a seeded latch's trip keeps two or more levels between all zeros and all ones
+if $lscale > 0
+  let x = $lscale*sqrt(sv/($tint*1e-12))
+  alterparam lstep = $&x
+  set lstep = "$&x"
+end
 alterparam noise = 1
 reset
 

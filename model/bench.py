@@ -214,7 +214,7 @@ def comparator_trips(workdir, values):
     return values
 
 
-MODEL_LATCH_LEVELS = {"nper": 12, "lstep": 0.6e-3}    # 60 decisions within +-1.2 mV of the seeded latch's trip
+MODEL_LATCH_LEVELS = {"nper": 12, "lscale": 1.0}      # 60 decisions, levels about 0.7 sigma apart
 MEMORY_GAIN_STEP = 1e-3           # model_memory: period 8 less period 7, +0.5 mV against -0.5 mV
 GRID = 0.05e-9
 

@@ -139,7 +139,9 @@ One run of the bench at tt takes 12.0 s of CPU (0.20 min), of which about 1.5 s 
 integration-phase analysis and about 0.1 s each decision. With 24 decisions a level the sigma is known to
 about 15 %, which leaves the comparator's noise within 1 to 2.5 % in rms, since the latch's share of its
 power is 5 to 16 %. The model bench runs 12 decisions a level on each run's own seeded latch, centred on its
-trip (`lcentre`, doc/sar_model.md), at 5 s of CPU for every ten decisions a level.
+trip (`lcentre`) at levels lscale sqrt(sv / phase) apart with lscale = 1, about 0.7 sigma, so that so short a
+run keeps its levels on the slope of the S-curve at every corner (doc/sar_model.md). Each ten decisions a level
+cost 5 s of CPU.
 
 ## Design failures
 

@@ -81,9 +81,10 @@ pair's own drain noise (`doc/sar_latch.md`).
 The step response is taken once, at 0.2 V, and its shape serves every common mode: the first stage's output common
 mode is fixed, so the poles hardly move with the input's. Each common mode has its own S and flicker (referred to
 the input through its own DC gain) and its own gain at the latch's edge, its DC gain times g(t_d) over the DC gain at
-0.2 V. The latch's sigma comes from 60 decisions, known to about a quarter. Its share of the noise power is 5 to
-16 % (ss_cold to ff_hot, preamp bench), so that leaves the comparator's noise within about 2 to 4 % in rms, a few
-hundredths of a dB of SNDR.
+0.2 V. The latch's sigma comes from 60 decisions at levels about 0.7 sigma apart (`lscale`), known to about a
+third (eight seeds of the noise at ff_hot read 0.55 to 1.73 mV against 1.16 mV from 500 decisions). Its share of
+the noise power is 5 to 16 % (ss_cold to the hot crossings, preamp bench), so that leaves the comparator's noise
+within about 2 to 5 % in rms, under 0.1 dB of SNDR.
 
 The latch's search ends within microvolts of its trip, where the kit's MOS models now and then stop a transient on
 its least time step (tt seed 11 of the 60 in the CI run of commit c7f52dc). The bench then runs that deck once more with a 0.2 ns step
