@@ -351,10 +351,23 @@ levels within 1.2 times the expected sigma of the trip (common mode 0.4 V, code 
 before the next falling edge and fits the S-curve with measure/scurve.py. The flicker is left out of both
 sides, since over a run of 21 us it is an offset.
 
-CHECK_TABLE
+| noise check, tt, common mode 0.4 V, code 32 | |
+|---|---|
+| sigma of the S-curve of 300 decisions | 210 +- 22 uV |
+| equation, the white part and the latch | 224 uV |
+| difference | 0.64 standard deviations |
+| equation with the flicker (the noise row's case) | 236 uV |
 
-The run takes 5.5 min of CPU at tt, 4.4 of them the 300 clocked decisions, and the row
-noise_equation_check holds the two within two of the S-curve's standard deviations at tt only.
+From `signoff sim signoff/hibiscus.toml noise_check --corner tt`, schematic, 2026-12-25 (estimates). Row
+noise_equation_check holds the two within two of the S-curve's standard deviations, at tt only: the run
+takes 4.9 min of CPU, 3.8 of them the 300 clocked decisions and the rest the noise row's own runs, and 300
+decisions know the sigma to about 10 %, so the check tests the equation, not a corner's margin.
+
+### Run time
+One run at tt, `--samples 0`, one thread, schematic, 2026-12-25: the decision bench alone takes 18 s of CPU
+for its six transients (reltol 1e-3, which moved g(t_d) by 0.03 % and the root of the integral of h^2 by
+0.11 % from 1e-4); the preamp command bench 55 s, against 38 s before it ran the decision deck and the
+spectra at common mode 0 V; the noise check 4.9 min.
 
 ## Figures
 
