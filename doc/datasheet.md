@@ -77,9 +77,10 @@ From `signoff run signoff/hibiscus.toml` on commit f5b7cf4, 2026-12-25.
 
 The gain error is positive because the array's top-plate parasitic (switches and the comparator's input) shrinks
 the DAC's steps and not the sampled input: full scale is +-0.8 a V with a = Ctot / (Ctot + Cp), and a -0.5 dBFS sine
-stays inside it. The comparator's noise is an estimate: the preamp's from .noise at trim codes 0, 32 and 63, and the
-latch's from the S-curve of a clocked transient with seeded noise on its input pair (`doc/sar_latch.md`), referred
-over the preamp's gain at the decision instant. The trimmed offset is also held when the part is trimmed at one end
+stays inside it. The comparator's noise is an estimate, read at the latch's edge: the preamp's white density from
+.noise through its step response from the equaliser's release to that edge, its flicker from .noise, and the latch's
+from the S-curve of a clocked transient with seeded noise on its input pair (`doc/sar_latch.md`), over the preamp's
+gain at that edge, at common mode 0.4 and 0 V and trim codes 0, 32 and 63 (`doc/sar_comparator.md`). The trimmed offset is also held when the part is trimmed at one end
 of the temperature range and used at the other, since the trim step comes from a replica of the input pair.
 
 The input pins must stay within 0 to 0.8 V while a conversion holds. A pin taken 0.1 V below ground right after
