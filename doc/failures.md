@@ -508,3 +508,21 @@ at tt (`signoff sim signoff/hibiscus.toml noise_check --corner tt`, schematic, 2
 of type 1 and unit width gave a mean square of 0.332.
 Fix: type 2 in benches/latch_noise.sp and benches/noise_check.sp. The check then read 210 +- 22 uV against 224 uV,
 and the latch's sigma at its own input rose by about 1.7 times (doc/sar_latch.md).
+
+## Decision deck: the latch's kick read into the noise on a slow clock edge
+Cause: with a delay element whose clkd rises slowly (an RC into a detector, tried on a copy of the netlist), the
+latch's own inverter switched below mid-rail and the latch kicked back onto the preamplifier's outputs about 0.1 ns
+before clkd crossed vdd/2. At reltol 1e-3 one time step of 0.23 ns spanned that kick, so g(t_d) read 20.3 for 22.3
+and the last interval of the integral of h^2 tripled it: the noise at tt read 342 uV for 210 uV.
+Fix: g and h are read 0.3 ns before the latch's clock crosses vdd/2, in the decision deck, the preamp bench and the
+model's step response.
+
+## sar_comparator: noise at the latch's edge over 250 uV at ff_hot (open)
+Cause: read at the latch's edge with the real equaliser, the comparator's noise is 226 / 242 / 269 uV at ss_cold /
+tt / ff_hot and 313 uV at ff, 1.08 V, 85 C (preamp bench, schematic, 2026-12-25, sar_clkdelay still two inverters).
+At ff_hot the preamplifier has settled to within 10 %, and its settled white noise (223 uV), its flicker over
+244 Hz to 7 MHz (84 uV) and the latch's decision noise over the gain (76 uV, about 1.7 times the earlier figure
+once its sources were made Gaussian) already come to 250 uV. A later latch's edge lowers the figure where the
+preamplifier has not settled (ss_cold, the cold crossings, the low supply), not at ff_hot.
+Fix: not made. The lever is the first stage's gm within the preamplifier's 70 uW, which lowers the white density
+and, through the gain, the latch's share. The row stands in `signoff/pending`.
