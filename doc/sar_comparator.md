@@ -336,10 +336,10 @@ there at 45 % and 55 % low phase (benches/decision.sp alone): 10.4 and 12.5 (`si
 signoff/hibiscus.toml decision --corner ff_hot`, schematic, 2026-12-25).
 
 The noise row misses at ff_hot and at every hot crossing. A later latch's edge helps only where the
-preamplifier has not settled; at ff_hot the white part is already within 10 % of its settled value, and
-the settled preamplifier, its flicker and the latch over the DC gain come to 250 uV at ff_hot and
-271 uV at ff, 1.08 V, 85 C however late the latch decides. The lever is the first stage's gm within the preamplifier's 70 uW, which lowers S and, through
-the gain, the latch's share.
+preamplifier has not settled. At ff_hot the white part is already within 10 % of its settled value, and
+the settled preamplifier, its flicker and the latch over the DC gain come to 250 uV there and to 271 uV
+at ff, 1.08 V, 85 C, however late the latch decides. The lever is the first stage's gm within the
+preamplifier's 70 uW, which lowers S and, through the gain, the latch's share.
 
 ### The equation checked
 The noise check (`python3 -m model.bench noise_check`, benches/noise_check.sp) clocks the whole
