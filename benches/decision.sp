@@ -18,8 +18,6 @@ decision: the preamp's step response from the equaliser's release to the latch's
 .param tper = 71.4n
 .param duty = 0.5
 .param tck0 = 5n
-.param cmv = 0.4
-.param code = 32
 .param vpre = 2m
 .param vstep = 0.25m
 

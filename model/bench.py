@@ -3,8 +3,10 @@
 `python3 -m model.bench model` prints model.dnl_lsb, inl_lsb, sndr_db and the offset change with common mode;
 `python3 -m model.bench dc` runs the dc deck on transistors, prints its figures and code errors, then runs the
 model on the same eight inputs, noise off, and prints code_diff_lsb; `python3 -m model.bench trim_temp` trims the comparator at one end of the temperature
-range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck and the latch's
-decision noise, and adds the two into the comparator's noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
+range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck, the step response
+to the latch's edge and the latch's decision noise, and gives the comparator's noise at that edge;
+`python3 -m model.bench noise_check` checks that figure against an S-curve of the whole comparator with seeded
+noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
 code 1.
 """
@@ -214,6 +216,24 @@ def comparator_trips(workdir, values):
     return values
 
 
+NOISE_CASES = tuple(f"cm{cm}_code{code}" for cm in (4, 0) for code in (0, 32, 63))   # cm in tenths of a volt
+# The flicker counts from the first bin of the sndr row's record (1 MS/s over 4096 conversions; slower drift is an
+# offset to that record) up to half the 14 MHz decision rate, where the white floor takes over.
+FLICKER_BAND = (1e6 / 4096, 7e6)
+
+Case = namedtuple("Case", "spectrum response release edge dc_gain")
+# The noise and the gain are read this long before the latch's edge (its clock crossing mid-rail): on a slow clock
+# edge the latch's own inverter switches a little earlier, and its kick back must not enter g(t) or h.
+LATCH_GUARD = 0.3e-9
+
+
+def read_text(path):
+    try:
+        return path.read_text()
+    except OSError:
+        raise BenchError(f"{path.name} is missing: the deck that writes it did not run to its end") from None
+
+
 MODEL_LATCH_LEVELS = {"nper": 12, "lscale": 1.0}      # 60 decisions, levels about 0.7 sigma apart
 MEMORY_GAIN_STEP = 1e-3           # model_memory: period 8 less period 7, +0.5 mV against -0.5 mV
 GRID = 0.05e-9
@@ -277,8 +297,8 @@ def characterise(workdir):
     out_cm = need(comparator, "out_cm_0", "model_comparator")
     latch_header = seeded_header(workdir, LATCH_SEED_OFFSET)
     latch = run_deck("model_latch", workdir, latch_header, {"lcm": out_cm})
-    # The latch's share of the noise power is a few percent, so its sigma to a third is enough: 60 decisions on the
-    # run's own seeded latch (the same header and seed as model_latch), centred on its trip.
+    # The latch's share of the noise power is 5 to 16 %, so its sigma to a third is enough: 60 decisions on the run's
+    # own seeded latch (the same header and seed as model_latch), centred on its trip.
     latch_sigma = latch_noise(workdir, out_cm, latch_header,
                               {**MODEL_LATCH_LEVELS, "lcentre": need(latch, "latch_trip", "model_latch")})["noise_uv"] * 1e-6
     dac = run_deck("model_dac", workdir, header)
@@ -422,20 +442,9 @@ def code_diff_lsb(transistor, modelled):
     return max(abs(a - b) for a, b in zip(transistor, modelled))
 
 
-NOISE_CASES = tuple(f"cm{cm}_code{code}" for cm in (4, 0) for code in (0, 32, 63))   # cm in tenths of a volt
-# The flicker counts from the first bin of the sndr row's record (1 MS/s over 4096 conversions; slower drift is an
-# offset to that record) up to half the 14 MHz decision rate, where the white floor takes over.
-FLICKER_BAND = (1e6 / 4096, 7e6)
-
-Case = namedtuple("Case", "spectrum response release edge dc_gain")
-# The noise and the gain are read this long before the latch's edge (its clock crossing mid-rail): on a slow clock
-# edge the latch's own inverter switches a little earlier, and its kick back must not enter g(t) or h.
-LATCH_GUARD = 0.3e-9
-
-
 def latch_noise(workdir, output_cm, header=None, params=None):
     """The latch's decision noise at its own input (V rms), from the S-curve of latch_noise.sp at the preamp's
-    output common mode; without mismatch unless a header is given (an offset would only move the trip)."""
+    output common mode; without mismatch unless a seeded header is given with the levels centred on its trip."""
     header = header or nominal_header(workdir)
     values, text = run_deck("latch_noise", workdir, header, {"lcm": output_cm, **(params or {})}, with_log=True)
     try:
@@ -445,13 +454,6 @@ def latch_noise(workdir, output_cm, header=None, params=None):
     found["undecided"] = need(values, "undecided", "latch_noise")
     found["gate_noise_nv"] = need(values, "gate_noise_nv", "latch_noise")
     return found
-
-
-def read_text(path):
-    try:
-        return path.read_text()
-    except OSError:
-        raise BenchError(f"{path.name} is missing: the deck that writes it did not run to its end") from None
 
 
 def noise_case(workdir, preamp, decision, case):
