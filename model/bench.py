@@ -3,8 +3,10 @@
 `python3 -m model.bench model` prints model.dnl_lsb, inl_lsb, sndr_db and the offset change with common mode;
 `python3 -m model.bench dc` runs the dc deck on transistors, prints its figures and code errors, then runs the
 model on the same eight inputs, noise off, and prints code_diff_lsb; `python3 -m model.bench trim_temp` trims the comparator at one end of the temperature
-range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck and the latch's
-decision noise, and adds the two into the comparator's noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
+range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck, the step response
+to the latch's edge and the latch's decision noise, and gives the comparator's noise at that edge;
+`python3 -m model.bench noise_check` checks that figure against an S-curve of the whole comparator with seeded
+noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
 code 1.
 """
@@ -14,10 +16,11 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 from measure import codes as codes_measure
-from measure import density, scurve, spectrum
+from measure import decision_noise, density, scurve, spectrum
 from measure import figures as figure_lines
 from measure.__main__ import dc as code_figures
 
@@ -210,9 +213,81 @@ def comparator_trips(workdir, values):
         values[f"trip_{group}_{([0] + list(TRIM_BITS))[code]}"] = x0 - y0 * (x1 - x0) / (y1 - y0)
         if code == 6:
             values[f"gain_{group}"] = (y1 - y0) / (x1 - x0)
-    for group in range(len(CM_GRID)):
-        values[f"noise_{group}"] = need(values, f"noise_out_{group}", "model_comparator") / values[f"gain_{group}"]
     return values
+
+
+NOISE_CASES = tuple(f"cm{cm}_code{code}" for cm in (4, 0) for code in (0, 32, 63))   # cm in tenths of a volt
+# The flicker counts from the first bin of the sndr row's record (1 MS/s over 4096 conversions; slower drift is an
+# offset to that record) up to half the 14 MHz decision rate, where the white floor takes over.
+FLICKER_BAND = (1e6 / 4096, 7e6)
+
+Case = namedtuple("Case", "spectrum response release edge dc_gain")
+# The noise and the gain are read this long before the latch's edge (its clock crossing mid-rail): on a slow clock
+# edge the latch's own inverter switches a little earlier, and its kick back must not enter g(t) or h.
+LATCH_GUARD = 0.3e-9
+
+
+def read_text(path):
+    try:
+        return path.read_text()
+    except OSError:
+        raise BenchError(f"{path.name} is missing: the deck that writes it did not run to its end") from None
+
+
+MODEL_LATCH_LEVELS = {"nper": 12, "lscale": 1.0}      # 60 decisions, levels about 0.7 sigma apart
+MEMORY_GAIN_STEP = 1e-3           # model_memory: period 8 less period 7, +0.5 mV against -0.5 mV
+GRID = 0.05e-9
+
+
+def memory_response(workdir, memory):
+    """The preamp's step response over period 7 of model_memory (period 8's output less period 7's, a period later,
+    over 1 mV), on a 0.05 ns grid, with the release and the latch's edge."""
+    try:
+        raw = decision_noise.read_response(read_text(workdir / "model_memory_g.txt"), "model_memory_g.txt")
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    period = need(memory, "gain_period_ns", "model_memory") * 1e-9
+    fall, release, edge = (need(memory, f"gain_{name}_ns", "model_memory") * 1e-9 for name in ("fall", "release", "edge"))
+    edge -= LATCH_GUARD
+    if not fall < release < edge < fall + period:
+        raise BenchError("model_memory: the falling edge, the release and the latch's edge are out of order")
+    steps = int((edge - fall + 0.6e-9) / GRID) + 1
+    times = [fall - 0.5e-9 + k * GRID for k in range(steps)]
+    try:
+        gains = [(decision_noise.gain_at(raw, t + period) - decision_noise.gain_at(raw, t)) / MEMORY_GAIN_STEP
+                 for t in times]
+    except decision_noise.MeasureError as error:
+        raise BenchError(f"model_memory_g.txt: {error}") from None
+    return decision_noise.Response(times, gains), release, edge
+
+
+def model_noise(workdir, comparator, response, release, edge, latch_sigma):
+    """The model's noise parameters at each common mode of the grid: the preamp's noise at the latch's edge (its white
+    density and flicker from model_comparator's .noise at that common mode, through the step response of
+    model_memory at 0.2 V) and the gain at the latch's edge, the DC gain there scaled as at 0.2 V. The shape of the
+    response hardly moves with the input's common mode, since the first stage's output common mode is fixed."""
+    try:
+        gain = decision_noise.gain_at(response, edge)
+        h2 = decision_noise.h2_integral(response, release, edge)
+    except decision_noise.MeasureError as error:
+        raise BenchError(f"model_memory: {error}") from None
+    ratio = gain / need(comparator, "gain_1", "model_comparator")
+    if not 0 < ratio < 1.2:
+        raise BenchError(f"model_memory: the gain at the latch's edge is {ratio:g} of the DC gain at 0.2 V")
+    lines = []
+    for group in range(len(CM_GRID)):
+        name = f"model_noise_{group}.txt"
+        try:
+            split = decision_noise.split_spectrum(*decision_noise.read_spectrum(read_text(workdir / name), name),
+                                                  *FLICKER_BAND)
+            group_gain = need(comparator, f"gain_{group}", "model_comparator") * ratio
+            noise = decision_noise.noise_at_decision(split.white, split.flicker, h2, gain, 0.0)
+        except decision_noise.MeasureError as error:
+            raise BenchError(str(error)) from None
+        lines.append(("noise_pre", group, noise))
+        lines.append(("gain_decision", group, group_gain))
+    lines.append(("noise_latch", 0, latch_sigma))
+    return lines
 
 
 def characterise(workdir):
@@ -220,13 +295,18 @@ def characterise(workdir):
     header = env("SIGNOFF_HEADER")
     comparator = comparator_trips(workdir, run_deck("model_comparator", workdir, header))
     out_cm = need(comparator, "out_cm_0", "model_comparator")
-    latch = run_deck("model_latch", workdir, seeded_header(workdir, LATCH_SEED_OFFSET), {"lcm": out_cm})
-    latch_sigma = latch_noise(workdir, out_cm)["noise_uv"] * 1e-6
+    latch_header = seeded_header(workdir, LATCH_SEED_OFFSET)
+    latch = run_deck("model_latch", workdir, latch_header, {"lcm": out_cm})
+    # The latch's share of the noise power is 5 to 16 %, so its sigma to a third is enough: 60 decisions on the run's
+    # own seeded latch (the same header and seed as model_latch), centred on its trip.
+    latch_sigma = latch_noise(workdir, out_cm, latch_header,
+                              {**MODEL_LATCH_LEVELS, "lcentre": need(latch, "latch_trip", "model_latch")})["noise_uv"] * 1e-6
     dac = run_deck("model_dac", workdir, header)
     settling = run_deck("model_settling", workdir, header)
     sampling = run_deck("model_sampling", workdir, header, {"fin": SINE_HZ, "amp": SINE_AMPLITUDE})
     leakage = run_deck("model_leakage", workdir, header)
     memory = run_deck("model_memory", workdir, header)
+    noise_lines = model_noise(workdir, comparator, *memory_response(workdir, memory), latch_sigma)
 
     lines = [("vref", 0, need(comparator, "vref_v", "model_comparator")),
              ("vcm", 0, need(comparator, "vcm_v", "model_comparator")),
@@ -242,8 +322,7 @@ def characterise(workdir):
             lines.append(("trip_bit", group * 10 + k, need(comparator, f"trip_{group}_{code}", "model_comparator") - base))
     for group in range(len(CM_GRID)):
         lines.append(("gain", group, need(comparator, f"gain_{group}", "model_comparator")))
-        lines.append(("noise_pre", group, need(comparator, f"noise_{group}", "model_comparator")))
-    lines.append(("noise_latch", 0, latch_sigma))
+    lines += noise_lines
     lines.append(("latch_trip", 0, need(latch, "latch_trip", "model_latch")))
     lines.append(("memory", 0, need(memory, "memory_v", "model_memory")))
     for k, bit in enumerate(["0", "1", "2", "3", "4", "5", "6", "7", "u"]):
@@ -363,45 +442,140 @@ def code_diff_lsb(transistor, modelled):
     return max(abs(a - b) for a, b in zip(transistor, modelled))
 
 
-NOISE_CODES = (0, 32, 63)
-
-
-def latch_noise(workdir, output_cm):
+def latch_noise(workdir, output_cm, header=None, params=None):
     """The latch's decision noise at its own input (V rms), from the S-curve of latch_noise.sp at the preamp's
-    output common mode, without mismatch (an offset would only move the trip)."""
-    values, text = run_deck("latch_noise", workdir, nominal_header(workdir), {"lcm": output_cm}, with_log=True)
+    output common mode; without mismatch unless a seeded header is given with the levels centred on its trip."""
+    header = header or nominal_header(workdir)
+    values, text = run_deck("latch_noise", workdir, header, {"lcm": output_cm, **(params or {})}, with_log=True)
     try:
         found = scurve.figures(text)
     except scurve.MeasureError as error:
         raise BenchError(f"latch_noise: {error}") from None
     found["undecided"] = need(values, "undecided", "latch_noise")
+    found["gate_noise_nv"] = need(values, "gate_noise_nv", "latch_noise")
     return found
 
 
-def noise_figures(preamp, latch_uv):
-    """The comparator's input-referred noise at trim codes 0, 32 and 63: the preamp's own, and the latch's over
-    the preamp's gain at the decision instant, added in power; the worst of the three as noise_uv_est."""
-    gain = need(preamp, "gain_decision_min", "preamp")
-    if gain <= 0:
-        raise BenchError(f"preamp: gain at the decision instant {gain:g}")
-    out = {"noise_latch_uv": latch_uv, "noise_latch_share_uv": latch_uv / gain}
-    for code in NOISE_CODES:
-        own = need(preamp, f"noise_preamp_code{code}_uv", "preamp")
-        out[f"noise_code{code}_uv"] = math.hypot(own, latch_uv / gain)
-    out["noise_uv_est"] = max(out[f"noise_code{code}_uv"] for code in NOISE_CODES)
+def noise_case(workdir, preamp, decision, case):
+    """One case's spectrum (preamp.sp), step response, release, latch's edge (decision.sp) and DC gain."""
+    try:
+        spectrum = decision_noise.split_spectrum(
+            *decision_noise.read_spectrum(read_text(workdir / f"noise_{case}.txt"), f"noise_{case}.txt"), *FLICKER_BAND)
+        response = decision_noise.read_response(read_text(workdir / f"decision_{case}.txt"), f"decision_{case}.txt")
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    release = need(decision, f"release_{case}_ns", "decision") * 1e-9
+    edge = need(decision, f"td_{case}_ns", "decision") * 1e-9 - LATCH_GUARD
+    if not need(decision, f"fall_{case}_ns", "decision") * 1e-9 < release < edge:
+        raise BenchError(f"decision: the falling edge, the release and the latch's edge are out of order at {case}")
+    return Case(spectrum, response, release, edge, need(preamp, f"noise_gain_{case}", "preamp"))
+
+
+def decision_noise_figures(cases, latch_sigma):
+    """Each case's input-referred noise at the latch's edge by the equation of measure/decision_noise.py, its parts
+    and the gain there; the worst noise is noise_uv_est and the least gain gain_decision_min."""
+    if set(cases) != set(NOISE_CASES):
+        raise BenchError(f"the noise cases are {sorted(cases)}, not {sorted(NOISE_CASES)}")
+    out = {}
+    try:
+        for name in NOISE_CASES:
+            case = cases[name]
+            gain = decision_noise.gain_at(case.response, case.edge)
+            h2 = decision_noise.h2_integral(case.response, case.release, case.edge)
+            total = decision_noise.noise_at_decision(case.spectrum.white, case.spectrum.flicker, h2, gain, latch_sigma)
+            white = decision_noise.noise_at_decision(case.spectrum.white, 0.0, h2, gain, 0.0)
+            out[f"noise_{name}_uv"] = total * 1e6
+            out[f"noise_white_{name}_uv"] = white * 1e6
+            out[f"noise_flicker_{name}_uv"] = math.sqrt(case.spectrum.flicker) * 1e6
+            out[f"noise_settled_{name}_uv"] = math.sqrt(case.spectrum.settled / case.dc_gain ** 2
+                                                         + case.spectrum.flicker) * 1e6
+            out[f"white_density_{name}_nv"] = math.sqrt(case.spectrum.white) * 1e9
+            out[f"gain_td_{name}"] = gain
+            out[f"gain_td_over_dc_{name}"] = gain / case.dc_gain
+            out[f"amplify_{name}_ns"] = (case.edge - case.release) * 1e9
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    out["noise_uv_est"] = max(out[f"noise_{name}_uv"] for name in NOISE_CASES)
+    out["gain_decision_min"] = min(out[f"gain_td_{name}"] for name in NOISE_CASES)
+    out["noise_latch_uv"] = latch_sigma * 1e6
+    out["noise_latch_share_uv"] = latch_sigma / out["gain_decision_min"] * 1e6
     return out
 
 
-def preamp_bench(workdir):
-    """The preamp deck, then the latch's decision noise at its output level; the noise row adds both."""
+def duty_params():
+    """The clock's low phase for decision.sp, where the run sets one (a row's at = {duty = ...})."""
+    duty = os.environ.get("SIGNOFF_DUTY")
+    return {"duty": float(duty)} if duty else {}
+
+
+NoiseRow = namedtuple("NoiseRow", "preamp decision latch cases figures")
+
+
+def noise_row(workdir):
+    """The preamp deck (DC, trim, .noise spectra), the step response to the latch's edge (decision.sp) and the latch's
+    decision noise at the preamp's output level, and the noise at the latch's edge from them."""
     preamp = run_deck("preamp", workdir, env("SIGNOFF_HEADER"))
+    decision = run_deck("decision", workdir, env("SIGNOFF_HEADER"), duty_params())
     output_cm = (need(preamp, "vocm_min_v", "preamp") + need(preamp, "vocm_max_v", "preamp")) / 2
     latch = latch_noise(workdir, output_cm)
-    for name, value in preamp.items():
+    cases = {name: noise_case(workdir, preamp, decision, name) for name in NOISE_CASES}
+    return NoiseRow(preamp, decision, latch, cases, decision_noise_figures(cases, latch["noise_uv"] * 1e-6))
+
+
+def preamp_bench(workdir):
+    """The preamp's rows and the noise row."""
+    row = noise_row(workdir)
+    for name, value in row.preamp.items():
         print(f"{name} = {value:.6g}")
-    print(f"noise_latch_sd_uv = {latch['noise_sd_uv']:.4g}")
-    print(f"noise_latch_undecided = {latch['undecided']:.4g}")
-    for name, value in noise_figures(preamp, latch["noise_uv"]).items():
+    edge = need(row.decision, "rise_cm4_code32_ns", "decision")
+    print(f"latch_delay_ns = {need(row.decision, 'td_cm4_code32_ns', 'decision') - edge:.4g}")
+    release = need(row.decision, "release_cm4_code32_ns", "decision") - need(row.decision, "fall_cm4_code32_ns", "decision")
+    print(f"release_after_fall_ns = {release:.4g}")
+    print(f"noise_latch_sd_uv = {row.latch['noise_sd_uv']:.4g}")
+    print(f"noise_latch_undecided = {row.latch['undecided']:.4g}")
+    for name, value in row.figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+CHECK_CASE = "cm4_code32"
+CHECK_LEVEL = 0.6                 # the S-curve's level step over the expected sigma: levels within +-1.2 sigma
+
+
+def check_figures(scurve_uv, scurve_sd_uv, equation_uv):
+    """The S-curve's sigma against the equation's figure, in the S-curve's standard deviations."""
+    if not scurve_sd_uv > 0:
+        raise BenchError(f"the S-curve's sigma has a standard deviation of {scurve_sd_uv!r}")
+    return {"noise_scurve_uv": scurve_uv, "noise_scurve_sd_uv": scurve_sd_uv, "noise_equation_uv": equation_uv,
+            "noise_check_sd": abs(scurve_uv - equation_uv) / scurve_sd_uv}
+
+
+def noise_check_bench(workdir):
+    """The noise row's runs, then the whole comparator clocked at 14 MHz with seeded noise at the preamp's input (its
+    white density) and at the latch's pair, and the sigma of its S-curve against the equation at the same case. The
+    flicker is left out of both: over the run it is an offset."""
+    row = noise_row(workdir)
+    case = row.cases[CHECK_CASE]
+    latch_sigma = row.latch["noise_uv"] * 1e-6
+    try:
+        gain = decision_noise.gain_at(case.response, case.edge)
+        h2 = decision_noise.h2_integral(case.response, case.release, case.edge)
+        expected = decision_noise.noise_at_decision(case.spectrum.white, 0.0, h2, gain, latch_sigma)
+    except decision_noise.MeasureError as error:
+        raise BenchError(str(error)) from None
+    params = {"cmv": 0.4, "code": 32, "trip": need(row.decision, f"trip_{CHECK_CASE}_mv", "decision") * 1e-3,
+              "lstep": CHECK_LEVEL * expected, "sp": case.spectrum.white,
+              "sv": (need(row.latch, "gate_noise_nv", "latch_noise") * 1e-9) ** 2}
+    values, text = run_deck("noise_check", workdir, env("SIGNOFF_HEADER"), {**params, **duty_params()}, with_log=True)
+    try:
+        fit = scurve.figures(text)
+    except scurve.MeasureError as error:
+        raise BenchError(f"noise_check: {error}") from None
+    figures = check_figures(fit["noise_uv"], fit["noise_sd_uv"], expected * 1e6)
+    figures["noise_check_trip_uv"] = fit["trip_uv"]
+    figures["noise_check_undecided"] = need(values, "undecided", "noise_check")
+    figures["latch_edge_ns"] = need(values, "latch_edge_ns", "noise_check")
+    figures["noise_with_flicker_uv"] = row.figures[f"noise_{CHECK_CASE}_uv"]
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
@@ -428,7 +602,8 @@ def trim_temp_bench(workdir):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"model": model_bench, "dc": dc_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench}
+BENCHES = {"model": model_bench, "dc": dc_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench,
+           "noise_check": noise_check_bench}
 
 
 def main(argv):

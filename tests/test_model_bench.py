@@ -23,28 +23,23 @@ def known_trips():
     return trips, gains
 
 
-def noise_values():
-    return {f"noise_out_{g}": 1e-3 * (g + 1) for g in range(5)}
-
-
 def test_trips_and_gains_known_answer(tmp_path):
     trips, gains = known_trips()
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
-    values = bench.comparator_trips(tmp_path, noise_values())
+    values = bench.comparator_trips(tmp_path, {})
     codes = [0] + list(bench.TRIM_BITS)
     for case, trip in enumerate(trips):
         group, code = divmod(case, 7)
         assert values[f"trip_{group}_{codes[code]}"] == pytest.approx(trip, abs=1e-12)
     for group in range(5):
         assert values[f"gain_{group}"] == pytest.approx(gains[7 * group + 6], rel=1e-9)
-        assert values[f"noise_{group}"] == pytest.approx(1e-3 * (group + 1) / gains[7 * group + 6], rel=1e-9)
 
 
 def test_a_trip_off_grid_is_interpolated_not_snapped(tmp_path):
     trips, gains = known_trips()
     trips[3] = 0.0021   # between grid points 0.000 and 0.004
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
-    values = bench.comparator_trips(tmp_path, noise_values())
+    values = bench.comparator_trips(tmp_path, {})
     assert values["trip_0_4"] == pytest.approx(0.0021, abs=1e-12)
 
 
@@ -53,7 +48,7 @@ def test_a_swapped_sign_finds_no_trip(tmp_path):
     gains[10] = -gains[10]
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
     with pytest.raises(bench.BenchError, match="0 trips"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
 
 
 def test_a_trip_outside_the_sweep_fails(tmp_path):
@@ -61,7 +56,7 @@ def test_a_trip_outside_the_sweep_fails(tmp_path):
     trips[20] = 0.05
     write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
     with pytest.raises(bench.BenchError, match="trips within"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
 
 
 def test_a_short_or_garbled_or_missing_sweep_fails(tmp_path):
@@ -71,23 +66,98 @@ def test_a_short_or_garbled_or_missing_sweep_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(bench.BenchError, match="rows"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
     lines[5] = "0.01 nonsense"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(bench.BenchError, match="garbled"):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
     path.unlink()
     with pytest.raises(OSError):
-        bench.comparator_trips(tmp_path, noise_values())
+        bench.comparator_trips(tmp_path, {})
 
 
-def test_a_missing_noise_figure_fails(tmp_path):
-    trips, gains = known_trips()
-    write_sweep(tmp_path / "model_comparator_dc.txt", trips, gains)
-    values = noise_values()
-    del values["noise_out_3"]
-    with pytest.raises(bench.BenchError, match="noise_out_3"):
-        bench.comparator_trips(tmp_path, values)
+PERIOD = 71.4e-9
+FALL, RELEASE, EDGE = 400e-9, 418e-9, 436e-9
+
+
+def memory_trace(path, gain=20.0, tau=6e-9):
+    # period 7 at -0.5 mV and period 8 at +0.5 mV, each a one-pole rise from its release, on a common part that
+    # repeats every period (the release's own offset) and must drop out
+    rows = []
+    for k in range(6000):
+        t = 380e-9 + k * 0.037e-9
+        common = 0.004 * math.sin(2 * math.pi * (t - FALL) / PERIOD)
+        if t < FALL + PERIOD:
+            signed, start = -0.5e-3, RELEASE
+        else:
+            signed, start = 0.5e-3, RELEASE + PERIOD
+        rise = gain * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0
+        rows.append(f" {t:.12e}  {common + signed * rise:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def memory_values():
+    return {"gain_period_ns": PERIOD * 1e9, "gain_fall_ns": FALL * 1e9, "gain_release_ns": RELEASE * 1e9,
+            "gain_edge_ns": EDGE * 1e9}
+
+
+def test_memory_response_is_the_difference_of_the_two_periods(tmp_path):
+    memory_trace(tmp_path / "model_memory_g.txt")
+    response, release, edge = bench.memory_response(tmp_path, memory_values())
+    # read ahead of the latch's own kick, 0.3 ns before its clock's edge
+    assert (release, edge) == pytest.approx((RELEASE, EDGE - 0.3e-9), rel=1e-12)
+    window = EDGE - 0.3e-9 - RELEASE
+    assert bench.decision_noise.gain_at(response, edge) == pytest.approx(20.0 * (1 - math.exp(-window / 6e-9)), rel=1e-3)
+    assert bench.decision_noise.gain_at(response, RELEASE - 0.3e-9) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_memory_response_missing_or_out_of_order_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.memory_response(tmp_path, memory_values())
+    memory_trace(tmp_path / "model_memory_g.txt")
+    values = memory_values()
+    values["gain_release_ns"] = (EDGE + 1e-9) * 1e9
+    with pytest.raises(bench.BenchError, match="order"):
+        bench.memory_response(tmp_path, values)
+
+
+def write_spectrum(path, floor):
+    freqs = [100 * 10 ** (k / 20) for k in range(161)]
+    rows = []
+    for f in freqs:
+        vin = math.sqrt(floor ** 2 + (500e-9) ** 2 * 1e3 / f + floor ** 2 * (f / 10e6) ** 2)
+        rows.append(f" {f:.8e} {vin:.8e} {f:.8e} {vin * 20 / math.sqrt(1 + (f / 30e6) ** 2):.8e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_model_noise_follows_each_common_modes_density_and_gain(tmp_path):
+    memory_trace(tmp_path / "model_memory_g.txt")
+    response, release, edge = bench.memory_response(tmp_path, memory_values())
+    for group in range(5):
+        write_spectrum(tmp_path / f"model_noise_{group}.txt", (30 + 2 * group) * 1e-9)
+    gains = {f"gain_{group}": 25.0 - group for group in range(5)}
+    lines = {(name, index): value for name, index, value in
+             bench.model_noise(tmp_path, gains, response, release, edge, 600e-6)}
+    window = EDGE - 0.3e-9 - RELEASE
+    g = 20.0 * (1 - math.exp(-window / 6e-9))
+    for group in range(5):
+        # the latch's share goes over each common mode's DC gain scaled as at 0.2 V (gain_1 = 24)
+        assert lines[("gain_decision", group)] == pytest.approx((25.0 - group) * g / 24.0, rel=1e-3)
+    assert lines[("noise_pre", 4)] > lines[("noise_pre", 0)]
+    assert lines[("noise_latch", 0)] == 600e-6
+    split = bench.decision_noise.split_spectrum(*bench.decision_noise.read_spectrum(
+        (tmp_path / "model_noise_2.txt").read_text()), *bench.FLICKER_BAND)
+    white = split.white / (4 * 6e-9) / math.tanh(window / 12e-9)
+    assert lines[("noise_pre", 2)] == pytest.approx(math.sqrt(white + split.flicker), rel=0.01)
+
+
+def test_model_noise_without_a_spectrum_fails(tmp_path):
+    memory_trace(tmp_path / "model_memory_g.txt")
+    response, release, edge = bench.memory_response(tmp_path, memory_values())
+    for group in range(4):
+        write_spectrum(tmp_path / f"model_noise_{group}.txt", 30e-9)
+    with pytest.raises(bench.BenchError, match="model_noise_4"):
+        bench.model_noise(tmp_path, {f"gain_{group}": 20.0 for group in range(5)}, response, release, edge, 6e-4)
 
 
 def sampling_values(coefficients, side="p", count=10):
@@ -195,31 +265,53 @@ def test_trim_temp_missing_residual_fails():
         bench.worst_signed([])
 
 
-def preamp_figures(code0, code32, code63, gain=20.0):
-    return {"noise_preamp_code0_uv": code0, "noise_preamp_code32_uv": code32, "noise_preamp_code63_uv": code63,
-            "gain_decision_min": gain}
+def noise_cases(densities, gains=None):
+    # one-pole responses (tau 6 ns, released at 10 ns, the latch's edge at 28 ns) with the given white densities
+    cases = {}
+    for k, name in enumerate(bench.NOISE_CASES):
+        gain = (gains or [20.0] * 6)[k]
+        times = [8e-9 + 0.05e-9 * j for j in range(500)]
+        values = [gain * (1 - math.exp(-(t - 10e-9) / 6e-9)) if t > 10e-9 else 0.0 for t in times]
+        spectrum = bench.decision_noise.Spectrum(densities[k], (50e-6) ** 2, densities[k] * gain ** 2 / 24e-9, 7e6)
+        cases[name] = bench.Case(spectrum, bench.decision_noise.Response(times, values), 10e-9, 28e-9, gain)
+    return cases
 
 
-def test_noise_adds_the_latch_over_the_gain_in_power():
-    out = bench.noise_figures(preamp_figures(200.0, 200.0, 200.0), 2000.0)
-    # 2 mV at the latch over a gain of 20 is 100 uV: sqrt(200^2 + 100^2); a factor of 2 in either would miss
-    assert out["noise_latch_share_uv"] == pytest.approx(100.0)
-    assert out["noise_code32_uv"] == pytest.approx(223.607, abs=1e-3)
+def test_noise_at_the_decision_known_answer():
+    out = bench.decision_noise_figures(noise_cases([(40e-9) ** 2] * 6), 2e-3)
+    g = 20.0 * (1 - math.exp(-3))
+    white = (40e-9) ** 2 / (4 * 6e-9) / math.tanh(18e-9 / 12e-9)
+    assert out["gain_decision_min"] == pytest.approx(g, rel=1e-3)
+    assert out["noise_latch_share_uv"] == pytest.approx(2e-3 / g * 1e6, rel=1e-3)
+    assert out["noise_uv_est"] == pytest.approx(math.sqrt(white + (50e-6) ** 2 + (2e-3 / g) ** 2) * 1e6, rel=0.01)
+    # settled: white x noise bandwidth 1/(4 tau) with the flicker, against the higher figure at the edge
+    assert out["noise_settled_cm4_code0_uv"] == pytest.approx(math.sqrt((40e-9) ** 2 / 24e-9 + (50e-6) ** 2) * 1e6)
+    assert out["noise_cm4_code0_uv"] > out["noise_settled_cm4_code0_uv"]
 
 
-def test_noise_takes_the_worst_code_in_either_order():
-    for figures in (preamp_figures(150.0, 200.0, 240.0), preamp_figures(240.0, 200.0, 150.0)):
-        out = bench.noise_figures(figures, 0.0)
-        assert out["noise_uv_est"] == pytest.approx(240.0)
+def test_noise_takes_the_worst_case_and_the_least_gain_in_either_order():
+    densities = [(30e-9) ** 2, (35e-9) ** 2, (45e-9) ** 2, (38e-9) ** 2, (33e-9) ** 2, (31e-9) ** 2]
+    gains = [20.0, 18.0, 22.0, 15.0, 21.0, 19.0]
+    for order in (1, -1):
+        out = bench.decision_noise_figures(noise_cases(densities[::order], gains[::order]), 1e-3)
+        worst = bench.NOISE_CASES[2] if order == 1 else bench.NOISE_CASES[3]
+        assert out["noise_uv_est"] == out[f"noise_{worst}_uv"]
+        assert out["gain_decision_min"] == pytest.approx(15.0 * (1 - math.exp(-3)), rel=1e-3)
 
 
-def test_noise_without_a_code_or_a_gain_fails():
-    figures = preamp_figures(150.0, 200.0, 240.0)
-    del figures["noise_preamp_code63_uv"]
-    with pytest.raises(bench.BenchError):
-        bench.noise_figures(figures, 1000.0)
-    with pytest.raises(bench.BenchError):
-        bench.noise_figures(preamp_figures(1.0, 1.0, 1.0, gain=0.0), 1000.0)
+def test_noise_without_a_case_or_with_a_swapped_response_fails():
+    cases = noise_cases([(40e-9) ** 2] * 6)
+    del cases[bench.NOISE_CASES[4]]
+    with pytest.raises(bench.BenchError, match="cases"):
+        bench.decision_noise_figures(cases, 1e-3)
+    cases = noise_cases([(40e-9) ** 2] * 6, gains=[20.0, 20.0, -20.0, 20.0, 20.0, 20.0])
+    with pytest.raises(bench.BenchError, match="sign"):
+        bench.decision_noise_figures(cases, 1e-3)
+
+
+def test_a_missing_deck_output_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 20.0}, {}, "cm4_code0")
 
 
 def test_code_difference_is_the_largest_either_sign_and_order():
@@ -238,3 +330,26 @@ def test_code_difference_needs_equal_nonempty_lists():
 def test_the_agree_bench_is_gone_and_dc_runs_both():
     assert "agree" not in bench.BENCHES
     assert bench.BENCHES["dc"] is bench.dc_bench
+
+
+def test_the_check_counts_the_difference_in_standard_deviations_either_side():
+    assert bench.check_figures(250.0, 25.0, 200.0)["noise_check_sd"] == pytest.approx(2.0)
+    assert bench.check_figures(150.0, 25.0, 200.0)["noise_check_sd"] == pytest.approx(2.0)
+    assert bench.check_figures(210.0, 20.0, 200.0)["noise_check_sd"] == pytest.approx(0.5)
+
+
+def test_the_check_without_a_standard_deviation_fails():
+    with pytest.raises(bench.BenchError):
+        bench.check_figures(210.0, 0.0, 200.0)
+
+
+def test_a_case_is_read_ahead_of_the_latchs_edge_and_its_edges_in_order(tmp_path):
+    write_spectrum(tmp_path / "noise_cm4_code0.txt", 35e-9)
+    times = [40e-9 + 0.1e-9 * k for k in range(600)]
+    (tmp_path / "decision_cm4_code0.txt").write_text("".join(f" {t:.10e} {0.0:.4e}\n" for t in times))
+    decision = {"fall_cm4_code0_ns": 41.0, "release_cm4_code0_ns": 59.0, "td_cm4_code0_ns": 77.0}
+    case = bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 22.0}, decision, "cm4_code0")
+    assert case.edge == pytest.approx(76.7e-9) and case.release == pytest.approx(59e-9) and case.dc_gain == 22.0
+    decision["release_cm4_code0_ns"] = 78.0
+    with pytest.raises(bench.BenchError, match="order"):
+        bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 22.0}, decision, "cm4_code0")
