@@ -1,7 +1,25 @@
-* sar_clkdelay: the latch's evaluation clock, a delayed copy of the comparator clock
+* sar_clkdelay: the latch's evaluation clock, the comparator clock with its rising edge delayed by an RC
 .subckt sar_clkdelay clk clkd vdd vss
 
-* placeholder: two kit inverters, no added delay yet
-XI1 ckb clk vdd vss sg13g2_inv_1
-XI2 clkd ckb vdd vss sg13g2_inv_1
+* clock in
+XIc ckb clk vdd vss sg13g2_inv_1
+
+* ramp: r charges through XR while clk is high and is emptied at once when it falls
+* switch, a few kohm against the 300 kohm of XR
+XMs ra ckb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 300 kohm, 1150 squares of 0.5 um
+XR ra r vss rppd w=0.5u l=48u b=11
+* reset, empties r within 0.3 ns
+XMr r ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* gate capacitance, inverted below vdd - |Vtp|: its oxide is thinner at ff, where XR is bcs, so the RC
+* spreads less over the corners than with a MIM
+XMc vdd r vdd vdd sg13_lv_pmos w=1.7u l=3u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+
+* detector: long devices keep the current through both near 1 uA while r ramps slowly past the threshold
+XMdn x r vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* about 3 times the NMOS's W/L, for a threshold near mid-rail at the skewed corners
+XMdp x r vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* clock out
+XIo clkd x vdd vss sg13g2_inv_1
 .ends sar_clkdelay

@@ -1,5 +1,6 @@
 comparator: offset, decision time, DAC steps in reset, memory and latch power of sar_comparator (transient)
-* Clock: a 50 ohm, 1 ns-edge 14 MHz source, 50 fF of wire, a kit sg13g2_buf_4 (on its own supply).
+* Clock: a 50 ohm, 1 ns-edge 14 MHz source, 50 fF of wire, a kit sg13g2_buf_4 (on its own supply), low for a
+* fraction duty of the period. The latch decides on clkd, the clock delayed inside the comparator.
 * Each input: a cap_cmim of 4.7 pF (56u x 56u) for the array's top plate, driven through 500 ohm
 * (2.4 ns, as the DAC drivers settle) from a bench source that moves only in the reset phase.
 * Trim code 32 (trim5 = 1), cal = 0. Outputs loaded with 10 fF each (the controller's inputs).
@@ -10,6 +11,7 @@ comparator: offset, decision time, DAC steps in reset, memory and latch power of
 
 .param tper = 71.4n
 .param tck0 = 100n
+.param duty = 0.5
 .param mode = 0
 .param cmv = 0.4
 .param s0 = 16m
@@ -26,7 +28,7 @@ VDDB vddb 0 {vdd}
 VREF vrefs 0 {vref}
 Rref vrefs vref 50
 Xvcm vref vcm 0 sar_vcm
-Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {tper/2 - 1n} {tper})
+Vck ckraw 0 pulse(0 {vdd} {tck0 - 0.5n} 1n 1n {(1 - duty)*tper - 1n} {tper})
 Rck ckraw ckin 50
 Xwck ckin 0 cparasitic c=50f
 Xckb clk ckin vddb 0 sg13g2_buf_4
@@ -36,14 +38,31 @@ Xckb clk ckin vddb 0 sg13g2_buf_4
 * (down when outp = 1), starting from v0. The first search takes 14 periods (the last move 2 uV,
 * the range +-32 mV); each later one starts from the trip before it and takes 9 periods with
 * s0 = 0.5 mV (range +-1 mV, three times the offset_vs_cm limit), to keep the run short.
-Vw win 0 pulse(0 1 {tck0 + tper/2 + 1.5n} 0.5n 0.5n 4n {tper})
-Bsr 0 vsr I = -{s0}/4.5n*pow(2, -(time - {tck0} - {tper/2} - 1.5n)/{tper})*v(win)*(v(outp) - v(outn))/{vdd}
+Vw win 0 pulse(0 1 {tck0 + (1 - duty)*tper + 1.5n} 0.5n 0.5n 4n {tper})
+Bsr 0 vsr I = -{s0}/4.5n*pow(2, -(time - {tck0} - {(1 - duty)*tper} - 1.5n)/{tper})*v(win)*(v(outp) - v(outn))/{vdd}
 Csr vsr 0 1
 Rsr vsr 0 1e12
 * mode 1, a pattern: differential pk and common mode ck in period k (changing 1 ns after each
 * falling edge, 1 ns ramps)
-Vpat vpat 0 pwl(0 {p0} 136.7n {p0} 137.7n {p1} 208.1n {p1} 209.1n {p2} 279.5n {p2} 280.5n {p3} 350.9n {p3} 351.9n {p4} 422.3n {p4} 423.3n {p5} 493.7n {p5} 494.7n {p6} 565.1n {p6} 566.1n {p7} 636.5n {p7} 637.5n {p8} 707.9n {p8} 708.9n {p9} 779.3n {p9} 780.3n {p10} 850.7n {p10} 851.7n {p11} 922.1n {p11} 923.1n {p12} 993.5n {p12} 994.5n {p13} 1064.9n {p13} 1065.9n {p14} 1136.3n {p14} 1137.3n {p15} 1207.7n {p15} 1208.7n {p16} 1279.1n {p16} 1280.1n {p17} 1350.5n {p17} 1351.5n {p18} 1421.9n {p18} 1422.9n {p19} 1493.3n {p19} 1494.3n {p20} 1564.7n {p20} 1565.7n {p21} 1636.1n {p21} 1637.1n {p22} 1707.5n {p22} 1708.5n {p23} 1778.9n {p23} 1779.9n {p24})
-Vcpat cpat 0 pwl(0 {c0} 136.7n {c0} 137.7n {c1} 208.1n {c1} 209.1n {c2} 279.5n {c2} 280.5n {c3} 350.9n {c3} 351.9n {c4} 422.3n {c4} 423.3n {c5} 493.7n {c5} 494.7n {c6} 565.1n {c6} 566.1n {c7} 636.5n {c7} 637.5n {c8} 707.9n {c8} 708.9n {c9} 779.3n {c9} 780.3n {c10} 850.7n {c10} 851.7n {c11} 922.1n {c11} 923.1n {c12} 993.5n {c12} 994.5n {c13} 1064.9n {c13} 1065.9n {c14} 1136.3n {c14} 1137.3n {c15} 1207.7n {c15} 1208.7n {c16} 1279.1n {c16} 1280.1n {c17} 1350.5n {c17} 1351.5n {c18} 1421.9n {c18} 1422.9n {c19} 1493.3n {c19} 1494.3n {c20} 1564.7n {c20} 1565.7n {c21} 1636.1n {c21} 1637.1n {c22} 1707.5n {c22} 1708.5n {c23} 1778.9n {c23} 1779.9n {c24})
+.func tk(k) {tck0 + (1 - duty)*tper + 1n + k*tper}
+Vpat vpat 0 pwl(0 {p0} {tk(0)} {p0} {tk(0) + 1n} {p1} {tk(1)} {p1} {tk(1) + 1n} {p2}
++ {tk(2)} {p2} {tk(2) + 1n} {p3} {tk(3)} {p3} {tk(3) + 1n} {p4} {tk(4)} {p4} {tk(4) + 1n} {p5}
++ {tk(5)} {p5} {tk(5) + 1n} {p6} {tk(6)} {p6} {tk(6) + 1n} {p7} {tk(7)} {p7} {tk(7) + 1n} {p8}
++ {tk(8)} {p8} {tk(8) + 1n} {p9} {tk(9)} {p9} {tk(9) + 1n} {p10} {tk(10)} {p10} {tk(10) + 1n} {p11}
++ {tk(11)} {p11} {tk(11) + 1n} {p12} {tk(12)} {p12} {tk(12) + 1n} {p13} {tk(13)} {p13} {tk(13) + 1n} {p14}
++ {tk(14)} {p14} {tk(14) + 1n} {p15} {tk(15)} {p15} {tk(15) + 1n} {p16} {tk(16)} {p16} {tk(16) + 1n} {p17}
++ {tk(17)} {p17} {tk(17) + 1n} {p18} {tk(18)} {p18} {tk(18) + 1n} {p19} {tk(19)} {p19} {tk(19) + 1n} {p20}
++ {tk(20)} {p20} {tk(20) + 1n} {p21} {tk(21)} {p21} {tk(21) + 1n} {p22} {tk(22)} {p22} {tk(22) + 1n} {p23}
++ {tk(23)} {p23} {tk(23) + 1n} {p24})
+Vcpat cpat 0 pwl(0 {c0} {tk(0)} {c0} {tk(0) + 1n} {c1} {tk(1)} {c1} {tk(1) + 1n} {c2}
++ {tk(2)} {c2} {tk(2) + 1n} {c3} {tk(3)} {c3} {tk(3) + 1n} {c4} {tk(4)} {c4} {tk(4) + 1n} {c5}
++ {tk(5)} {c5} {tk(5) + 1n} {c6} {tk(6)} {c6} {tk(6) + 1n} {c7} {tk(7)} {c7} {tk(7) + 1n} {c8}
++ {tk(8)} {c8} {tk(8) + 1n} {c9} {tk(9)} {c9} {tk(9) + 1n} {c10} {tk(10)} {c10} {tk(10) + 1n} {c11}
++ {tk(11)} {c11} {tk(11) + 1n} {c12} {tk(12)} {c12} {tk(12) + 1n} {c13} {tk(13)} {c13} {tk(13) + 1n} {c14}
++ {tk(14)} {c14} {tk(14) + 1n} {c15} {tk(15)} {c15} {tk(15) + 1n} {c16} {tk(16)} {c16} {tk(16) + 1n} {c17}
++ {tk(17)} {c17} {tk(17) + 1n} {c18} {tk(18)} {c18} {tk(18) + 1n} {c19} {tk(19)} {c19} {tk(19) + 1n} {c20}
++ {tk(20)} {c20} {tk(20) + 1n} {c21} {tk(21)} {c21} {tk(21) + 1n} {c22} {tk(22)} {c22} {tk(22) + 1n} {c23}
++ {tk(23)} {c23} {tk(23) + 1n} {c24})
 
 Bsp srcp 0 V = ({mode} < 0.5) ? ({cmv} + 0.5*({v0} + v(vsr))) : (v(cpat) + 0.5*v(vpat))
 Bsn srcn 0 V = ({mode} < 0.5) ? ({cmv} - 0.5*({v0} + v(vsr))) : (v(cpat) - 0.5*v(vpat))
@@ -63,7 +82,7 @@ let vddv = v(vdd)
 set vddv = "$&vddv"
 let vh = $vddv/2
 set vh = "$&vh"
-save v(inp) v(inn) v(clk) v(outp) v(outn) i(vdd) v(vsr) v(xcmp.pop) v(xcmp.pon)
+save v(inp) v(inn) v(clk) v(xcmp.clkd) v(outp) v(outn) i(vdd) v(vsr) v(xcmp.pop) v(xcmp.pon)
 
 * ---------------------------------------------------------------------------------------
 * offset at common mode 0.4, 0.2, 0.1 and 0 V, each searched. The trip is the differential input
@@ -164,8 +183,10 @@ reset
 tran 0.1n 1.86u 0 1n
 let vpre = v(xcmp.pop) - v(xcmp.pon)
 
-* decision times: from the clock (at the latch's pin, buffered) crossing vdd/2 to the output
+* decision times: from the latch's delayed clock (clkd) crossing vdd/2 to the output. The settling
+* margin runs from the output's crossing to the falling edge of clk, where the controller reads it.
 set tdec_max = 0
+set settle_min = 1e3
 set j = 0
 foreach cmi 0 1 2 4
   let x = $cmi/10
@@ -174,29 +195,44 @@ foreach cmi 0 1 2 4
   set ep = "$&k"
   let k = 4*$j + 5
   set en = "$&k"
-  meas tran ce1 when v(clk)=$vh rise=$ep
-  meas tran ce2 when v(clk)=$vh rise=$en
+  meas tran ce1 when v(xcmp.clkd)=$vh rise=$ep
+  meas tran ce2 when v(xcmp.clkd)=$vh rise=$en
+  meas tran fe1 when v(clk)=$vh fall=$ep
+  meas tran fe2 when v(clk)=$vh fall=$en
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(outp)=$vh rise=1 from=$&ce1
   meas tran t2 when v(outn)=$vh rise=1 from=$&ce2
   let d1 = (t1 - ce1)*1e9
   let d2 = (t2 - ce2)*1e9
+  let m1 = (fe1 - t1)*1e9
+  let m2 = (fe2 - t2)*1e9
   if (t1 < 0) | (d1 > 35)
     let d1 = 1e3
+    let m1 = -1e3
   end
   if (t2 < 0) | (d2 > 35)
     let d2 = 1e3
+    let m2 = -1e3
   end
   let dm = max(d1, d2)
-  echo "  cm $cm: decision $&d1 ns (outp), $&d2 ns (outn)"
+  let mm = min(m1, m2)
+  echo "  cm $cm: decision $&d1 ns (outp), $&d2 ns (outn); settled $&m1 ns, $&m2 ns before the read"
   if dm > $tdec_max
     set tdec_max = "$&dm"
+  end
+  if mm < $settle_min
+    set settle_min = "$&mm"
   end
   let x = $j + 1
   set j = "$&x"
 end
+meas tran ck3 when v(clk)=$vh rise=3
+meas tran cd3 when v(xcmp.clkd)=$vh rise=3
+let td = (cd3 - ck3)*1e9
 echo "tdec_ns = $tdec_max"
+echo "settle_margin_ns = $settle_min"
+echo "clkd_delay_ns = $&td"
 
 * DAC steps: decisions at rising edges 19 and 21 (periods 18, 20) must be outn = 1, at 20 outp = 1;
 * margin from the output crossing vdd/2 to the falling edge that ends the evaluation
@@ -226,14 +262,14 @@ echo "dacstep_margin_ns = $&marg"
 echo "dacstep_correct = $&ok"
 
 * memory: decisions at rising edges 22 to 25 (periods 21-24) must be 1, 0, 0, 1. The margin is read
-* from the preamp's output 0.3 ns before the edges 23 and 25, against what the same input gives with
-* no step before it: the output at trip +-0.4 mV in periods 10 and 12 (cm 0.2 V, after +-10 mV)
-* gives the gain and the output at the trip. memory_bias_mv is the input-referred error toward the
-* last decision, the larger of the two.
+* from the preamp's output 0.3 ns before clkd's rising edges 23 and 25, against what the same input
+* gives with no step before it: the output at trip +-0.4 mV in periods 10 and 12 (cm 0.2 V,
+* after +-10 mV) gives the gain and the output at the trip. memory_bias_mv is the input-referred error
+* toward the last decision, the larger of the two.
 foreach k 11 13 22 23 24 25
-  meas tran ce{$k} when v(clk)=$vh rise=$k
+  meas tran cd{$k} when v(xcmp.clkd)=$vh rise=$k
   meas tran fe{$k} when v(clk)=$vh fall=$k
-  let tb = ce{$k} - 0.3n
+  let tb = cd{$k} - 0.3n
   meas tran vpre{$k} find vpre at=$&tb
 end
 meas tran vm22 find v(outp) at=$&fe22
