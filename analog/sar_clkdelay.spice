@@ -20,6 +20,6 @@ XMdn x r vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1
 * about 3 times the NMOS's W/L, for a threshold near mid-rail at the skewed corners
 XMdp x r vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* clock out
-XIo clkd x vdd vss sg13g2_inv_1
+* clock out: clkd falls with ckb, not after the slow detector, so the latch resets with the clock edge
+XIo clkd ckb x vdd vss sg13g2_nor2_1
 .ends sar_clkdelay
