@@ -13,7 +13,7 @@ XR ra r vss rppd w=0.5u l=48u b=11
 XMr r ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gate capacitance, inverted below vdd - |Vtp|: its oxide is thinner at ff, where XR is bcs, so the RC
 * spreads less over the corners than with a MIM
-XMc vdd r vdd vdd sg13_lv_pmos w=1.7u l=3u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+XMc vdd r vdd vdd sg13_lv_pmos w=1.6u l=3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * detector: long devices keep the current through both near 1 uA while r ramps slowly past the threshold
 XMdn x r vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

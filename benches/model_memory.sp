@@ -2,8 +2,8 @@ model_memory: the comparator's lean toward its last decision after a DAC step, f
 * The comparator with its equaliser pulse, each input a 4.7 pF cap_cmim driven through 500 ohm (2.35 ns, slower than
 * the drivers) from a source that moves only in the reset phase. Periods 1 and 3 decide +-0.4 V at common mode
 * 0.4 V; in periods 2 and 4 the inputs step to 0 V differential at 0.2 V (the MSB move). The preamp's output 0.3 ns
-* before the rising edge of periods 2 and 4 differs by the memory; periods 5 and 6 (+-0.5 mV at 0.2 V, no step)
-* give the gain there. memory_v is the input-referred lean toward the last decision.
+* before the latch's delayed clock rises in periods 2 and 4 differs by the memory; periods 5 and 6 (+-0.5 mV at
+* 0.2 V, no step) give the gain there. memory_v is the input-referred lean toward the last decision.
 .include ../analog/sar_comparator.spice
 
 .param tper = 71.4n
@@ -42,16 +42,17 @@ Xln outn 0 cparasitic c=10f
 * analysis
 .control
 set noaskquit
-save v(xcmp.pop) v(xcmp.pon)
+save v(vdd) v(xcmp.clkd) v(xcmp.pop) v(xcmp.pon)
 let tper = 71.4n
 let tck0 = 50n
-let tstop = tck0 + 5*tper + 1n
+let tstop = tck0 + 5*tper + 30n
 tran 0.5n $&tstop 0 2n
 let vpre = v(xcmp.pop) - v(xcmp.pon)
-let t2 = tck0 + tper - 0.3n
-let t4 = tck0 + 3*tper - 0.3n
-let t5 = tck0 + 4*tper - 0.3n
-let t6 = tck0 + 5*tper - 0.3n
+let vh = v(vdd)[0]/2
+foreach k 2 4 5 6
+  meas tran cd{$k} when v(xcmp.clkd)=$&vh rise=$k
+  let t{$k} = cd{$k} - 0.3n
+end
 meas tran v2 find vpre at=$&t2
 meas tran v4 find vpre at=$&t4
 meas tran v5 find vpre at=$&t5

@@ -3,7 +3,8 @@ trim_temp: the comparator trimmed at one end of the temperature range and read a
 * nothing). At the first temperature the bench searches the trim word as the controller does, with cal = 1 and
 * both inputs at vcm, one decision a bit (the runs are noise-free, so no vote). At the second it reads the trip
 * with cal = 0 by bisection over +-4 mV (9 decisions, 16 uV). Both ways: -40 C to 85 C, then 85 C to -40 C.
-* Each decision is a short transient from the operating point: clk low (reset), then high, outp read 19 ns later.
+* Each decision is a short transient from the operating point: clk low (reset), then high, outp read 31.5 ns later
+* (as a 55 % low phase would read it), since the latch decides only after sar_clkdelay's delay.
 .include ../analog/sar_comparator.spice
 
 * supplies
@@ -68,8 +69,8 @@ foreach way 0 1
       alter vt$b dc = $&x
       let r = floor(r/2)
     end
-    tran 0.2n 25n
-    meas tran dec find v(outp) at=25n
+    tran 0.2n 37n
+    meas tran dec find v(outp) at=37n
     if dec > $half
       set code = "$try"
     end
@@ -94,8 +95,8 @@ foreach way 0 1
   foreach step 1 2 3 4 5 6 7 8 9
     let mid = ($lo + $hi)/2
     alter vvd dc = $&mid
-    tran 0.2n 25n
-    meas tran dec find v(outp) at=25n
+    tran 0.2n 37n
+    meas tran dec find v(outp) at=37n
     if dec > $half
       set hi = "$&mid"
     else
