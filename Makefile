@@ -104,11 +104,11 @@ cputime:
 	done
 
 JOBS ?= 8
-CROSSINGS := ff_1v08_hot,ss_1v32_cold,ss_bcs_1v08_cold,ff_wcs_1v32_hot,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSINGS := ff_1v08_hot,ss_1v32_cold,ff_1v32_cold,ss_bcs_1v08_cold,ff_wcs_1v32_hot,sf_cold,sf_hot,fs_cold,fs_hot
 
 crossings: build
 	mkdir -p $(BUILD)/crossings
-	-$(SIGNOFF) sim benches/crossings.toml preamp comparator eqpulse bootstrap dacdrv cp startup --corner $(CROSSINGS) -j $(JOBS) \
+	-$(SIGNOFF) sim benches/crossings.toml preamp comparator eqpulse clkdelay bootstrap dacdrv cp startup --corner $(CROSSINGS) -j $(JOBS) \
 	    --samples 0 --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.log
 	-$(SIGNOFF) sim benches/crossings.toml dc --corner ff_1v08_hot --out $(BUILD)/crossings/dc 2>&1 \
 	    | tee $(BUILD)/crossings/dc.log
