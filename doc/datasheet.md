@@ -18,7 +18,7 @@ whole table of rows is `doc/results.md`, and the plots were drawn from that run'
 | vinp, vinn | analog in | differential input, 0.4 V common mode, +-0.8 V full scale |
 | vref | supply | 0.8 V reference |
 | vdd, vss | supply | 1.2 V core supply and ground |
-| clk | in | 14 MHz conversion clock, 50 % duty cycle |
+| clk | in | 14 MHz conversion clock, low for 45 to 55 % of the period |
 | rst_n | in | asynchronous reset, active low |
 | data[9:0] | out | last result, offset binary: code = 512 + vin / 1.5625 mV |
 | valid | out | high for one clock cycle when data is new, once every 14 cycles |

@@ -498,3 +498,27 @@ start-up deck at ss_cold stopped on its least time step 85 ns into the 100 ns su
 signoff/hibiscus.toml startup --corner ss_cold --samples 2`, schematic, 2026-12-25).
 Fix: a 2 ns step cap on the deck's transient, as the whole-ADC decks have; both seeds then ran, in about the same
 time as before.
+
+## sar_clkdelay: the latch's reset a separate event in every period
+Cause: clkd first came from a kit inverter behind the detector, so it fell only once the detector's PMOS had
+recharged x, 0.75 ns after clk. The latch's reset then needed time points of its own, apart from the clock edge's.
+In the comparator bench's pattern run at tt the delay element added 12 % of Newton iterations on top of the 14 %
+that a delayed clock from an ideal source adds (`ngspice -b` on copies of the deck that `signoff sim` wrote,
+schematic, 2026-12-25).
+Fix: clkd from a kit NOR of x and ckb, so it falls 0.06 to 0.14 ns after clk. The delay element now adds 4 % over
+the ideal source. A feedback NMOS from x to vss on clkd, tried for a sharper rising edge, added iterations and
+was left out.
+
+## sar_clkdelay: 5.8 ns of settling before the read at ss_cold
+Cause: with 1.7u of gate Td was 24.5 ns at ss_cold, and the latch took 1.85 ns from clkd there, more than the
+1.69 ns it took from the undelayed clock, because clkd rises over about 1 ns (the detector's output falls over
+about 4 ns into the NOR). At 55 % low the decision settled only 5.8 ns before the falling edge (comparator bench,
+ss_cold, `--at duty=0.55`, schematic, 2026-12-25), leaving under 1 ns for extraction and mismatch.
+Fix: XMc at 1.6u: Td 23.7 ns and 6.6 ns of settling. At ff, 1.08 V, 85 C Td fell from 19.9 to 19.3 ns, which
+changes the preamplifier's noise there by about 0.1 %.
+
+## Comparator bench: the memory bias row not read with the delayed decision
+Cause: with the decision about 20 ns later the preamplifier had recovered from the DAC step to within a few uV,
+and memory_bias_mv read -0.00098 mV at tt. signoff took the value for a lost unit prefix, and a negative value
+against a lone maximum fails as well.
+Fix: memory_bias_mv is listed as printed as it is, and the stretch row holds it within +-0.1 mV.

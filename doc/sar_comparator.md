@@ -2,9 +2,10 @@
 
 The comparator is a two-stage preamplifier (`sar_preamp`) driving a PMOS-input StrongARM latch
 (`sar_latch`). The preamplifier holds the offset trim, the cal shorts and the equaliser's switches, and
-`sar_eqpulse` makes the equaliser's pulse from the comparator's own clock (`doc/sar_eqpulse.md`).
-`sar_comparator` only instantiates the three and adds 5 fF of estimated wire on each inner node. The latch
-and its decision noise are described in `doc/sar_latch.md`.
+`sar_eqpulse` makes the equaliser's pulse from the comparator's own clock (`doc/sar_eqpulse.md`). The latch
+decides on clkd, the clock delayed by `sar_clkdelay` (`doc/sar_clkdelay.md`). `sar_comparator` only
+instantiates the four and adds 5 fF of estimated wire on each inner node. The latch and its decision noise
+are described in `doc/sar_latch.md`.
 
 The input common mode falls from 0.4 V at D9 to about 0.01 V at D0, so the design aims at a gain
 that does not move with the input common mode. The first stage takes the moving common mode and
@@ -19,10 +20,41 @@ for the latch.
 | sar_preamp | inp inn vcm vref cal eq outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss |
 | sar_latch | inp inn clk outp outn vdd vss |
 | sar_eqpulse | clk eq vdd vss |
+| sar_clkdelay | clk clkd vdd vss |
 | sar_comparator | inp inn vcm vref cal clk outp outn trim5..trim0 vdd vss |
 
-outp = 1 when inp > inn + offset at the last evaluation (clk high). The latch resets while clk is
+outp = 1 when inp > inn + offset at the last evaluation (clkd high). The latch resets while clkd is
 low, and its NAND SR latch holds the decision through the reset.
+
+## Timing
+
+The DAC moves on the falling edge of clk, and the equaliser holds both preamplifier stages from that edge
+until the DAC has settled (18.4 ns at tt, 23.9 ns at ss_cold). The latch evaluates on clkd, which rises
+Td after clk (21.0 ns at tt, 18.6 to 23.7 ns over the corners and crossings) and falls with it. The
+controller reads the SR latch at the next falling edge of clk. The clock may be low for 45 to 55 % of its
+71.4 ns period:
+- at 45 % low the rising edge comes 32.1 ns after the falling one, and the preamplifier has the least time
+  before the decision, 32.1 ns + Td less the equaliser's pulse (32 ns at ss_cold, 35 ns at tt). Its gain
+  is then 0.95 of settled at ss_cold and its white noise power 1.11 times settled (doc/sar_clkdelay.md).
+- at 55 % low the high phase is 32.1 ns, and the decision must have settled 5 ns before the falling edge,
+  so Td + the latch's decision time must stay within 27.1 ns. At ss_cold that is 23.7 + 1.85 ns, which
+  leaves 6.6 ns (row settle_margin).
+
+| at the limits of the duty range (comparator bench, schematic) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Td (clk to clkd) | 23.7 ns | 21.0 ns | 19.5 ns |
+| decision time from clkd, 0.4 mV | 1.85 ns | 1.23 ns | 0.98 ns |
+| settling before the read, 55 % low | 6.59 ns | 9.87 ns | 11.60 ns |
+| gain at the decision, 45 % low (common mode 0.2 V) | 26.0 | 21.9 | 18.0 |
+| memory check, 45 % and 55 % low | right, right | right, right | right, right |
+| memory bias, 45 % and 55 % low | 0.0076, 0.0015 mV | -0.0003, -0.0012 mV | 0.0004, -0.0010 mV |
+| the same at vdd 1.32 V, 45 % and 55 % low | right (0.0108 mV), right (0.0044 mV) | right, right | |
+
+From `signoff sim signoff/hibiscus.toml comparator --corner CORNER --at duty=0.45,0.55`, schematic,
+2026-12-25. The memory check at ss_cold and 1.32 V is the crossing where it came out wrong with a 45 % low
+phase before the delay (0.166 mV against 0.156 mV); it is kept as the row comparator_memory_high_supply at
+both ends of the duty range. With the decision about 20 ns later the preamplifier has recovered from the
+DAC step to within about 10 uV.
 
 ## Preamplifier
 
