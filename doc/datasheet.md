@@ -34,6 +34,7 @@ whole table of rows is `doc/results.md`, and the plots were drawn from that run'
 | input common mode | 0.4 V |
 | full scale | +-0.8 V differential, one LSB 1.5625 mV |
 | clock | 14 MHz (one conversion every 14 cycles: 1 MS/s) |
+| clock duty | low for 45 to 55 % of the period (the latch decides a fixed delay after the rising edge, and the controller reads it at the falling edge) |
 | reset | release at least 2 us after vdd and vref are valid |
 
 After reset is released the controller waits 16 cycles with the comparator's inputs shorted to vcm, searches the
@@ -80,8 +81,11 @@ the DAC's steps and not the sampled input: full scale is +-0.8 a V with a = Ctot
 stays inside it. The comparator's noise is an estimate, read at the latch's edge: the preamp's white density from
 .noise through its step response from the equaliser's release to that edge, its flicker from .noise, and the latch's
 from the S-curve of a clocked transient with seeded noise on its input pair (`doc/sar_latch.md`), over the preamp's
-gain at that edge, at common mode 0.4 and 0 V and trim codes 0, 32 and 63 (`doc/sar_comparator.md`). The trimmed offset is also held when the part is trimmed at one end
-of the temperature range and used at the other, since the trim step comes from a replica of the input pair.
+gain at that edge, at common mode 0.4 and 0 V and trim codes 0, 32 and 63 (`doc/sar_comparator.md`). Trimmed at one end of the temperature range and used at the other, the offset read within +-1 mV on every one of
+20 seeds at each corner in the trim_temp runs named in the table's row (transistors, the comparator alone). The
+trim step follows the input pair over temperature because it comes from a replica of the pair, and the trim's
+steering switches are sized so that none of them limits its unit's current when cold. A part that has moved far in
+temperature since its last reset can be retrimmed by a reset.
 
 The input pins must stay within 0 to 0.8 V while a conversion holds. A pin taken 0.1 V below ground right after
 sampling (an MCU's multiplexer moving to the next channel) turns the sampling switch on weakly from its pin side,
