@@ -17,9 +17,11 @@ XMc vdd r vdd vdd sg13_lv_pmos w=1.6u l=3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=
 
 * detector: long devices keep the current through both near 1 uA while r ramps slowly past the threshold
 XMdn x r vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* about 3 times the NMOS's W/L, for a threshold near mid-rail at the skewed corners
+* about 3 times the NMOS's W/L: a threshold a little above mid-rail, 0.58 V at tt
 XMdp x r vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* clock out: clkd falls with ckb, not after the slow detector, so the latch resets with the clock edge
-XIo clkd ckb x vdd vss sg13g2_nor2_1
+* clock out: clkd falls with ckb, not after the slow detector, so the latch resets with the clock edge.
+* x drives the NOR's outer PMOS: on the inner one ngspice's transient stopped on its least time step at the
+* rising edge in about one run in six at sf, -40 C.
+XIo clkd x ckb vdd vss sg13g2_nor2_1
 .ends sar_clkdelay
