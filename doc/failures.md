@@ -517,6 +517,16 @@ ss_cold, `--at duty=0.55`, schematic, 2026-12-25), leaving under 1 ns for extrac
 Fix: XMc at 1.6u: Td 23.7 ns and 6.6 ns of settling. At ff, 1.08 V, 85 C Td fell from 19.9 to 19.3 ns, which
 changes the preamplifier's noise there by about 0.1 %.
 
+## sar_clkdelay: transient stopped at clkd's rising edge
+Cause: with x on the NOR's inner PMOS, the comparator bench at sf, -40 C with a 55 % low phase stopped with
+"timestep too small" just as clkd began to rise (the cm 0 search, `signoff sim benches/crossings.toml`,
+schematic, 2026-12-25). Of 25 copies of that search started from slightly different points, 4 stopped the same
+way, each right after ngspice had taken a 1 ns step across the start of x's fall. On one such case a longer
+transient iteration limit did not help, while the trapezoidal method or first-order gear did. An inverter in
+place of the NOR (0 of 25) or a MIM in place of XMc (0 of 25) also ran through, as did the placeholder of two
+inverters (0 of 10).
+Fix: x on the NOR's outer PMOS and ckb on the inner one: 0 of 35 stopped, with Td within 0.05 ns of before.
+
 ## Comparator bench: the memory bias row not read with the delayed decision
 Cause: with the decision about 20 ns later the preamplifier had recovered from the DAC step to within a few uV,
 and memory_bias_mv read -0.00098 mV at tt. signoff took the value for a lost unit prefix, and a negative value

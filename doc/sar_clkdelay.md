@@ -51,7 +51,9 @@ times XMdn's W/L, which puts the threshold a little above mid-rail, 0.58 V at tt
 
 clkd first came from an inverter behind the detector, so it fell only once XMdp had recharged x, 0.75 ns after
 clk. The latch's reset was then an event of its own in every period, apart from the clock edge's, and it cost
-transient time points (doc/failures.md). Through the NOR with ckb, clkd falls 0.06 to 0.14 ns after clk.
+transient time points (doc/failures.md). Through the NOR with ckb, clkd falls 0.06 to 0.14 ns after clk. x drives
+the NOR's outer PMOS. On the inner one, ngspice sometimes stopped on its least time step as clkd began to rise
+(doc/failures.md).
 
 ## Choice of Td
 
