@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R10), twice more on paper (S1 to S4, and W1 to W5 on
 the revised comparator plan), and the first circuit was reviewed from its netlists and waveforms (V1 to V10).
 Removing the dummy sampling switches had a review of its own (D1 to D3). The built specification was reviewed from
-its runs (X1 to X8), and the plan's next steps on paper (Y1 to Y5). Each case below names the failing
+its runs (X1 to X8), and the plan's next steps on paper (Y1 to Y5). The reworked comparator was reviewed from its
+runs (Z1 to Z5), and the plan's section on its timing and on CI for two cores on paper (T1 to T4). Each case below names the failing
 case, its severity, the fix or the reason for none, and the bench row or run that covers it. Figures of the
 rows are in ``doc/results.md``, the table that ``signoff run`` leaves, which says for each row whether it
 comes from the schematic or the extracted array.
@@ -213,7 +214,9 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - The trim step followed kT/q while the offset did not: trimmed at -40 C and read at 85 C, a residual drifts
        by about 0.29 of the untrimmed offset, past 1 mV for about one part in six.
      - serious
-     - The trim unit current from a replica of the input pair driven by a fixed fraction of vref.
+     - The trim unit current from a replica of the input pair driven by a fixed fraction of vref. Two seeds at
+       ss_cold still drifted past 1 mV, from bit 5's steering switch in weak inversion when cold; the switches of
+       bits 3 to 5 are now sized to their bits' currents (a longer and a wider pair were tried first).
      - bench trim_temp (trim_temperature, 20 seeds each way at each corner's process and supply).
    * - X4
      - The step's window of 0.39 to 0.70 mV was the plan's own and too narrow for the untrimmed spread.
@@ -276,3 +279,72 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - The temperature row is a short trim search of its own; the start-up runs are shortened first; no fault aims
        at the temperature row.
      - bench trim_temp; ``make cputime``.
+   * - Z1
+     - At ss_cold the equaliser releases 24 ns after the falling edge and the latch decided 12 ns later, about one
+       time constant of the preamp: gain 16 against 28 at DC, and the white noise 1.47 times its settled value. The
+       noise row took the settled .noise over a gain from an ideal 10 ns pulse, at common mode 0.4 V only.
+     - serious
+     - The latch evaluates on a copy of the clock delayed by its own element (sar_clkdelay, an rppd charging a
+       gate capacitance, Td 19 to 24 ns). The noise row is the equation of a preamp reset by the equaliser, with h
+       and g from a transient through the real equaliser and delayed clock, at common mode 0.4 and 0 V and trim
+       codes 0, 32 and 63. At the fast corners the preamp is near settled, so the delay does not bring the noise
+       under 250 uV there (see T1).
+     - bench preamp (noise, preamp_gain_decision), bench clkdelay (clkdelay_rise), bench noise_check
+       (noise_equation_check at tt); ``signoff/pending`` while the noise row is open.
+   * - Z2
+     - With a 45 % low phase the memory check comes out wrong at ss, 1.32 V, -40 C (0.166 mV of lean against
+       0.156), and the datasheet gives no duty range.
+     - serious
+     - Z1's delayed clock; the datasheet states a low phase of 45 to 55 %; the rows at both ends of that range.
+     - bench comparator (comparator_memory_high_supply at ss_cold, 1.32 V, duty 0.45 and 0.55; settle_margin at
+       duty 0.55, every corner); bench decision (preamp_gain_decision_duty at ff_hot, 1.08 V, duty 0.45 and 0.55).
+   * - Z3
+     - ff, 1.32 V, -40 C, where the equaliser's pulse is shortest, was not among the crossings (lean up to 88 % of
+       the memory check's margin over 5 seeds).
+     - margin
+     - The crossing ff_1v32_cold added; the comparator and eqpulse benches rerun at every crossing.
+     - ``make crossings``; ``doc/crossings.md``.
+   * - Z4
+     - CI took 233.7 CPU minutes: agree simulated the dc bench's eight conversions again, the model's 60 seeded runs
+       each repeated the latch's S-curve on a nominal header, and the start-up's common-mode segments measured what
+       the model's block runs measure.
+     - serious
+     - model_agreement is read from the dc bench, which runs the dc deck and the model on the same inputs; the agree
+       bench is gone. Each model run measures the S-curve of its own seeded latch, with fewer decisions. The start-up
+       keeps its clocked trip at 0.4 and 0 V, and model_offset_cm covers 0.2, 0.1 and 0.05 V. A start-up and a
+       whole-ADC run were profiled first.
+     - ``make cputime`` on a clean clone; the README's table by bench.
+   * - Z5
+     - The datasheet's generated table lost the gain error and the untrimmed offset spread, its text claimed the
+       trim holds over temperature while its row missed at ss_cold, and bootstrap_leak_overrange missed a 3 nA limit
+       on no list.
+     - minor
+     - Both figures in the generated table (gain_error from the dc bench; the trim code's sigma times the trim step),
+       the text as measured, the over-range row on ``signoff/pending`` with its reason.
+     - ``make results`` (``doc/datasheet.md``); tests/test_datasheet.py.
+   * - T1
+     - A gain rule of 0.85 of DC raises the white noise power 1.35 times at ff_hot and ff, 1.08 V, 85 C, past 250 uV.
+     - serious
+     - Td is placed from the noise equation, near settled at the fast corners. The first stage's gm within the
+       preamp's 70 uW is the remaining lever; its attempts are in ``doc/failures.md``.
+     - bench preamp (noise) at every corner and at the crossings (``doc/crossings.md``).
+   * - T2
+     - One time constant for the preamp read 6 or 14 ns depending on the fit, so a model fed the wrong one
+       under-reads the noise power 1.7 times.
+     - serious
+     - Gain and noise factor from the measured step response, never from a time constant, in the benches and the
+       model alike.
+     - bench decision; bench preamp (noise); bench model (sndr, from the model's own step response).
+   * - T3
+     - An S-curve of 300 decisions has a standard error of about 10 %, so it can't judge a 10 % margin.
+     - serious
+     - The row is judged on the equation; the S-curve of the whole comparator checks the equation at tt within two
+       of its standard errors.
+     - bench noise_check (noise_equation_check, noise_check_undecided).
+   * - T4
+     - The named cuts leave about 175 CPU minutes, and a noise row by S-curves at three corners and a delay element
+       like the equaliser's would add about 40 more.
+     - serious
+     - The noise S-curve at one corner, the delay element with few transitions, and each lever measured against 180
+       CPU minutes.
+     - ``make cputime``; the README's table by bench.

@@ -93,6 +93,16 @@ the 120 minutes a CI run gets. `make cputime` sums each run folder's span (one t
 below is from the CI run of commit f5b7cf4, which took 29.2 min of wall time on 8 cores (`signoff run` 1721 s of it).
 The total is over the budget and stands in `signoff/pending` (cpu_budget).
 
+Where a run's time goes was read with ngspice's `rusage all` in copies of the tt decks, cut at their phases (this
+machine, shared with other runs, so within about 20 %). A start-up run as it was, with its trip searched at five
+common modes, took 76 s: 2 s for the 1.9 us before the clock starts, 42 s for the 60 clocked cycles of calibration
+(the wait with cal = 1 and the voted trim search, which the controller sets), and 32 s for the 40 cycles of trip
+searches. The dc deck reached ready in 115 s and converted its eight inputs in 265 s more, about 2.4 s a clock cycle
+against 0.7 s in the start-up deck, whose array is two lumped plates. In both, 89 to 93 % of the time is the
+devices' evaluation (the PSP models through OSDI), so the levers are simulated cycles and repeated runs: the
+start-up now searches its trip at 0.4 V and 0 V only (16 cycles), and the model's seeded runs measure their own
+latch's S-curve with fewer decisions instead of repeating the nominal one.
+
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
 | startup | 63 | 1.04 to 1.43 | 75.1 |
