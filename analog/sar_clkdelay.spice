@@ -23,5 +23,8 @@ XMdp x r vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * clock out: clkd falls with ckb, not after the slow detector, so the latch resets with the clock edge.
 * x drives the NOR's outer PMOS: on the inner one ngspice's transient stopped on its least time step at the
 * rising edge in about one run in six at sf, -40 C.
-XIo clkd x ckb vdd vss sg13g2_nor2_1
+XIo clkn x ckb vdd vss sg13g2_nor2_1
+* drive: from the NOR alone the latch evaluated on a slow edge, and from near balance it stopped ngspice's
+* transient on its least time step (start-up at ss_cold, 2 of 20 seeds)
+XIb clkd clkn vdd vss sg13g2_buf_4
 .ends sar_clkdelay

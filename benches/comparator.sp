@@ -95,7 +95,7 @@ foreach cmi 4 2 1 0
   set cm = "$&x"
   alterparam cmv = $cm
   reset
-  tran 0.1n $tstop 0 1n
+  tran 0.1n $tstop 0 0.5n
   let tr = v(inp)[length(v(inp)) - 1] - v(inn)[length(v(inn)) - 1]
   set trip_{$cmi} = "$&tr"
   alterparam v0 = $&tr
@@ -180,7 +180,7 @@ alterparam c23 = 0.4
 alterparam p24 = $&tr2
 alterparam c24 = 0.2
 reset
-tran 0.1n 1.86u 0 1n
+tran 0.1n 1.86u 0 0.5n
 let vpre = v(xcmp.pop) - v(xcmp.pon)
 
 * decision times: from the latch's delayed clock (clkd) crossing vdd/2 to the output. The settling

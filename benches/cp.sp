@@ -57,7 +57,7 @@ Xadc vinp vinn clk clkc dout_p dout_n smp cal trim5 trim4 trim3 trim2 trim1 trim
 * analysis
 .control
 save xadc.topp xadc.topn vref
-tran 0.2n 2600n
+tran 0.2n 2600n 0 0.5n
 meas tran vrefv find v(vref) at=390n
 let lsb = 1.6/1024
 let j = 0

@@ -50,7 +50,8 @@ let tper = 71.4n
 let tck0 = 50n
 * the latch's edge in period 8 comes at most 30 ns after its rising edge (its read margin)
 let tstop = tck0 + 7*tper + 30n
-tran 0.5n $&tstop 0 2n
+* steps capped at 0.5 ns: on 2 ns steps ngspice stopped on its least time step as the latch clock's detector switched
+tran 0.5n $&tstop 0 0.5n
 let vpre = v(xcmp.pop) - v(xcmp.pon)
 let vh = v(vdd)[0]/2
 foreach k 2 4 5 6

@@ -135,7 +135,7 @@ reset
 
 * the decisions
 let tstop = (5*$nper + 1)*$tper + 1n
-tran $tper $&tstop 0 1n
+tran $tper $&tstop 0 0.5n
 linearize v(outp) v(xlat.oa) v(xlat.ob)
 let one = v(outp) gt $vh
 let open = abs(v(xlat.oa) - v(xlat.ob)) lt $vh

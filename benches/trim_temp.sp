@@ -69,7 +69,7 @@ foreach way 0 1
       alter vt$b dc = $&x
       let r = floor(r/2)
     end
-    tran 0.2n 37n
+    tran 0.2n 37n 0 0.5n
     meas tran dec find v(outp) at=37n
     if dec > $half
       set code = "$try"
@@ -95,7 +95,7 @@ foreach way 0 1
   foreach step 1 2 3 4 5 6 7 8 9
     let mid = ($lo + $hi)/2
     alter vvd dc = $&mid
-    tran 0.2n 37n
+    tran 0.2n 37n 0 0.5n
     meas tran dec find v(outp) at=37n
     if dec > $half
       set hi = "$&mid"

@@ -623,3 +623,12 @@ Cause: with the decision about 20 ns later the preamplifier had recovered from t
 and memory_bias_mv read -0.00098 mV at tt. signoff took the value for a lost unit prefix, and a negative value
 against a lone maximum fails as well.
 Fix: memory_bias_mv is listed as printed as it is, and the stretch row holds it within +-0.1 mV.
+
+## Whole-ADC decks: "timestep too small" as the latch clock's detector switched
+Cause: with sar_clkdelay in the comparator, 2 of 20 start-up runs at ss_cold and the ripple deck at tt stopped on
+ngspice's least time step about 20 ns after a rising clock edge (`signoff sim signoff/hibiscus.toml startup --corner
+ss_cold`, schematic, 2026-12-25). A copy of the ripple deck that saved the delay element's nodes showed the stop as
+the detector's output fell through 0.86 V, after a run of 2 ns steps on the slow ramp. A buffer after the NOR, for a
+sharp edge at the latch, did not help (5 of 20 seeds stopped), and neither did a 1e12 ohm shunt on every node.
+Fix: the decks that hold the comparator cap their steps at 0.5 ns. The five failing seeds and the ripple deck then
+ran, the start-up runs in about 5 % more time. The buffer stays, since the latch is better clocked by a sharp edge.
