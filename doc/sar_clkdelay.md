@@ -30,7 +30,8 @@ whatever the duty. x then returns high during the low phase, well before the nex
 | XMr, ramp reset | NMOS 0.5u/0.13u | empties r at the falling edge |
 | XMc | PMOS 1.6u/3u, source, drain and n-well on vdd (about 75 fF) | the ramp's capacitance (below) |
 | XMdn, XMdp, detector | NMOS 0.3u/1u, PMOS 1u/1u | near 1 uA through both while r passes the threshold slowly |
-| XIo | sg13g2_nor2_1 | clkd, reset by ckb |
+| XIo | sg13g2_nor2_1 | the delayed clock, reset by ckb |
+| XIb | sg13g2_buf_4 | drives the latch's clock input with a sharp edge |
 
 ### Why a gate capacitance
 
@@ -53,7 +54,9 @@ clkd first came from an inverter behind the detector, so it fell only once XMdp 
 clk. The latch's reset was then an event of its own in every period, apart from the clock edge's, and it cost
 transient time points (doc/failures.md). Through the NOR with ckb, clkd falls 0.06 to 0.14 ns after clk. x drives
 the NOR's outer PMOS. On the inner one, ngspice sometimes stopped on its least time step as clkd began to rise
-(doc/failures.md).
+(doc/failures.md). A kit buffer behind the NOR drives clkd, so the latch sees a sharp edge. The decks that hold
+the comparator cap their time steps at 0.5 ns, because on 2 ns steps ngspice sometimes stopped on its least time
+step as the detector switched (doc/failures.md).
 
 ## Choice of Td
 
