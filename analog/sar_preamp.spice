@@ -32,41 +32,44 @@ XMn pb s1 nb vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRb nb vss vss rppd w=0.5u l=40u b=9
 * mirror unit 10u/2u at 0.1 uA/sq; every current below is a number of its fingers
 XMb pb pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-* tail, 4 Ib: saturated with 0.17 V at common mode 0.4 V, ss_cold
-XMt tail pb vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* tail, 6 Ib: the first pair's gm sets the noise; 0.16 V of headroom at common mode 0.4 V, ss_cold
+XMt tail pb vdd vdd sg13_lv_pmos w=300u l=2u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * ---- input pair
-* 1.8 um2 for 2.3 mV of dVt; a larger pair changes the input capacitance by more than 5 fF
-XMip d1n inp tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
-XMin d1p inn tail tail sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
+* 1.8 um2 for 2.3 mV of dVt; 5.4u/0.33u keeps Vsg low at 3 Ib, and a larger pair changes the input
+* capacitance by more than 5 fF
+XMip d1n inp tail tail sg13_lv_pmos w=5.4u l=0.33u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
+XMin d1p inn tail tail sg13_lv_pmos w=5.4u l=0.33u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
 
 * ---- first-stage loads
-* rppd beside a sink of 0.6 of the side current: twice the resistor at the same 0.15 V, A1 about 3.4
-XRlp d1p vss vss rppd w=1u l=94u b=1
-XRln d1n vss vss rppd w=1u l=94u b=1
-* sink bias, 1.2 Ib
-XMp1 nd1 pb vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-XMd1 nd1 nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
-* sinks: 192 um2, saturated at 0.12 V
-XMs1p d1p nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
-XMs1n d1n nd1 vss vss sg13_lv_nmos w=34u l=5.6u ng=8 as=7.74p ad=6.46p ps=46.14u pd=37.04u
+* rppd beside a sink of 0.6 of the side current: twice the resistor at the same 0.15 V, A1 about 3.3
+XRlp d1p vss vss rppd w=1u l=63u b=1
+XRln d1n vss vss rppd w=1u l=63u b=1
+* sink bias, 1.8 Ib
+XMp1 nd1 pb vdd vdd sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XMd1 nd1 nd1 vss vss sg13_lv_nmos w=51u l=5.6u ng=12 as=10.97p ad=9.69p ps=64.66u pd=55.56u
+* sinks: 288 um2, saturated at 0.12 V
+XMs1p d1p nd1 vss vss sg13_lv_nmos w=51u l=5.6u ng=12 as=10.97p ad=9.69p ps=64.66u pd=55.56u
+XMs1n d1n nd1 vss vss sg13_lv_nmos w=51u l=5.6u ng=12 as=10.97p ad=9.69p ps=64.66u pd=55.56u
 
 * ---- second stage
-* tail, 8 Ib: sets the recovery from a 0.4 V DAC step within the reset phase
-XMt2 tail2 pb vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* tail, 6 Ib: sets the recovery from a 0.4 V DAC step within the reset phase
+XMt2 tail2 pb vdd vdd sg13_lv_pmos w=300u l=2u ng=30 as=60p ad=57p ps=332u pd=311.4u
 * pair at the first stage's fixed output level, 1.0 mV of dVt at d1
 XM2p outp d1n tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XM2n outn d1p tail2 tail2 sg13_lv_pmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * ---- second-stage loads
-* rppd beside sinks of 2.4 Ib, so A2 is 2.5 times the resistor's alone
-XRl2p outp vss vss rppd w=0.5u l=55u b=1
-XRl2n outn vss vss rppd w=0.5u l=55u b=1
-XMpl nd pb vdd vdd sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XMdn nd nd vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
-* sinks, 12 fingers of the 2u/2u unit
-XMsp outp nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XMsn outn nd vss vss sg13_lv_nmos w=24u l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* rppd beside sinks of 2/3 of the side current, so A2 is 3 times the resistor's alone at 0.23 V; the
+* gain divides the latch's noise
+XRl2p outp vss vss rppd w=0.5u l=88u b=1
+XRl2n outn vss vss rppd w=0.5u l=88u b=1
+* sink bias, 0.6 Ib
+XMpl nd pb vdd vdd sg13_lv_pmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+XMdn nd nd vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* sinks, 10 fingers of the 2u/2u unit (2 Ib)
+XMsp outp nd vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.44p ad=3.8p ps=28.48u pd=23.8u
+XMsn outn nd vss vss sg13_lv_nmos w=20u l=2u ng=10 as=4.44p ad=3.8p ps=28.48u pd=23.8u
 * 2 x 10 fF across the outputs, one each way so that both sides see the same bottom plate; cut the
 * second stage's wideband noise
 XCo1 outp outn cap_cmim w=2.6u l=2.6u
@@ -78,17 +81,17 @@ XEq1 d1p eqq d1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XEq2 outp eqq outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- trim reference
-* A replica of the input pair at its current density, driven by vref/26 (30.8 mV), sets the unit, so
+* A replica of the input pair at its current density, driven by vref/18 (44 mV), sets the unit, so
 * the step 2 Iu / gm holds over temperature.
-* divider, 1.5 uA from vref
-XRd1 vref rhi vss rppd w=0.5u l=40u b=15
-XRd2 rhi rlo vss rppd w=0.5u l=40u b=0
-XRd3 rlo vss vss rppd w=0.5u l=40u b=8
+* divider, 1.5 uA from vref; Vd sets the step against the pair's gm
+XRd1 vref rhi vss rppd w=0.5u l=60u b=10
+XRd2 rhi rlo vss rppd w=0.5u l=60u b=0
+XRd3 rlo vss vss rppd w=0.5u l=60u b=5
 * replica tail, 2 Ib
 XMrt rt pb vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-* Ib each, the input pair's density; 14 um2 for 3 % of Vd
-XMr1 ra rlo rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
-XMr2 rb rhi rt rt sg13_lv_pmos w=9u l=1.6u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+* Ib each on a third of the pair's W/L, the input pair's density; 15 um2 for 2 % of Vd
+XMr1 ra rlo rt rt sg13_lv_pmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMr2 rb rhi rt rt sg13_lv_pmos w=10u l=1.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * difference Ia - Ib into x
 XMda ra ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMca x ra vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
@@ -98,7 +101,7 @@ XMpx py py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.
 XMpy x py vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * about the array's size, so the replica's noise is not multiplied into the loads at the end codes
 XMpd2 x x vdd vdd sg13_lv_pmos w=36u l=10u ng=120 as=6.93p ad=6.84p ps=82.8u pd=81.6u
-* gate-line filter, pole 0.7 to 0.85 MHz with the 5.6 pF of gate; the unit must settle within the
+* gate-line filter, pole 0.9 to 1.0 MHz with the 5.6 pF of gate; the unit must settle within the
 * 16-cycle wait after reset
 XRtf x pd2 vss rppd w=0.5u l=38u b=0
 XCtf pd2 vdd cap_cmim w=10u l=10u

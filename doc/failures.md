@@ -580,15 +580,37 @@ and the last interval of the integral of h^2 tripled it: the noise at tt read 34
 Fix: g and h are read 0.3 ns before the latch's clock crosses vdd/2, in the decision deck, the preamp bench and the
 model's step response.
 
-## sar_comparator: noise at the latch's edge over 250 uV at ff_hot (open)
+## sar_comparator: noise at the latch's edge over 250 uV at ff_hot
 Cause: read at the latch's edge with the real equaliser, the comparator's noise is 226 / 242 / 269 uV at ss_cold /
 tt / ff_hot and 313 uV at ff, 1.08 V, 85 C (preamp bench, schematic, 2026-12-25, sar_clkdelay still two inverters).
 At ff_hot the preamplifier has settled to within 10 %, and its settled white noise (223 uV), its flicker over
 244 Hz to 7 MHz (84 uV) and the latch's decision noise over the gain (76 uV, about 1.7 times the earlier figure
 once its sources were made Gaussian) already come to 250 uV. A later latch's edge lowers the figure where the
 preamplifier has not settled (ss_cold, the cold crossings, the low supply), not at ff_hot.
-Fix: not made. The lever is the first stage's gm within the preamplifier's 70 uW, which lowers the white density
-and, through the gain, the latch's share. The row stands in `signoff/pending`.
+With the latch on its delayed clock the row read 250.6 uV at ff_hot and 272.3 uV at ff, 1.08 V, 85 C (preamp
+bench, schematic, 2026-12-25).
+Fix: the first stage's gm within the preamplifier's 70 uW, and more second-stage gain (attempts 1 and 3 below):
+215 uV at ff_hot and 231 uV at ff, 1.08 V, 85 C.
+
+## sar_preamp: noise at the latch's edge, attempt 1: 6 Ib into the first stage
+Tried: the first tail from 4 to 6 Ib and the second from 8 to 6 Ib. The input pair was redrawn from 4.5u/0.4u to
+5.4u/0.33u (the same 1.8 um2), so that at 3 Ib a side it runs at its old current density and Vsg. The
+first-stage sinks went to 1.8 Ib (12 fingers) and their resistors to 126 squares, the second-stage sinks to
+1.8 Ib (9 fingers, with 3 bias fingers instead of 5) and their resistors to 146 um. The replica divider went from
+vref/26 to vref/18 and the replica devices to 10u/1.5u, so that the step holds with the pair's 1.46 times larger gm.
+Result (preamp bench, schematic, 2026-12-25): noise 151 / 186 / 224 uV at ss_cold / tt / ff_hot, and 242, 211, 226
+and 219 uV at ff, 1.08 V, 85 C, ff, wcs, 1.32 V, 85 C, sf, 85 C and fs, 85 C. The old circuit with the same
+delayed clock read 251 uV at ff_hot and 272 uV at ff, 1.08 V, 85 C, and about 256 and 248 uV at sf, 85 C and
+fs, 85 C. Power 68.3 uW at tt. Every preamp row met at tt, ss_cold, ff_hot and
+those four crossings, and every comparator row at tt and ss_cold.
+Side effects: the gain spread over common mode from 8.2 to 8.5 % at ff_hot (9.5 % at ff, wcs, 1.32 V, 85 C,
+against 10 %), the input capacitance change unchanged (4.80 fF at ff, 1.08 V, 85 C), the trim units carry 1.47
+times their old current (bit-5 switch drop about 6 mV at ss_cold), the untrimmed sigma 2.41 mV against 2.39, the
+trimmed offset's shift over common mode at the end codes 0.63 mV against 0.59 mV at ff_hot (preamp bench figure
+trim_cm_shift_mv).
+A first pass with 130 squares on the first-stage resistors put their common mode 4 to 6 mV above the old level.
+It met every row as well (ff_hot 222 uV, ff, 1.08 V, 85 C 240 uV), and 126 squares restored the old level.
+Kept, with the second stage of attempt 3 on top.
 
 ## sar_clkdelay: the latch's reset a separate event in every period
 Cause: clkd first came from a kit inverter behind the detector, so it fell only once the detector's PMOS had
@@ -613,3 +635,40 @@ Cause: with the decision about 20 ns later the preamplifier had recovered from t
 and memory_bias_mv read -0.00098 mV at tt. signoff took the value for a lost unit prefix, and a negative value
 against a lone maximum fails as well.
 Fix: memory_bias_mv is listed as printed as it is, and the stretch row holds it within +-0.1 mV.
+
+## sar_latch: noise at the latch's edge, attempt 2: a wider latch input pair
+Tried: on top of attempt 1, the latch's M1 and M2 at 12u/0.5u (4 fingers) instead of 6u/0.5u, to lower the
+latch's noise at its own input, the largest share (17 %) at ff, 1.08 V, 85 C.
+Result at ff, 1.08 V, 85 C (preamp bench, schematic, 2026-12-25): the latch's sigma 1785 uV against 1492 uV, so
+the noise at the latch's edge read 246 uV against 242 uV. The sizing run gave M1 a lower gm0 (225 against
+268 uS) and a higher gamma (3.4 against 3.1), so its gate density rose from 15.1 to 17.2 nV/rtHz while the
+integration phase grew only from 325 to 366 ps. The two sigmas are 1.3 standard errors apart (120 decisions),
+but nothing points to a gain. The larger gate also loads the preamplifier's outputs, which took its white part
+from 204 to 198 uV.
+Not kept.
+
+## sar_preamp: noise at the latch's edge, attempt 3: more second-stage gain
+Tried: on top of attempt 1, the second-stage sinks at 2 Ib (10 fingers, 2/3 of the side current) instead of
+1.8 Ib, and their resistors at 176 um instead of 146 um, at the same current. A2 rises by about 12 %, and the
+latch's share, which the whole gain divides, falls with it.
+Result (preamp bench, schematic, 2026-12-25): noise 146 / 180 / 215 uV at ss_cold / tt / ff_hot, and 231, 225,
+218 and 211 uV at ff, 1.08 V, 85 C, ff, wcs, 1.32 V, 85 C, sf, 85 C and fs, 85 C (latch's share 90 against
+101 uV at the first). Power unchanged (68.3 uW at tt). Every preamp row met at those corners and crossings, and
+every comparator row at tt and ss_cold.
+Side effects: the output common mode 0.212 V at ff, 1.08 V, 85 C (0.214 V before), the output pole lower with
+the larger resistor (not measured; the gain at the latch's edge is 0.97 of DC at ss_cold against 0.98). At ff,
+wcs, 1.32 V, 85 C the case of code 0 reads the latch's kick within the last 0.5 ns before the read (225 against
+216 uV at code 32), which the 146 um load did not show (209 uV).
+Kept.
+
+## Decision deck: 'timestep too small' near the clock edges, and no retry
+Cause: the decision deck's transient stopped on 'timestep too small' at fs, 85 C (5.8 ns, in the clock buffer),
+at tt, 85 C (28.1 ns, the first clkd edge) and, with a first-stage load of 130 squares, at ss_cold (28.9 ns).
+The circuit before the first stage took 6 Ib stopped so at ff, 1.08 V, -40 C (preamp bench, schematic,
+2026-12-25). The preamp command bench reruns a stopped transient with a 0.2 ns step cap, but its pattern takes
+only a start time of 0, and the decision deck's line (`tran 0.1n $tstop $tstart 0.5n`) starts at $tstart, so the
+whole bench failed. It happened again at ff_hot with the second stage of attempt 3. With the cap each of
+these runs of the new circuit completed: the ss_cold deck by hand, and the benches at tt, 85 C, fs, 85 C and
+ff_hot with the pattern widened in a copy of the bench. The ff_hot figures in doc/sar_comparator.md come from
+such a rerun.
+Fix: open. The retry's pattern in model/bench.py should accept any start time.

@@ -9,8 +9,8 @@ are described in `doc/sar_latch.md`.
 
 The input common mode falls from 0.4 V at D9 to about 0.01 V at D0, so the design aims at a gain
 that does not move with the input common mode. The first stage takes the moving common mode and
-gives a modest gain (A1 about 3.4 at tt) at a fixed output common mode near 0.15 V. The second
-stage sees only that fixed level, so its gain (A2 about 6.7) stays put, and it lifts the signal
+gives a modest gain (A1 about 3.3 at tt) at a fixed output common mode near 0.15 V. The second
+stage sees only that fixed level, so its gain (A2 about 8.1 at tt) stays put, and it lifts the signal
 for the latch.
 
 ## Ports
@@ -56,43 +56,59 @@ phase before the delay (0.166 mV against 0.156 mV); it is kept as the row compar
 both ends of the duty range. With the decision about 20 ns later the preamplifier has recovered from the
 DAC step to within about 10 uV.
 
+The table is of the circuit before the first stage took 6 Ib. With 6 Ib in the first stage and 6 Ib in
+the second, the comparator bench at ss_cold and tt (50 % and 55 % low, and 45 % and 55 % low at vdd 1.32 V,
+schematic, 2026-12-25) reads the same Td, decision time and settling before the read to within 0.02 ns, a gain
+at the latch's edge of 32.2 and 26.4 at 55 % low, and every memory check right, with biases within 0.01 mV.
+
 ## Preamplifier
 
 ### Bias
 A PMOS follower from vcm and an NMOS follower put Vrb = vcm + Vsg - Vgs across Rb (209 kohm), so
 Ib = 2.1 / 2.6 / 3.2 uA (ss_cold / tt / ff_hot) flows into the mirror Mb (5 fingers of 10u/2u).
-Every current in the block is a number of mirror fingers: the first tail is 20 fingers (4 Ib), the
-first-stage sinks 6 fingers (1.2 Ib) each, the second tail 40 (8 Ib), the second-stage sinks
-2.4 Ib each and the trim replica's tail 10 fingers (2 Ib). Resistor currents times resistor
+Every current in the block is a number of mirror fingers: the first tail is 30 fingers (6 Ib), the
+first-stage sinks 9 fingers (1.8 Ib) each, the second tail 30 (6 Ib), the second-stage sinks
+2 Ib each and the trim replica's tail 10 fingers (2 Ib). The first stage sets the noise, so it
+gets as much of the current as the second stage can give up (see "Noise at the decision"). Resistor currents times resistor
 values then track Vrb and the rppd ratio over the corners, which is what fixes both output
 common modes.
 
 ### First stage
 The input pair keeps 1.8 um2 a device, for a dVt sigma of 2.3 mV (2.2 mV um in the kit), drawn
-4.5u/0.4u. That shape keeps the change of input capacitance between the decision states under
-5 fF, so the pair cannot grow.
+5.4u/0.33u. The change of input capacitance between the decision states follows the gate area and
+must stay under 5 fF, so the pair cannot grow. With 3 Ib a side it runs at the current density that
+4.5u/0.4u had at 2 Ib, so its Vsg, and with it the tail's headroom at ss_cold, stay where they were,
+while its gm is 1.46 times that of the earlier 4.5u/0.4u pair at 2 Ib (116 against 79 uS at tt, from an
+operating point of the preamp deck).
 
 The first stage sets the noise (see the noise section), and its noise referred to the input falls
 with A1 = gm x Rl. The drains must stay near 0.15 V so that the pair keeps 0.2 V of Vsd at
 common mode 0 at ff_hot, so a plain resistor load gives only A1 = (gm/Id) x 0.15 V, about 1.9 at
-tt. Each load is therefore an rppd in parallel with an NMOS sink. The sink takes 1.2 Ib, 0.6 of
-the pair's side current, and the resistor (190 squares of 1u, 49 kohm) carries the rest and
-about 0.75 uA of trim current at the same 0.14 to 0.15 V. A1 is then 3.4 at tt and 3.7 at
-ss_cold. The sinks are 8 fingers of 4.25u/5.6u (192 um2), biased by a diode of their own size
-from 6 mirror fingers. They must stay saturated at 0.13 V, so they run in weak inversion, and
-their gm is about 0.85 of the input device's at every corner. That shows in the noise and in the
+tt. Each load is therefore an rppd in parallel with an NMOS sink. The sink takes 1.8 Ib, 0.6 of
+the pair's side current, and the resistor (126 squares of 1u, about 33 kohm) carries the rest and
+about 1.1 uA of trim current at the same 0.14 to 0.15 V. A1 is then 3.3 at tt and 3.6 at
+ss_cold. The sinks are 12 fingers of 4.25u/5.6u (288 um2), biased by a diode of their own size
+from 9 mirror fingers. They must stay saturated at 0.13 V, so they run in weak inversion, and
+their gm is about 0.88 of the input device's at every corner. That shows in the noise and in the
 offset (below). The swing clamp (Mk1, Mk2) stays, off at balance.
 
 ### Second stage
 The second pair (16u/0.6u, 9.6 um2) sits at the first stage's drains, so its operating point does
-not move with the input. Its load is a 56 kohm rppd (110 squares of 0.5 um) in parallel with an
-NMOS sink carrying 2.4 Ib, 0.6 of the side current, so A2 is 2.5 times what a resistor alone
-would give at the same 0.24 V. The sinks are 12 fingers of 2u/2u, mirrored from Mdn (5 of the
-same fingers), for a small drain capacitance. The tail current (8 Ib, 21 uA at tt) sets how fast
-the stage recovers from a 0.4 V step in the reset phase.
+not move with the input. Its load is an rppd of about 89 kohm (176 um of 0.5 um) in parallel
+with an NMOS sink carrying 2 Ib, 2/3 of the side current, so A2 is 3 times what a resistor alone
+would give at the same 0.23 V. The sinks are 10 fingers of 2u/2u, mirrored from Mdn (3 of the
+same fingers, fed from 3 mirror fingers), for a small drain capacitance. The tail current (6 Ib,
+16 uA at tt) sets how fast the stage recovers from a 0.4 V step in the reset phase. It was 8 Ib
+until 2 Ib of it went to the first stage. The second stage's noise reaches the input divided by
+A1, so the larger load resistor and the smaller current cost little there, and the memory check
+after a DAC step still comes out right at 45 and 55 % low phase (see Timing). The latch's decision
+noise reaches the input divided by the whole gain, and at ff, 1.08 V, 85 C, where the gain is least,
+it is the largest share after the first stage. The sink's larger share of the side current raises
+A2 by about 12 % there at the same current.
 
 Two 10 fF cap_cmim sit across the outputs, one each way so that their bottom plates load both
-sides alike. They put the output pole near 60 MHz, three times the first stage's, and take the
+sides alike. They put the output pole near 60 MHz, three times the first stage's (before the load
+resistor grew by 60 %; the pole is now lower, not measured), and take the
 second stage's wideband noise from 215 to 192 uV at tt. Twice that capacitance gave 184 uV at
 ff_hot against 223 uV, but it slowed the recovery after the equaliser's release (see the failure
 notes).
@@ -124,15 +140,16 @@ before.
 A unit that is a fixed fraction of the tail current makes the step follow Id / gm, which grows by
 1.29 times from -40 to 85 C while the offset it cancels hardly moves. The unit therefore comes
 from a replica of the input pair. The replica's tail is 10 mirror fingers (2 Ib), and each of its
-devices (9u/1.6u) carries Ib, which is the input devices' current density (2 Ib on 4.5u/0.4u,
-half the W/L). An rppd divider from vref (26 segments of 21 kohm, 1.5 uA from vref) drives their
-gates at 0.277 and 0.308 V, that is Vd = vref / 26 = 30.8 mV. Their current difference is then
+devices (10u/1.5u) carries Ib, which is the input devices' current density (3 Ib on 5.4u/0.33u,
+three times the W/L). An rppd divider from vref (18 segments of 30 kohm, 1.5 uA from vref) drives their
+gates at 0.267 and 0.311 V, that is Vd = vref / 18 = 44 mV. Their current difference is then
 
 dI = I_rt x tanh(Vd x (gm/Id) / 2)
 
-and step = 2 Iu / gm is proportional to Vd x tanh(x) / x with x = Vd (gm/Id) / 2, about 0.3. The
+and step = 2 Iu / gm is proportional to Vd x tanh(x) / x with x = Vd (gm/Id) / 2, about 0.45. The
 tanh term changes by a few percent over temperature, and gm/Id of the pair and of the replica
-track because they run at the same density.
+track because they run at the same density. Vd was vref / 26 while the pair carried 2 Ib. The pair's
+gm grew 1.46 times with its current, and the larger Vd keeps the step where it was.
 
 Each replica drain sits on an NMOS diode (20u/4u). Mca copies Ia into node x, Mcb and the PMOS
 mirror Mpx/Mpy put Ib back in, and the difference Ia - Ib is drawn from the diode Mpd2. Mpd2 is
@@ -140,21 +157,22 @@ mirror Mpx/Mpy put Ib back in, and the difference Ia - Ib is drawn from the diod
 is 1/60 of the difference. At an end code 64 units sit on one side, 1.07 times the difference.
 The mirror is kept near 1:1 because any gain from the replica to the loads multiplies the
 replica's noise at the end codes, where it no longer cancels between the two sides. Mpd2
-carries 14 to 29 % more than Ia - Ib (ss_cold to ff_hot), because Mca's drain sits at x (0.6 to
+carries 12 to 24 % more than Ia - Ib (ss_cold to ff_hot), because Mca's drain sits at x (0.6 to
 1.0 V) and Mda's at its own gate. That is a fixed scale on the step and is part of the figures
 below.
 
 | at the operating point | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| replica tail | 4.14 uA | 5.28 uA | 6.50 uA |
-| replica difference Ia - Ib | 1.20 uA | 1.21 uA | 1.24 uA |
-| Mpd2 current | 1.38 uA | 1.49 uA | 1.61 uA |
-| unit Iu | 23.0 nA | 24.9 nA | 27.0 nA |
-| Mpd2's 1/gm | 33 kohm | 37 kohm | 40 kohm |
-| gate-line pole | 686 kHz | 836 kHz | 805 kHz |
+| replica tail | 4.15 uA | 5.29 uA | 6.51 uA |
+| replica difference Ia - Ib | 1.81 uA | 1.82 uA | 1.89 uA |
+| Mpd2 current | 2.02 uA | 2.19 uA | 2.34 uA |
+| unit Iu | 33.8 nA | 36.6 nA | 39.3 nA |
+| Mpd2's 1/gm | 27 kohm | 30 kohm | 33 kohm |
+| gate-line pole | 995 kHz | 952 kHz | 921 kHz |
 
-The replica and its mirrors add about 11.5 uA, which raises the preamplifier's power to 66.9 uW
-at tt (53.1 uW before).
+From an operating point and an AC run of the preamp bench's netlist at each corner (hand deck with
+`ngspice -b`, schematic, 2026-12-25, common mode 0.4 V, code 32). The replica and its mirrors add about
+12 uA. The preamplifier's power is 68.3 uW at tt.
 
 ### Gate line
 The units' gate line is filtered by 20 kohm of rppd and 150 fF of cap_cmim. The units' own gate
@@ -162,12 +180,14 @@ capacitance (130 fingers, about 2.9 pF) and Mpd2's (about 2.7 pF) dominate, so m
 comes from Mpd2's 1/gm against the whole gate capacitance, and the resistor moves it by about a
 fifth. The pole was found from an AC run of the preamp bench's netlist at each corner with a
 1 A AC current source added from vdd into x, as the -3 dB point of v(pd2) (hand deck with
-`ngspice -b`, schematic, 2026-12-25). It sits within 0.69 to 0.84 MHz over the three corners.
+`ngspice -b`, schematic, 2026-12-25). It sits within 0.92 to 1.0 MHz over the three corners, up from
+0.69 to 0.84 MHz when the unit carried 2/3 of its current.
 
 At power-up x starts at vdd with both gate lines, and it must fall by Mpd2's Vsg (0.48 V at
 ss_cold) before Mpd2 conducts. Only Mca's current discharges the 5.6 pF, so this is a slew and
 not the small-signal pole. A hand transient of the preamp bench's netlist at ss_cold, supplies
-and vref ramped in 100 ns, gives:
+and vref ramped in 100 ns, gave the following for the circuit before the first stage took 6 Ib. It was not rerun: Mca's
+current Ia is now about 9 % larger, and Mpd2's Vsg a little higher.
 
 | current, to within 1 % (0.1 %) of its final value | ss_cold |
 |---|---|
@@ -182,18 +202,18 @@ pb. The controller's first trim decision comes about 3.3 us after the supplies.
 ### Trim figures
 | trim | ss_cold | tt | ff_hot | tt, -40 C | tt, 85 C |
 |---|---|---|---|---|---|
-| step | 0.580 mV | 0.635 mV | 0.663 mV | 0.635 mV | 0.637 mV |
-| range (smaller reach from code 32) | 18.0 mV | 19.7 mV | 20.6 mV | 19.7 mV | 19.8 mV |
-| carry error at 31 to 32 | 0.070 step | 0.008 step | 0.004 step | 0.008 step | 0.002 step |
-| cal half step | 0.503 step | 0.498 step | 0.497 step | 0.499 step | 0.500 step |
+| step | 0.591 mV | 0.636 mV | 0.658 mV | 0.642 mV | 0.633 mV |
+| range (smaller reach from code 32) | 18.3 mV | 19.7 mV | 20.4 mV | 19.9 mV | 19.6 mV |
+| carry error at 31 to 32 | 0.002 step | 0.003 step | 0.0004 step | 0.006 step | 0.0005 step |
+| cal half step | 0.498 step | 0.497 step | 0.499 step | 0.499 step | 0.500 step |
 
 Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` and
 `signoff sim signoff/hibiscus.toml preamp --corner tt --at temp=-40,85`, 2026-12-25. The step at
-tt moves by a factor of 1.004 from -40 to 85 C, against 1.29 for a unit taken from the tail.
+tt moves by a factor of 0.986 from -40 to 85 C, against 1.29 for a unit taken from the tail.
 
-The replica's pair dVt (0.82 mV over 14.4 um2) is 2.7 % of Vd. The copies of Ia and Ib each add
+The replica's pair dVt (0.80 mV over 15 um2) is 1.8 % of Vd. The copies of Ia and Ib each add
 about 1 to 2 % of the step, since an error in Ia is amplified by Ia / dI (about 2), so the step
-spreads by about 3.5 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 17 % (about 5 sigma) under
+spreads by about 3 % from part to part (summed from the kit's dVt figures, not simulated). At ff_hot that leaves 22 % (about 7 sigma) under
 the 0.8 mV limit of the step's window.
 
 The step holds over temperature, and since the steering switches were sized to their bits' currents, so does the
@@ -201,10 +221,11 @@ trimmed offset. With every switch at 0.3u/0.13u, two of the 20 seeds of the trim
 at ss_cold at the other temperature (seeds 15 and 9, schematic, 2026-12-25). Most of that drift came from the bit-5
 switches. At ss, -40 C a 0.3u/0.13u switch carried bit 5's 0.73 uA in weak inversion and dropped up to 0.35 V, so its
 20 mV of dVt sigma decided whether Mu5 stayed saturated when cold. The carry error of 0.070 step at ss_cold was the
-same loss. The switches of bits 3, 4 and 5 are now 0.6u, 1.2u and 2.4u wide, the bit-5 switch drops 4 mV at
-ss_cold, and Mu5 keeps its whole current at every code. The input pair's current-factor mismatch (2 nm of length on
-0.4 um and the mobility term) gives an offset that follows Id/gm, about 1.3 times larger at 85 C than at -40 C, but
-it moves the trimmed offset by only about 0.16 mV of sigma (a single-device estimate). The measurements, and a
+same loss. The switches of bits 3, 4 and 5 are now 0.6u, 1.2u and 2.4u wide, and the bit-5 switch dropped 4 mV at
+ss_cold with the unit of 23 nA. The unit is now 34 nA there, so the drop is about 6 mV (scaled, not simulated), and
+Mu5 keeps its whole current at every code. The input pair's current-factor mismatch (2 nm of length on 0.33 um and
+the mobility term) gives an offset that follows Id/gm, about 1.3 times larger at 85 C than at -40 C, but it moves
+the trimmed offset by only about 0.19 mV of sigma (a single-device estimate, 0.16 mV for the 0.4 um pair). The measurements, and a
 longer and a wider pair that were tried first, are in `doc/failures.md`.
 
 In the start-up runs at ss_cold (`signoff sim signoff/hibiscus.toml startup --corner ss_cold
@@ -215,43 +236,46 @@ In the start-up runs at ss_cold (`signoff sim signoff/hibiscus.toml startup --co
 
 | figure | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
 |---|---|---|---|---|
-| gain, least over common mode 0 to 0.4 V | 26.9 | 21.6 | 16.9 | 14.0 |
-| gain spread over common mode | 3.0 % | 4.8 % | 8.1 % | 5.4 % |
-| first-stage output common mode (code 0, common mode 0.4 V) | 0.132 V | 0.144 V | 0.151 V | 0.130 V |
-| output common mode | 0.227 V | 0.240 V | 0.247 V | 0.215 V |
-| pair Vsd, least (common mode 0) | 0.376 V | 0.309 V | 0.238 V | 0.245 V |
-| tail headroom at common mode 0.4 V | 0.170 V | 0.349 V | 0.536 V | 0.309 V |
-| preamp and bias power | 46.6 uW | 66.9 uW | 91.8 uW | |
+| gain, least over common mode 0 to 0.4 V | 31.9 | 25.5 | 20.1 | 16.8 |
+| gain spread over common mode | 3.4 % | 5.2 % | 8.5 % | 5.7 % |
+| first-stage output common mode (code 0, common mode 0.4 V) | 0.133 V | 0.145 V | 0.152 V | 0.130 V |
+| output common mode | 0.232 V | 0.239 V | 0.242 V | 0.212 V |
+| pair Vsd, least (common mode 0) | 0.385 V | 0.318 V | 0.247 V | 0.254 V |
+| tail headroom at common mode 0.4 V | 0.162 V | 0.341 V | 0.527 V | 0.301 V |
+| preamp and bias power | 47.6 uW | 68.3 uW | 93.7 uW | |
 
 Schematic runs, `signoff sim signoff/hibiscus.toml preamp --corner CORNER` (the last column is
-the row at ff_hot with vdd 1.08 V), 2026-12-25, the power after the trim replica's change. The gain spread grew with the larger first-stage
-load, because the pair's output resistance
-falls with its Vsd at low common mode and now matters against 49 kohm. It is largest at ff_hot,
-where the pair has the least Vsd. The power is budgeted at tt (70 uW).
+the crossing ff_1v08_hot of `benches/crossings.toml`), 2026-12-25. The gain spread comes from the pair's
+output resistance, which falls with its Vsd at low common mode and matters against the first-stage
+load. It is largest at ff_hot, where the pair has the least Vsd, and at the crossing ff, wcs, 1.32 V,
+85 C it reads 9.5 % against the row's 10 %. The shorter pair (0.33 um) took it from 8.2 to 8.5 % at
+ff_hot. The power is budgeted at tt (70 uW).
 
 ## Offset
 
 The untrimmed sigma is summed from the kit's mismatch (PMOS dVt 2.2 mV um, NMOS 3.9 mV um, 2 nm
 of length a device, rppd measured at 0.22 % for 90 um2 and scaled with area) and each device's DC
 sensitivity, except the latch, whose share was simulated (below). It is worked at ss_cold, where
-the row applies (A1 = 3.7, A2 = 7.6, Id/gm = 43 mV).
+the row applies (A1 = 3.6, A2 = 9.1, Id/gm = 43 mV).
 
 | source | sigma at its own node | referred to the input |
 |---|---|---|
-| input pair dVt | 2.32 mV | 2.32 mV |
-| input pair length (2 nm in 0.4 um, 0.71 % a pair) | 0.71 % x 43 mV | 0.30 mV |
-| first-stage sinks (0.40 mV dVt a pair, gm 0.85 of the pair's) | 0.34 mV | 0.34 mV |
-| first-stage resistors (0.21 % a pair over 190 um2 at 0.13 V) | 0.28 mV at d1 | 0.08 mV |
-| second pair dVt | 1.0 mV at d1 | 0.27 mV |
-| second pair length (2 nm in 0.6 um) | 0.2 mV at d1 | 0.05 mV |
-| second-stage sinks (0.56 mV dVt, gm/Id about 10, 2.4 Ib) | 0.15 mV at d1 | 0.04 mV |
-| second-stage resistors (0.57 % a pair at 0.23 V) | 0.25 mV at d1 | 0.07 mV |
-| latch, 6.0 mV at its input (simulated, below) | 0.79 mV at d1 | 0.21 mV |
-| total | 1.85 mV at d1 after the pair | 2.39 mV |
+| input pair dVt (1.78 um2 a device) | 2.33 mV | 2.33 mV |
+| input pair length (2 nm in 0.33 um, 0.86 % a pair) | 0.86 % x 43 mV | 0.37 mV |
+| first-stage sinks (0.33 mV dVt a pair, gm 0.88 of the pair's) | 0.29 mV | 0.29 mV |
+| first-stage resistors (0.26 % a pair over 126 um2 at 0.13 V) | 0.34 mV at d1 | 0.09 mV |
+| second pair dVt | 1.0 mV at d1 | 0.28 mV |
+| second pair length (2 nm in 0.6 um) | 0.2 mV at d1 | 0.06 mV |
+| second-stage sinks (0.62 mV dVt, gm/Id about 10, 2 Ib) | 0.19 mV at d1 | 0.05 mV |
+| second-stage resistors (0.45 % a pair at 0.23 V) | 0.18 mV at d1 | 0.05 mV |
+| latch, 6.0 mV at its input (simulated, below) | 0.66 mV at d1 | 0.18 mV |
+| total | 1.66 mV at d1 after the pair | 2.40 mV |
 
-Everything after the pair comes to 1.85 mV at the pair's drains, over the 1.3 mV sub-budget, but
-to 0.50 mV at the input, because A1 is now 3.7. The total of 2.39 mV is within 2.5 mV. Five sigma
-is 12.0 mV and seven sigma 16.7 mV, against the 18.0 mV trim range at ss_cold. The input pair alone
+Everything after the pair comes to 1.66 mV at the pair's drains, over the 1.3 mV sub-budget, but
+to 0.46 mV at the input, because A1 is 3.6. The total of 2.40 mV is within 2.5 mV. Five sigma
+is 12.0 mV and seven sigma 16.8 mV, against the 18.3 mV trim range at ss_cold. The pair's shorter
+length adds 0.07 mV to the length term, and the larger first-stage sinks take about as much off
+theirs (A1, A2 and gm ratios from operating points of the preamp deck, schematic, 2026-12-25). The input pair alone
 is 2.32 mV of it, so the total cannot fall much below 2.3 mV whatever is done after the pair.
 
 ### Latch share, simulated
@@ -332,49 +356,59 @@ read t_d from the simulation, so the figures follow sar_clkdelay's delay.
 
 | at the latch's edge, worst case (common mode 0 V, code 32) | ss_cold | tt | ff_hot | ff, 1.08 V, 85 C |
 |---|---|---|---|---|
-| equaliser's release after the falling edge | 23.9 ns | 18.5 ns | 14.8 ns | 19.4 ns |
-| latch's edge after the rising edge (sar_clkdelay as it stands) | 0.11 ns | 0.03 ns | 0.03 ns | 0.05 ns |
-| amplification, release to the read | 11.6 ns | 17.0 ns | 20.5 ns | 16.1 ns |
-| white density S | 31.1 nV/rtHz | 38.1 nV/rtHz | 42.8 nV/rtHz | 45.8 nV/rtHz |
-| gain g(t_d), and over the DC gain | 16.4, 0.60 | 17.9, 0.82 | 15.7, 0.92 | 12.0, 0.84 |
-| white part at the edge | 210 uV | 221 uV | 242 uV | 274 uV |
-| white part, settled | 142 uV | 185 uV | 223 uV | 235 uV |
-| flicker, 244 Hz to 7 MHz | 69 uV | 77 uV | 84 uV | 83 uV |
-| latch: sigma at its input, over g(t_d) | 796 uV, 48 uV | 1084 uV, 61 uV | 1301 uV, 83 uV | 1492 uV, 125 uV |
-| noise at the latch's edge (row noise, at most 250 uV) | 226 uV | 242 uV | 269 uV | 313 uV |
+| equaliser's release after the falling edge | 23.8 ns | 18.4 ns | 15.0 ns | 19.4 ns |
+| latch's edge after the rising edge (Td of sar_clkdelay) | 23.7 ns | 21.0 ns | 19.5 ns | 19.3 ns |
+| amplification, release to the latch's edge | 35.3 ns | 38.0 ns | 40.0 ns | 35.4 ns |
+| white density S | 26.8 nV/rtHz | 31.3 nV/rtHz | 35.1 nV/rtHz | 37.6 nV/rtHz |
+| gain g(t_d), and over the DC gain | 31.2, 0.97 | 25.4, 0.99 | 20.1, 0.99 | 16.7, 0.99 |
+| white part at the edge | 126 uV | 156 uV | 187 uV | 196 uV |
+| white part, settled | 123 uV | 154 uV | 185 uV | 194 uV |
+| flicker, 244 Hz to 7 MHz | 69 uV | 79 uV | 85 uV | 84 uV |
+| latch: sigma at its input, over g(t_d) | 796 uV, 26 uV | 1122 uV, 45 uV | 1301 uV, 65 uV | 1492 uV, 90 uV |
+| noise at the latch's edge, worst of the six cases (row noise, at most 250 uV) | 146 uV | 180 uV | 215 uV | 231 uV |
 
-Estimates from `signoff sim signoff/hibiscus.toml preamp --corner CORNER` (the last column is the run at
-ff_hot with vdd 1.08 V), schematic, 2026-12-25, with sar_clkdelay still the placeholder of two
-inverters. Common mode 0 V is the worse at every corner, because the gain is lower there, and code 32 the
-worse by 1 to 2 %, since its white floor is higher while the end codes carry the trim units' gate-line
-noise below their 0.7 to 0.8 MHz pole as flicker. The least gain at the latch's edge over the six cases,
-row preamp_gain_decision, is 16.1, 17.6 and 15.3 at ss_cold, tt and ff_hot. With the placeholder the
-latch decides on the clock's rising edge, so at ss_cold the preamplifier has about one time constant
-and its white noise at the edge is 1.5 times its settled value, while at the fast corners it is within
-10 % of settled and the settled noise, the flicker and the latch already fill the budget.
+Estimates from `signoff sim signoff/hibiscus.toml preamp --corner CORNER` (the last column is the crossing
+ff_1v08_hot of `benches/crossings.toml`), schematic, 2026-12-25. The ff_hot run needed the 0.2 ns step cap
+of the decision deck's retry (see below). Common mode 0 V is the worse at every
+corner, because the gain is lower there, and code 32 the worse by 1 to 2 %, since its white floor is higher
+while the end codes carry the trim units' gate-line noise below their 0.9 to 1.0 MHz pole as flicker. The
+least gain at the latch's edge over the six cases, row preamp_gain_decision, is 30.7, 25.0 and 19.9 at
+ss_cold, tt and ff_hot. With the latch on its delayed clock the preamplifier has settled to within 4 % of
+its gain at every corner, so the white part at the edge is its settled value, and what sets the row is the
+preamplifier's white density, its flicker and the latch over the DC gain.
 
-At the crossings of `benches/crossings.toml` (the preamp bench at each, schematic, 2026-12-25):
+Before the first stage took 6 Ib (4.5u/0.4u pair at 4 Ib, second tail 8 Ib, the same delayed clock) the
+row read 250.6 uV at ff_hot and 272.3 uV at ff_1v08_hot: S was 42.6 and 45.6 nV/rtHz there, and the gain
+16.9 and 14.0. The pair's 1.46 times larger gm lowered S by about a sixth, and with the second stage's
+larger sink share the gain rose by about a fifth, which took the latch's share from 78 to 65 uV at ff_hot
+and from 108 to 90 uV at ff_1v08_hot. The flicker did not move, since the pair kept its area.
 
-| crossing | noise at the latch's edge | least gain at the latch's edge |
-|---|---|---|
-| ff, 1.08 V, 85 C | 313 uV | 11.7 |
-| ss, 1.32 V, -40 C | 183 uV | 26.2 |
-| ss, bcs, 1.08 V, -40 C | 198 uV | 19.1 |
-| ff, wcs, 1.32 V, 85 C | 280 uV | 15.0 |
-| sf, -40 C | 185 uV | 23.1 |
-| sf, 85 C | 312 uV | 12.0 |
-| fs, -40 C | 183 uV | 25.6 |
-| fs, 85 C | 309 uV | 13.0 |
+At the hot crossings of `benches/crossings.toml` (the preamp bench at each, schematic, 2026-12-25):
 
-The gain at the latch's edge is least at ff, 1.08 V, 85 C, and row preamp_gain_decision_duty holds it
-there at 45 % and 55 % low phase (benches/decision.sp alone): 10.4 and 12.5 (`signoff sim
-signoff/hibiscus.toml decision --corner ff_hot`, schematic, 2026-12-25).
+| crossing | noise at the latch's edge | least gain at the latch's edge | before the first stage took 6 Ib |
+|---|---|---|---|
+| ff, 1.08 V, 85 C | 231 uV | 16.5 | 272 uV |
+| ff, wcs, 1.32 V, 85 C | 225 uV | 20.9 | |
+| sf, 85 C | 218 uV | 18.1 | 256 uV |
+| fs, 85 C | 211 uV | 20.7 | 248 uV |
 
-The noise row misses at ff_hot and at every hot crossing. A later latch's edge helps only where the
-preamplifier has not settled. At ff_hot the white part is already within 10 % of its settled value, and
-the settled preamplifier, its flicker and the latch over the DC gain come to 250 uV there and to 271 uV
-at ff, 1.08 V, 85 C, however late the latch decides. The lever is the first stage's gm within the
-preamplifier's 70 uW, which lowers S and, through the gain, the latch's share.
+At ff, wcs, 1.32 V, 85 C the worst case is code 0 at common mode 0 V, 225 uV against 216 and 201 uV at codes
+32 and 63. Its g(t) follows code 63's to within 1 % until 99 ns and then drops within the last 0.5 ns before
+the read, where the latch's kick reaches the preamplifier's outputs, so its integral of h^2 counts part of the
+kick. The figure is high by about 7 % there (an artefact of the read point, not a wider band).
+
+The decision deck stopped on 'timestep too small' at ff_hot in one run, and the bench's retry with a 0.2 ns step
+cap did not apply to it (see doc/failures.md). The ff_hot figures come from a rerun with that cap. The cold
+crossings, which stood at 183 to 198 uV with the placeholder clock, were not rerun. The gain at the
+latch's edge is least at ff, 1.08 V, 85 C, and row preamp_gain_decision_duty holds it there at 45 % and 55 %
+low phase (benches/decision.sp alone): 16.4 and 16.6 (`signoff sim signoff/hibiscus.toml decision
+--corner ff_hot`, schematic, 2026-12-25).
+
+The worst case is now ff, 1.08 V, 85 C at 231 uV, 8 % under the row. There the latch is 15 % of the noise
+power, because its own noise is largest at the low supply and the gain least. The latch bench leaves out its
+regenerative pairs, which added about 17 % to its sigma at tt (doc/sar_latch.md). With that much more at ff,
+1.08 V, 85 C the figure would be about 237 uV. A wider latch input pair did not lower the latch's noise (see
+doc/failures.md).
 
 ### The equation checked
 The noise check (`python3 -m model.bench noise_check`, benches/noise_check.sp) clocks the whole
@@ -397,6 +431,9 @@ From `signoff sim signoff/hibiscus.toml noise_check --corner tt`, schematic, 202
 noise_equation_check holds the two within two of the S-curve's standard deviations, at tt only: the run
 takes 4.9 min of CPU, 3.8 of them the 300 clocked decisions and the rest the noise row's own runs, and 300
 decisions know the sigma to about 10 %, so the check tests the equation, not a corner's margin.
+
+The check was run on the circuit before the first stage took 6 Ib (4.5u/0.4u pair at 4 Ib) and has not
+been rerun since.
 
 ### Run time
 One run at tt, `--samples 0`, one thread, schematic, 2026-12-25: the decision bench alone takes 18 s of CPU

@@ -108,8 +108,8 @@ of the regenerative pairs below were made with uniform values of a third of the 
 doc/failures.md), so their sigmas read 0.58 of their value, while their ratios to each other stand.
 
 The comparator's noise row divides the latch's sigma by the preamplifier's gain at the latch's edge
-(doc/sar_comparator.md, Noise at the decision). There the latch adds 48, 61 and 83 uV at ss_cold, tt and
-ff_hot, 5 to 10 % of the noise power, and up to 16 % at the hot crossings, where the gain is least.
+(doc/sar_comparator.md, Noise at the decision). There the latch adds 26, 45 and 65 uV at ss_cold, tt and
+ff_hot, 3 to 9 % of the noise power, and 15 % at ff, 1.08 V, 85 C, where the gain is least.
 
 Every decision resolved before it was read, at every corner. The bench prints the count of those that
 did not as `undecided`. Such a decision would leave the SR latch at the previous one.
@@ -130,8 +130,9 @@ time after it, since they are off before), with the input pair silent. The runs 
 | all three, in power | | | | 757 uV |
 
 The regenerative pairs thus add about 17 % to the bench's figure at tt. The bench leaves them out. With
-them the latch's share of the comparator's noise at tt grows from 61 to about 71 uV, which adds about 3 uV
-to the comparator's 242 uV.
+them the latch's share of the comparator's noise at tt grows from 45 to about 53 uV, which adds about 2 uV
+to the comparator's 180 uV. If they add as much at ff, 1.08 V, 85 C (not simulated there), the latch's share
+there grows from 90 to about 106 uV and the comparator's 231 uV to about 237 uV.
 
 ### Run time
 
