@@ -432,8 +432,9 @@ noise_equation_check holds the two within two of the S-curve's standard deviatio
 takes 4.9 min of CPU, 3.8 of them the 300 clocked decisions and the rest the noise row's own runs, and 300
 decisions know the sigma to about 10 %, so the check tests the equation, not a corner's margin.
 
-The check was run on the circuit before the first stage took 6 Ib (4.5u/0.4u pair at 4 Ib) and has not
-been rerun since.
+The table is of the circuit before the first stage took 6 Ib (4.5u/0.4u pair at 4 Ib). The present circuit
+gives an S-curve sigma of 165 +- 18 uV against 157 uV from the equation, 0.44 standard deviations apart, and
+174 uV with the flicker (the same run at tt, schematic, 2026-12-25).
 
 ### Run time
 One run at tt, `--samples 0`, one thread, schematic, 2026-12-25: the decision bench alone takes 18 s of CPU
