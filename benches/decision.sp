@@ -119,8 +119,9 @@ foreach cmi 4 0
     set t = "$&x"
     alter vtr dc = $&tz
 
-    * the transient, kept from 2 ns before the falling edge; after the first case it stops 1 ns past t_d
-    tran 0.1n $tstop $tstart 0.5n
+    * the transient, kept from 2 ns before the falling edge; after the first case it stops 1 ns past t_d. Steps
+    * capped at 0.2 ns: on 0.5 ns ones ngspice sometimes stopped on its least time step
+    tran 0.1n $tstop $tstart 0.2n
     let tf = -1
     let tr = -1
     let tk = -1

@@ -95,7 +95,7 @@ def run_deck(name, workdir, header, params=None, with_log=False):
     try:
         return simulate(name, workdir, deck, with_log)
     except TimestepError:
-        capped = [re.sub(r"^(\s*tran \S+ \S+ 0) \S+$", r"\1 0.2n", line) for line in deck]
+        capped = [re.sub(r"^(\s*tran \S+ \S+ \S+) \S+$", r"\1 0.2n", line) for line in deck]
         if capped == deck:
             raise
         return simulate(f"{name}_capped", workdir, capped, with_log)
