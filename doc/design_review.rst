@@ -287,10 +287,10 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - The latch evaluates on a copy of the clock delayed by its own element (sar_clkdelay, an rppd charging a
        gate capacitance, Td 19 to 24 ns). The noise row is the equation of a preamp reset by the equaliser, with h
        and g from a transient through the real equaliser and delayed clock, at common mode 0.4 and 0 V and trim
-       codes 0, 32 and 63. At the fast corners the preamp is near settled, so the delay does not bring the noise
-       under 250 uV there (see T1).
+       codes 0, 32 and 63. At the fast corners the preamp was near settled already, so the delay alone left 252 uV
+       at ff_hot and 274 uV at ff, 1.08 V, 85 C (see T1).
      - bench preamp (noise, preamp_gain_decision), bench clkdelay (clkdelay_rise), bench noise_check
-       (noise_equation_check at tt); ``signoff/pending`` while the noise row is open.
+       (noise_equation_check at tt); the crossings in ``doc/crossings.md``.
    * - Z2
      - With a 45 % low phase the memory check comes out wrong at ss, 1.32 V, -40 C (0.166 mV of lean against
        0.156), and the datasheet gives no duty range.
@@ -325,8 +325,10 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
    * - T1
      - A gain rule of 0.85 of DC raises the white noise power 1.35 times at ff_hot and ff, 1.08 V, 85 C, past 250 uV.
      - serious
-     - Td is placed from the noise equation, near settled at the fast corners. The first stage's gm within the
-       preamp's 70 uW is the remaining lever; its attempts are in ``doc/failures.md``.
+     - Td is placed from the noise equation, near settled at the fast corners. The preamp's current moved from its
+       second stage into its first (6 Ib each, the pair 5.4u/0.33u at its old current density, 68.3 uW at tt), with
+       more second-stage gain: 231 uV at ff, 1.08 V, 85 C. A wider latch pair was tried and made it worse
+       (``doc/failures.md``).
      - bench preamp (noise) at every corner and at the crossings (``doc/crossings.md``).
    * - T2
      - One time constant for the preamp read 6 or 14 ns depending on the fit, so a model fed the wrong one
