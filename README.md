@@ -75,11 +75,11 @@ SIGNOFF OPEN for hibiscus with 69 of 71 rows met, SIGNOFF PASS for the drawn arr
 | group | rows | status |
 |---|---|---|
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
-| start-up | ready, offset_trimmed, offset_cm_trimmed and trim_code_spread (20 seeds a corner) | met at every corner |
-| trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at tt and ff_hot, missed on 2 of 20 seeds at ss_cold (pending) |
-| comparator blocks | preamp rows, noise (preamp and the latch's S-curve), the gain at the decision instant, the memory check (and at ss, 1.32 V, -40 C) | met at every corner |
-| sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported | met but bootstrap_stress (pending, three attempts recorded) |
-| drivers and array | dacdrv, cp, top_undershoot, the capdac configuration (DRC, LVS, extraction) | met at every corner |
+| start-up | ready, offset_trimmed, offset_cm_trimmed (0.4 V to 0 V) and trim_code_spread (20 seeds a corner) | met at every corner |
+| trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at every corner |
+| comparator blocks | preamp rows, noise at the latch's edge and its check by an S-curve at tt, the gain at the latch's edge (and at 45 and 55 % low phase), the memory check (and at ss, 1.32 V, -40 C at both duty ends), the settling margin before the read, the latch clock's delay | met at every corner |
+| sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported (stretch row) | met but bootstrap_stress (pending, three attempts recorded) and the stretch row bootstrap_leak_overrange at ff_hot (pending) |
+| drivers and array | dacdrv, cp, top_undershoot, gain_error, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
 | model | dnl (20 seeds a corner), sndr, sndr_seeds, model_offset_cm; stretch rows inl_stretch and sndr_stretch | met at every corner, stretch rows too |
 | agreement | model_agreement (the dc bench: the dc deck and the model on the same eight inputs, noise off) | met at every corner |

@@ -483,7 +483,7 @@ difference (75 nA at tt). The gate line (250 kohm and 150 fF ahead of 2.9 pF, wi
 Fix: the replica at 2 Ib, Mpd2 at 120 fingers (about 1:1) and 20 kohm in the gate line. The same
 seed now finds code 34 with -0.11 mV.
 
-## sar_preamp: trimmed offset moves with temperature at ss_cold (open)
+## sar_preamp: trimmed offset moves with temperature at ss_cold
 Trimmed at -40 C and read at 85 C, or the other way round, seeds 15 and 9 of the trim_temp bench at ss_cold read
 +1.54 and -1.23 mV against +-1 mV (20 seeds, schematic, 2026-12-25).
 
@@ -518,6 +518,9 @@ and Mu5 keeps its whole current at every code. With that change the trim_temp be
 ss_cold (worst seeds 9, 7 and 18), -0.74 to +0.52 mV at tt and -0.71 to +0.87 mV at ff_hot (worst seed 9 at
 both), 20 seeds a corner, schematic, 2026-12-25. The preamp bench met every row at tt, ss_cold and ff_hot, with
 a carry error of 0.005 step and a step of 0.587 mV at ss_cold, and the same input capacitance and noise.
+With the preamp's current later moved into its first stage (the noise notes below), the units carry 1.47 times
+their current and the row read -0.62 to +0.59 mV at ss_cold (`signoff sim signoff/hibiscus.toml trim_temp
+--corner ss_cold`, 20 seeds, schematic, 2026-12-25).
 
 ## sar_preamp: trim over temperature, attempt 2: a longer input pair
 Tried: the input pair at 3u/0.6u, the same 1.8 um2 as before (so the same dVt) at 1.5 times the length, against
