@@ -56,8 +56,9 @@ let t0 = 20n
 let tassert = t0 + (29 + 70)*tck + tck/2 + 10n
 let trel2 = t0 + (29 + 73)*tck + tck/2 - tck/4
 let tstop = t0 + (29 + 154)*tck + tck/2 + 20n
-* steps capped at 0.5 ns: on 2 ns steps ngspice stopped on its least time step as the latch clock's detector switched
-tran 0.5n $&tstop 0 0.5n
+* steps capped at 0.2 ns: on 2 ns and 0.5 ns steps ngspice stopped on its least time step as the latch clock's
+* detector switched
+tran 0.5n $&tstop 0 0.2n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
 

@@ -92,8 +92,9 @@ let t0 = 20n
 let trel = t0 + 30*tck + tck/4
 let ts0 = t0 + 86*tck
 let tstop = ts0 + 16*tck
-* steps capped at 0.5 ns: on 2 ns steps ngspice stopped on its least time step as the latch clock's detector switched
-tran 0.5n $&tstop 0 0.5n
+* steps capped at 0.2 ns: on 2 ns and 0.5 ns steps ngspice stopped on its least time step as the latch clock's
+* detector switched
+tran 0.5n $&tstop 0 0.2n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
 

@@ -657,6 +657,9 @@ the detector's output fell through 0.86 V, after a run of 2 ns steps on the slow
 sharp edge at the latch, did not help (5 of 20 seeds stopped), and neither did a 1e12 ohm shunt on every node.
 Fix: the decks that hold the comparator cap their steps at 0.5 ns. The five failing seeds and the ripple deck then
 ran, the start-up runs in about 5 % more time. The buffer stays, since the latch is better clocked by a sharp edge.
+A clean-clone CI run then stopped one start-up run at tt (seed 3) the same way, so the whole-ADC decks (startup,
+dc, ripple, reset) cap their steps at 0.2 ns. That seed ran with the same trim word as before, in about 1.3 times
+the time of a 0.5 ns run.
 
 ## sar_latch: noise at the latch's edge, attempt 2: a wider latch input pair
 Tried: on top of attempt 1, the latch's M1 and M2 at 12u/0.5u (4 fingers) instead of 6u/0.5u, to lower the

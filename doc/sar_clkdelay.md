@@ -55,8 +55,8 @@ clk. The latch's reset was then an event of its own in every period, apart from 
 transient time points (doc/failures.md). Through the NOR with ckb, clkd falls 0.06 to 0.14 ns after clk. x drives
 the NOR's outer PMOS. On the inner one, ngspice sometimes stopped on its least time step as clkd began to rise
 (doc/failures.md). A kit buffer behind the NOR drives clkd, so the latch sees a sharp edge. The decks that hold
-the comparator cap their time steps at 0.5 ns, because on 2 ns steps ngspice sometimes stopped on its least time
-step as the detector switched (doc/failures.md).
+the comparator cap their time steps at 0.5 ns, and the whole-ADC decks at 0.2 ns, because on longer steps ngspice
+sometimes stopped on its least time step as the detector switched (doc/failures.md).
 
 ## Choice of Td
 
