@@ -102,6 +102,9 @@ against 0.7 s in the start-up deck, whose array is two lumped plates. In both, 8
 devices' evaluation (the PSP models through OSDI), so the levers are simulated cycles and repeated runs: the
 start-up now searches its trip at 0.4 V and 0 V only (16 cycles), and the model's seeded runs measure their own
 latch's S-curve with fewer decisions instead of repeating the nominal one.
+The latch's delay element then cost more than those cuts saved. Its detector, a slow ramp through a long-device
+inverter, stopped whole-ADC runs on ngspice's least time step on 2 ns and 0.5 ns steps, so the whole-ADC decks cap
+their steps at 0.2 ns, and a start-up run takes 2.5 to 3.5 minutes instead of about 1.2 (`doc/failures.md`).
 
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
