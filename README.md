@@ -71,7 +71,7 @@ The transistor benches simulate the schematic of every block but the DAC array, 
 the model's rows come from the real-number model with parameters from block simulations at each corner and seed.
 Status in the last clean-clone CI run, of commit b89623c (`bash .ci/run` with an empty HOME, 2026-12-26; exit 2,
 SIGNOFF FAIL for hibiscus with 70 of 78 items passed in 3446 s, SIGNOFF PASS for the drawn array). The comparator
-bench's rows at ss_cold and at the duty ends gave no value there: its runs, now on 0.5 ns steps, passed the bench's
+bench's rows gave a value at tt only (ss_cold, ff_hot and the duty ends gave none): its runs, now on 0.5 ns steps, passed the bench's
 2-minute time-out, which has since been raised to 6 minutes without a CI run. `doc/results.md` and the datasheet's
 table are still from the run of commit f5b7cf4. The status below is that of b89623c:
 
@@ -80,7 +80,7 @@ table are still from the run of commit f5b7cf4. The status below is that of b896
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
 | start-up | ready, offset_trimmed, offset_cm_trimmed (0.4 V to 0 V) and trim_code_spread (20 seeds a corner) | met at every corner |
 | trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at every corner |
-| comparator blocks | preamp rows, noise at the latch's edge and its check by an S-curve at tt, the gain at the latch's edge (and at 45 and 55 % low phase), the memory check (and at ss, 1.32 V, -40 C at both duty ends), the settling margin before the read, the latch clock's delay | preamp, decision, noise_check and clkdelay rows met at every corner; comparator-bench rows met at tt and ff_hot, not measured at ss_cold and at the duty ends (time-out) |
+| comparator blocks | preamp rows, noise at the latch's edge and its check by an S-curve at tt, the gain at the latch's edge (and at 45 and 55 % low phase), the memory check (and at ss, 1.32 V, -40 C at both duty ends), the settling margin before the read, the latch clock's delay | preamp, decision, noise_check and clkdelay rows met at every corner; comparator-bench rows met at tt only; at ss_cold, ff_hot and the duty ends its runs passed the time-out and gave no value |
 | sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported (stretch row) | met but bootstrap_stress (pending, three attempts recorded) and the stretch row bootstrap_leak_overrange at ff_hot (pending) |
 | drivers and array | dacdrv, cp, top_undershoot, gain_error, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
