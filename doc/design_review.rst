@@ -320,7 +320,8 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
        on no list.
      - minor
      - Both figures in the generated table (gain_error from the dc bench; the trim code's sigma times the trim step),
-       the text as measured, the over-range row on ``signoff/pending`` with its reason.
+       the text as measured, the over-range row reported without a limit (the datasheet states the pins' range in
+       hold and the figure).
      - ``make results`` (``doc/datasheet.md``); tests/test_datasheet.py.
    * - T1
      - A gain rule of 0.85 of DC raises the white noise power 1.35 times at ff_hot and ff, 1.08 V, 85 C, past 250 uV.

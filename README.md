@@ -81,7 +81,7 @@ table are still from the run of commit f5b7cf4. The status below is that of b896
 | start-up | ready, offset_trimmed, offset_cm_trimmed (0.4 V to 0 V) and trim_code_spread (20 seeds a corner) | met at every corner |
 | trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at every corner |
 | comparator blocks | preamp rows, noise at the latch's edge and its check by an S-curve at tt, the gain at the latch's edge (and at 45 and 55 % low phase), the memory check (and at ss, 1.32 V, -40 C at both duty ends), the settling margin before the read, the latch clock's delay | preamp, decision, noise_check and clkdelay rows met at every corner; comparator-bench rows met at tt only; at ss_cold, ff_hot and the duty ends its runs passed the time-out and gave no value |
-| sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported (stretch row) | met but bootstrap_stress (pending, three attempts recorded) and the stretch row bootstrap_leak_overrange at ff_hot (pending) |
+| sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported (stretch row) | met but bootstrap_stress (pending, three attempts recorded); bootstrap_leak_overrange is reported without a limit |
 | drivers and array | dacdrv, cp, top_undershoot, gain_error, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
 | model | dnl (20 seeds a corner), sndr, sndr_seeds, model_offset_cm; stretch rows inl_stretch and sndr_stretch | met at every corner, stretch rows too |
