@@ -56,9 +56,9 @@ let t0 = 20n
 let tassert = t0 + (29 + 70)*tck + tck/2 + 10n
 let trel2 = t0 + (29 + 73)*tck + tck/2 - tck/4
 let tstop = t0 + (29 + 154)*tck + tck/2 + 20n
-* steps capped at 0.2 ns: on 2 ns and 0.5 ns steps ngspice stopped on its least time step as the latch clock's
-* detector switched
-tran 0.5n $&tstop 0 0.2n
+* steps capped at 0.5 ns. About one run in 60 stops on ngspice's least time step as the latch decides on its delayed
+* clock; the bench (model/bench.py) then runs the deck again with a 0.2 ns cap, which has not stopped
+tran 0.5n $&tstop 0 0.5n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
 

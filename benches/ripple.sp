@@ -61,9 +61,9 @@ save vdd vdd0 ready valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 let tck = 1/14e6
 let t0 = 20n
 let tstop = t0 + (29 + 54 + 14*9)*tck + tck/2 + 20n
-* steps capped at 0.2 ns: on 2 ns and 0.5 ns steps ngspice stopped on its least time step as the latch clock's
-* detector switched
-tran 0.5n $&tstop 0 0.2n
+* steps capped at 0.5 ns. About one run in 60 stops on ngspice's least time step as the latch decides on its delayed
+* clock; the bench (model/bench.py) then runs the deck again with a 0.2 ns cap, which has not stopped
+tran 0.5n $&tstop 0 0.5n
 meas tran vddv find v(vdd0) at=150n
 let half = vddv/2
 let k = 1

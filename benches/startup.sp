@@ -92,9 +92,9 @@ let t0 = 20n
 let trel = t0 + 30*tck + tck/4
 let ts0 = t0 + 86*tck
 let tstop = ts0 + 16*tck
-* steps capped at 0.2 ns: on 2 ns and 0.5 ns steps ngspice stopped on its least time step as the latch clock's
-* detector switched
-tran 0.5n $&tstop 0 0.2n
+* steps capped at 0.5 ns. About one run in 60 stops on ngspice's least time step as the latch decides on its delayed
+* clock; the bench (model/bench.py) then runs the deck again with a 0.2 ns cap, which has not stopped
+tran 0.5n $&tstop 0 0.5n
 meas tran vddv find v(vdd) at=150n
 let half = vddv/2
 

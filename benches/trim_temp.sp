@@ -2,7 +2,8 @@ trim_temp: the comparator trimmed at one end of the temperature range and read a
 * The comparator on vcm from sar_vcm, its inputs driven about vcm by the bench (no array: at DC the plates add
 * nothing). At the first temperature the bench searches the trim word as the controller does, with cal = 1 and
 * both inputs at vcm, one decision a bit (the runs are noise-free, so no vote). At the second it reads the trip
-* with cal = 0 by bisection over +-4 mV (9 decisions, 16 uV). Both ways: -40 C to 85 C, then 85 C to -40 C.
+* with cal = 0 by bisection over +-2 mV, twice the row's limit, so that a trip past the limit still reads past it
+* (7 decisions, 31 uV). Both ways: -40 C to 85 C, then 85 C to -40 C.
 * Each decision is a short transient from the operating point: clk low (reset), then high, outp read 31.5 ns later
 * (as a 55 % low phase would read it), since the latch decides only after sar_clkdelay's delay.
 .include ../analog/sar_comparator.spice
@@ -90,9 +91,9 @@ foreach way 0 1
   else
     option temp = $tcold
   end
-  set lo = -4e-3
-  set hi = 4e-3
-  foreach step 1 2 3 4 5 6 7 8 9
+  set lo = -2e-3
+  set hi = 2e-3
+  foreach step 1 2 3 4 5 6 7
     let mid = ($lo + $hi)/2
     alter vvd dc = $&mid
     tran 0.2n 37n 0 0.5n

@@ -25,3 +25,10 @@ def read(text, source):
             raise FigureError(f"{source}: {match[1]} is not finite")
         found[match[1]] = value
     return found
+
+
+def lines(text, source):
+    """Every `name = number` line of text, stripped, in order and as printed (a name may repeat); a garbled or
+    non-finite number fails, naming source."""
+    read(text, source)
+    return [line.strip() for line in text.splitlines() if _FIGURE.match(line)]

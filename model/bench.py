@@ -6,7 +6,8 @@ model on the same eight inputs, noise off, and prints code_diff_lsb; `python3 -m
 range and reads it at the other, both ways; `python3 -m model.bench preamp` runs the preamp deck, the step response
 to the latch's edge and the latch's decision noise, and gives the comparator's noise at that edge;
 `python3 -m model.bench noise_check` checks that figure against an S-curve of the whole comparator with seeded
-noise. They run inside a signoff command bench: $SIGNOFF_HEADER,
+noise; `startup`, `reset` and `ripple` run those whole-ADC decks as they stand and print their figures. A transient
+that stops on ngspice's least time step is run once more with a 0.2 ns step cap. They run inside a signoff command bench: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
 code 1.
 """
@@ -22,6 +23,7 @@ from pathlib import Path
 from measure import codes as codes_measure
 from measure import decision_noise, density, scurve, spectrum
 from measure import figures as figure_lines
+from measure import __main__ as measure_jobs
 from measure.__main__ import dc as code_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,6 +85,11 @@ def run_deck(name, workdir, header, params=None, with_log=False):
     """
     source = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     body = [line.replace(".include ../analog/", f".include {ROOT}/analog/") for line in source[1:]]
+    if any(line.startswith(".include ../rtl/sar_ctrl.spice") for line in body):
+        # the controller's include names the cosim library by $ROOT, which signoff fills in for decks: so does this copy
+        control = (ROOT / "rtl" / "sar_ctrl.spice").read_text().replace("$ROOT", str(ROOT))
+        (workdir / "sar_ctrl.spice").write_text(control)
+        body = [line.replace(".include ../rtl/sar_ctrl.spice", f".include {workdir / 'sar_ctrl.spice'}") for line in body]
     for key, value in (params or {}).items():
         pattern = re.compile(rf"^\.param {key} = \S+$")
         hits = [k for k, line in enumerate(body) if pattern.match(line)]
@@ -92,12 +99,28 @@ def run_deck(name, workdir, header, params=None, with_log=False):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     deck = [source[0], f".include {header}", f".include {env('SIGNOFF_NETLIST')}",
             f".include {pdk_root}/{STDCELLS}"] + body
+    return simulate_capped(name, workdir, deck, with_log)
+
+
+def capped_deck(deck):
+    """The deck with each transient's step cap (its fifth field) set to 0.2 ns; a deck whose transients give no cap
+    fails, since then there is nothing to tighten."""
+    capped = [re.sub(r"^(\s*tran \S+ \S+ \S+) \S+$", r"\1 0.2n", line) for line in deck]
+    if capped == deck:
+        raise BenchError("no transient with a step cap to tighten")
+    return capped
+
+
+def simulate_capped(name, workdir, deck, with_log=False):
+    """simulate(), and once more with capped_deck() if the transient stopped on its least time step."""
     try:
         return simulate(name, workdir, deck, with_log)
-    except TimestepError:
-        capped = [re.sub(r"^(\s*tran \S+ \S+ \S+) \S+$", r"\1 0.2n", line) for line in deck]
-        if capped == deck:
-            raise
+    except TimestepError as error:
+        try:
+            capped = capped_deck(deck)
+        except BenchError:
+            raise error from None
+        print(f"{name}: {error}; run again with a 0.2 ns step cap ({name}_capped)", file=sys.stderr)
         return simulate(f"{name}_capped", workdir, capped, with_log)
 
 
@@ -411,15 +434,7 @@ def model_bench(workdir):
 def dc_bench(workdir):
     """The dc deck on transistors, its figures and code errors, then the model on the same eight inputs with noise
     off, and the largest code difference between the two."""
-    source = (ROOT / "benches" / "dc.sp").read_text().splitlines()
-    # the controller's include names the cosim library by $ROOT, which signoff fills in for decks: so does this copy
-    control = (ROOT / "rtl" / "sar_ctrl.spice").read_text().replace("$ROOT", str(ROOT))
-    (workdir / "sar_ctrl.spice").write_text(control)
-    body = [line.replace("../analog/", f"{ROOT}/analog/").replace("../rtl/sar_ctrl.spice", str(workdir / "sar_ctrl.spice"))
-            for line in source[1:]]
-    deck = [source[0], f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
-            f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{STDCELLS}"] + body
-    values, text = simulate("dc", workdir, deck, with_log=True)
+    values, text = run_deck("dc", workdir, env("SIGNOFF_HEADER"), with_log=True)
     vins, transistor = codes_measure.paired(text, "vin", "code", least=8)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -602,8 +617,25 @@ def trim_temp_bench(workdir):
         print(f"{name} = {value:.6g}")
 
 
+def whole_adc_bench(workdir, name, post=None):
+    """A whole-ADC deck (comparator and controller, or the whole ADC) run as it stands, with run_deck's rerun on a
+    least-time-step stop: prints the deck's `name = number` lines as it printed them, then post's figures."""
+    _, text = run_deck(name, workdir, env("SIGNOFF_HEADER"), with_log=True)
+    try:
+        printed = figure_lines.lines(text, name)
+    except figure_lines.FigureError as error:
+        raise BenchError(str(error)) from None
+    for line in printed:
+        print(line)
+    for figure, value in (post(text) if post else {}).items():
+        print(f"{figure} = {value:.6g}")
+
+
 BENCHES = {"model": model_bench, "dc": dc_bench, "trim_temp": trim_temp_bench, "preamp": preamp_bench,
-           "noise_check": noise_check_bench}
+           "noise_check": noise_check_bench,
+           "startup": lambda workdir: whole_adc_bench(workdir, "startup"),
+           "reset": lambda workdir: whole_adc_bench(workdir, "reset"),
+           "ripple": lambda workdir: whole_adc_bench(workdir, "ripple", post=measure_jobs.ripple)}
 
 
 def main(argv):

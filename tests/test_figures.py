@@ -22,3 +22,13 @@ def test_a_garbled_or_non_finite_value_fails(line):
 
 def test_nothing_to_read_is_empty_not_zero():
     assert figures.read("", "deck") == {}
+
+
+def test_lines_keep_every_line_in_order_as_printed():
+    text = "code = 512\nrow x, met\n  rcode = 513 \ncode = 3.0e2\n"
+    assert figures.lines(text, "deck") == ["code = 512", "rcode = 513", "code = 3.0e2"]
+
+
+def test_lines_fail_on_a_garbled_value():
+    with pytest.raises(figures.FigureError, match="deck"):
+        figures.lines("code = 512\ncode = 5l2\n", "deck")

@@ -353,3 +353,39 @@ def test_a_case_is_read_ahead_of_the_latchs_edge_and_its_edges_in_order(tmp_path
     decision["release_cm4_code0_ns"] = 78.0
     with pytest.raises(bench.BenchError, match="order"):
         bench.noise_case(tmp_path, {"noise_gain_cm4_code0": 22.0}, decision, "cm4_code0")
+
+
+def test_capped_deck_sets_every_transient_cap_and_nothing_else():
+    deck = ["title", "tran 0.5n $&tstop 0 0.5n", "  tran 0.1n 37n 5n 1n", "meas tran t when v(a)=0.6 rise=1"]
+    assert bench.capped_deck(deck) == ["title", "tran 0.5n $&tstop 0 0.2n", "  tran 0.1n 37n 5n 0.2n",
+                                       "meas tran t when v(a)=0.6 rise=1"]
+
+
+def test_capped_deck_without_a_cap_fails():
+    with pytest.raises(bench.BenchError, match="step cap"):
+        bench.capped_deck(["title", "tran 0.5n 10n"])
+
+
+def test_a_stopped_transient_runs_again_capped(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(name, workdir, deck, with_log=False):
+        calls.append((name, list(deck)))
+        if len(calls) == 1:
+            raise bench.TimestepError("doAnalyses: TRAN:  Timestep too small")
+        return {"x": 1.0}
+
+    monkeypatch.setattr(bench, "simulate", fake)
+    assert bench.simulate_capped("startup", tmp_path, ["t", "tran 0.5n 1u 0 0.5n"]) == {"x": 1.0}
+    assert calls == [("startup", ["t", "tran 0.5n 1u 0 0.5n"]), ("startup_capped", ["t", "tran 0.5n 1u 0 0.2n"])]
+
+
+def test_a_second_stop_or_a_deck_without_a_cap_fails(monkeypatch, tmp_path):
+    def fake(name, workdir, deck, with_log=False):
+        raise bench.TimestepError(f"{name}: Timestep too small")
+
+    monkeypatch.setattr(bench, "simulate", fake)
+    with pytest.raises(bench.TimestepError, match="startup_capped"):
+        bench.simulate_capped("startup", tmp_path, ["t", "tran 0.5n 1u 0 0.5n"])
+    with pytest.raises(bench.TimestepError, match="^startup:"):
+        bench.simulate_capped("startup", tmp_path, ["t", "tran 0.5n 1u"])

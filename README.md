@@ -133,14 +133,17 @@ their steps at 0.2 ns, and a start-up run takes 2.5 to 3.5 minutes instead of ab
   output vectors of at most 32 bits each, since ngspice's shim reads bits 31 and up of a wider port wrongly) and
   `sar_ctrl.spice`, the d_cosim instance with its bridges.
 - `benches/`: plain ngspice decks, one a bench (the model's block decks are `model_*.sp`; `latch_noise.sp`,
-  `decision.sp`, `noise_check.sp` and `trim_temp.sp` are run by command benches, `decision.sp` also alone), and
+  `decision.sp`, `noise_check.sp`, `trim_temp.sp` and the whole-ADC decks `startup.sp`, `dc.sp`, `reset.sp` and
+  `ripple.sp` are run by command benches, which rerun a transient that stops on ngspice's least time step with a
+  0.2 ns step cap; `decision.sp` also runs alone), and
   `crossings.toml` (the crossing corners). `measure/`: the codes read from a deck's log, the least-squares line
   error, SNDR by coherent FFT, DNL/INL by code density, the latch's S-curve fit, the comparator's noise at the
   latch's edge, the `name = number` reader, the CPU minutes by bench, the datasheet's table and plots, each with its
   tests in `tests/`.
 - `model/`: the real-number model (`sar_afe_model.sv`, `sar_adc_model.sv`), its stimulus bench
   (`sar_model_run.sv`) and the command benches (`bench.py`: model, dc with the model beside it, the preamp with the noise at the latch's
-  edge, the check of that noise by an S-curve, and the trim over temperature; tests in `tests/test_model_bench.py`); `doc/sar_model.md`. `flow/`: the controller's OpenROAD flow script, its SDC and STA.
+  edge, the check of that noise by an S-curve, the trim over temperature, and startup, reset and ripple as their
+  decks stand; tests in `tests/test_model_bench.py`); `doc/sar_model.md`. `flow/`: the controller's OpenROAD flow script, its SDC and STA.
 - `signoff/`: the configurations, the locked limits' copy and the open items. `tests/`: cases written here
   (`cases/`), the planted faults (`faults/`), the controller's Icarus bench (`ctrl_tb.sv`) and the logic bench around
   the model (`model_tb.sv`, `doc/logic_bench.md`).

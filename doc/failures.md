@@ -660,6 +660,21 @@ ran, the start-up runs in about 5 % more time. The buffer stays, since the latch
 A clean-clone CI run then stopped one start-up run at tt (seed 3) the same way, so the whole-ADC decks (startup,
 dc, ripple, reset) cap their steps at 0.2 ns. That seed ran with the same trim word as before, in about 1.3 times
 the time of a 0.5 ns run.
+The 0.2 ns cap cost 1.43 times the Newton iterations of a 2 ns cap (169,238 against 118,299 in the nominal start-up
+run at tt, `ngspice -b` with `rusage` on copies of the run's deck, 2026-12-26), and the whole-ADC decks took 239 of
+CI's 365 CPU minutes. Of 21 start-up runs at ss_cold on 2 ns steps, 3 stopped (seeds 8, 9 and 19); six of the seven
+stops seen were 22.5 to 24 ns after a rising edge, where the latch regenerates on its delayed clock, and the other
+just after a falling edge. Tried on those 21 runs: a PMOS from the ramp's switch to r gated by x, so that the
+detector snaps (4 stopped), and a MIM in place of the gate capacitance (1 stopped in the first 5). On seed 8 alone a
+5 fF capacitor on x, an inverter for the NOR, shorter detector devices or reltol 3e-4 each ran through (1.3 times
+the iterations at 3e-4), and first-order gear took 3.2 times the iterations. The trapezoidal method took 0.77 times
+the iterations but stopped 3 of 15 runs at tt, and moved the searched trips by up to 0.09 mV from gear's.
+Fix: the whole-ADC decks cap their steps at 0.5 ns and run through model/bench.py, which runs a deck once more with
+a 0.2 ns cap when its transient stops on the least time step, as the model's block decks already did. A 0.5 ns run
+takes 0.75 times the iterations of a 0.2 ns one. Against the 0.2 ns runs of the CI run of commit b89623c, the 21
+start-up runs at ss_cold (none stopped) found the same trim words, residual offsets within 0.3 uV and offset
+changes over common mode within 2 uV but one at 31 uV (two of the search's 16 uV steps); dc and ripple at tt and
+reset at ss_cold gave the same codes and figures (`signoff sim`, schematic, 2026-12-26), in 0.76 to 0.80 of the time.
 
 ## sar_latch: noise at the latch's edge, attempt 2: a wider latch input pair
 Tried: on top of attempt 1, the latch's M1 and M2 at 12u/0.5u (4 fingers) instead of 6u/0.5u, to lower the
@@ -696,4 +711,5 @@ whole bench failed. It happened again at ff_hot with the second stage of attempt
 these runs of the new circuit completed: the ss_cold deck by hand, and the benches at tt, 85 C, fs, 85 C and
 ff_hot with the pattern widened in a copy of the bench. The ff_hot figures in doc/sar_comparator.md come from
 such a rerun.
-Fix: open. The retry's pattern in model/bench.py should accept any start time.
+Fix: the rerun's pattern in model/bench.py takes any start time (capped_deck, with a test of a transient that starts
+at 5 ns in tests/test_model_bench.py).
