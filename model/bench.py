@@ -7,7 +7,8 @@ range and reads it at the other, both ways; `python3 -m model.bench preamp` runs
 to the latch's edge and the latch's decision noise, and gives the comparator's noise at that edge;
 `python3 -m model.bench noise_check` checks that figure against an S-curve of the whole comparator with seeded
 noise; `startup`, `reset` and `ripple` run those whole-ADC decks as they stand and print their figures. A transient
-that stops on ngspice's least time step is run once more with a 0.2 ns step cap. They run inside a signoff command bench: $SIGNOFF_HEADER,
+that stops on ngspice's least time step is run once more with a tighter step cap (0.2 ns, or half a cap that is
+already 0.2 ns or less). They run inside a signoff command bench: $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR come from signoff, and every simulation that fails stops the bench with exit
 code 1.
 """
@@ -80,8 +81,8 @@ def run_deck(name, workdir, header, params=None, with_log=False):
     """Write benches/NAME.sp into the run folder with the models and cells, run ngspice, return its figures
     (and its log's text, with with_log=True).
 
-    A transient that stops with 'timestep too small' is run once more with a 0.2 ns step cap, as the kit's MOS models
-    sometimes need near a latch's metastable decision; any other failure, or a second one, stops the bench.
+    A transient that stops with 'timestep too small' is run once more with a tighter step cap (capped_deck), as the
+    kit's MOS models sometimes need near a latch's decision; any other failure, or a second one, stops the bench.
     """
     source = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     body = [line.replace(".include ../analog/", f".include {ROOT}/analog/") for line in source[1:]]
@@ -102,11 +103,24 @@ def run_deck(name, workdir, header, params=None, with_log=False):
     return simulate_capped(name, workdir, deck, with_log)
 
 
+SCALE = {"": 1.0, "n": 1e-9, "p": 1e-12}
+
+
+def tighter_cap(cap):
+    """0.2 ns for a step cap above it, else half the cap; a cap that is not a number in s, ns or ps fails."""
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:e-?\d+)?)([np]?)", cap)
+    if not match:
+        raise BenchError(f"step cap {cap!r} is not a number of s, ns or ps")
+    value = float(match[1]) * SCALE[match[2]]
+    return "0.2n" if value > 0.2e-9 * (1 + 1e-9) else f"{value / 2 * 1e9:.6g}n"
+
+
 def capped_deck(deck):
-    """The deck with each transient's step cap (its fifth field) set to 0.2 ns; a deck whose transients give no cap
-    fails, since then there is nothing to tighten."""
-    capped = [re.sub(r"^(\s*tran \S+ \S+ \S+) \S+$", r"\1 0.2n", line) for line in deck]
-    if capped == deck:
+    """The deck with each transient's step cap (its fifth field) tightened by tighter_cap; a deck whose transients
+    give no cap fails, since then there is nothing to tighten."""
+    pattern = re.compile(r"^(\s*tran \S+ \S+ \S+) (\S+)$")
+    capped = [pattern.sub(lambda m: f"{m[1]} {tighter_cap(m[2])}", line) for line in deck]
+    if not any(pattern.match(line) for line in deck):
         raise BenchError("no transient with a step cap to tighten")
     return capped
 
@@ -120,7 +134,7 @@ def simulate_capped(name, workdir, deck, with_log=False):
             capped = capped_deck(deck)
         except BenchError:
             raise error from None
-        print(f"{name}: {error}; run again with a 0.2 ns step cap ({name}_capped)", file=sys.stderr)
+        print(f"{name}: {error}; run again with a tighter step cap ({name}_capped)", file=sys.stderr)
         return simulate(f"{name}_capped", workdir, capped, with_log)
 
 

@@ -361,6 +361,18 @@ def test_capped_deck_sets_every_transient_cap_and_nothing_else():
                                        "meas tran t when v(a)=0.6 rise=1"]
 
 
+@pytest.mark.parametrize("cap, tighter", [("2n", "0.2n"), ("0.5n", "0.2n"), ("0.2n", "0.1n"), ("0.1n", "0.05n"),
+                                          ("200p", "0.1n"), ("1e-9", "0.2n")])
+def test_tighter_cap_known_answers(cap, tighter):
+    assert bench.tighter_cap(cap) == tighter
+
+
+@pytest.mark.parametrize("cap", ["$cap", "0.2u", "n", "0.2ns"])
+def test_tighter_cap_of_a_garbled_cap_fails(cap):
+    with pytest.raises(bench.BenchError, match="step cap"):
+        bench.tighter_cap(cap)
+
+
 def test_capped_deck_without_a_cap_fails():
     with pytest.raises(bench.BenchError, match="step cap"):
         bench.capped_deck(["title", "tran 0.5n 10n"])

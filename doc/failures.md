@@ -712,4 +712,7 @@ these runs of the new circuit completed: the ss_cold deck by hand, and the bench
 ff_hot with the pattern widened in a copy of the bench. The ff_hot figures in doc/sar_comparator.md come from
 such a rerun.
 Fix: the rerun's pattern in model/bench.py takes any start time (capped_deck, with a test of a transient that starts
-at 5 ns in tests/test_model_bench.py).
+at 5 ns in tests/test_model_bench.py). At ss, 1.32 V, -40 C the decision deck then stopped on its own 0.2 ns cap, 29.9
+ns in, with ngspice naming node vref (`make crossings`, schematic, 2026-12-26), and the rerun had nothing to tighten.
+Copies of that run's deck with 0.1 ns and 0.05 ns caps ran through (least gain at the latch's edge 36.23 in both),
+so the rerun now halves a cap that is already 0.2 ns or less (tighter_cap, with its tests).
