@@ -134,7 +134,9 @@ def simulate_capped(name, workdir, deck, with_log=False):
             capped = capped_deck(deck)
         except BenchError:
             raise error from None
-        print(f"{name}: {error}; run again with a tighter step cap ({name}_capped)", file=sys.stderr)
+        # noted in the run folder, not printed: signoff voids a run whose output quotes ngspice's stop
+        with open(workdir / "reruns.txt", "a") as notes:
+            notes.write(f"{name}: {error}; run again with a tighter step cap as {name}_capped\n")
         return simulate(f"{name}_capped", workdir, capped, with_log)
 
 

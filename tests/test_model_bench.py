@@ -390,6 +390,7 @@ def test_a_stopped_transient_runs_again_capped(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "simulate", fake)
     assert bench.simulate_capped("startup", tmp_path, ["t", "tran 0.5n 1u 0 0.5n"]) == {"x": 1.0}
     assert calls == [("startup", ["t", "tran 0.5n 1u 0 0.5n"]), ("startup_capped", ["t", "tran 0.5n 1u 0 0.2n"])]
+    assert "startup_capped" in (tmp_path / "reruns.txt").read_text()
 
 
 def test_a_second_stop_or_a_deck_without_a_cap_fails(monkeypatch, tmp_path):
