@@ -312,7 +312,8 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
      - model_agreement is read from the dc bench, which runs the dc deck and the model on the same inputs; the agree
        bench is gone. Each model run measures the S-curve of its own seeded latch, with fewer decisions. The start-up
        keeps its clocked trip at 0.4 and 0 V, and model_offset_cm covers 0.2, 0.1 and 0.05 V. A start-up and a
-       whole-ADC run were profiled first.
+       whole-ADC run were profiled first. Still over: the clean-clone CI run of commit ddaf07a took 212.1 CPU
+       minutes, and the budget stands in ``signoff/pending`` (cpu_budget) with what was tried.
      - ``make cputime`` on a clean clone; the README's table by bench.
    * - Z5
      - The datasheet's generated table lost the gain error and the untrimmed offset spread, its text claimed the
@@ -349,5 +350,6 @@ Severity: **serious** (a locked row or the function fails), **margin** (a budget
        like the equaliser's would add about 40 more.
      - serious
      - The noise S-curve at one corner, the delay element with few transitions, and each lever measured against 180
-       CPU minutes.
-     - ``make cputime``; the README's table by bench.
+       CPU minutes. Not met: the delay element and the latch's separate decision cost about a third of a whole-ADC
+       run, and CI took 212.1 CPU minutes (commit ddaf07a); cpu_budget stays in ``signoff/pending``.
+     - ``make cputime``; the README's table by bench (CPU minutes, with the start-up deck's iterations).

@@ -1,6 +1,6 @@
 """The datasheet's plots, from the run folders that `signoff run signoff/hibiscus.toml` leaves: `make plots`.
 
-Reads spec/model/<corner>[_sample_N]/ (codes of the model's ramp and sine), spec/startup/<corner>_sample_N/run.log
+Reads spec/model/<corner>[_sample_N]/ (codes of the model's ramp and sine), spec/startup/<corner>_sample_N/command.log
 (trimmed offset and found trim code) and spec/preamp/<corner>/command.log (trim step), and writes doc/model_dnl_inl.png,
 doc/model_spectrum.png and doc/offset_seeds.png. Needs matplotlib, which `make plots` installs in build/venv.
 """
@@ -106,7 +106,7 @@ def plot_offsets(root, out):
         for folder in runs(root, "startup", corner):
             if "_sample_" not in folder.name:
                 continue
-            values = figures(folder / "run.log")
+            values = figures(folder / "command.log")
             trimmed.append(values["residual_offset_mv"])
             untrimmed.append((32 - values["trim_code"]) * step + values["residual_offset_mv"])
         seeds = range(1, len(trimmed) + 1)

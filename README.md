@@ -69,18 +69,16 @@ The figures of every row at every corner are in `doc/results.md`, the table that
 with the commit and date of the run that made it, and the datasheet (`doc/datasheet.md`) gathers them by corner.
 The transistor benches simulate the schematic of every block but the DAC array, which is extracted from its layout;
 the model's rows come from the real-number model with parameters from block simulations at each corner and seed.
-Status in the last clean-clone CI run, of commit b89623c (`bash .ci/run` with an empty HOME, 2026-12-26; exit 2,
-SIGNOFF FAIL for hibiscus with 70 of 78 items passed in 3446 s, SIGNOFF PASS for the drawn array). The comparator
-bench's rows gave a value at tt only (ss_cold, ff_hot and the duty ends gave none): its runs, now on 0.5 ns steps, passed the bench's
-2-minute time-out, which has since been raised to 6 minutes without a CI run. `doc/results.md` and the datasheet's
-table are still from the run of commit f5b7cf4. The status below is that of b89623c:
+Status in the last clean-clone CI run, of commit ddaf07a (`bash .ci/run` with an empty HOME, 2026-12-26; exit 0
+after 1656 s, SIGNOFF OPEN for hibiscus with 77 of 78 spec items passed, SIGNOFF PASS for the drawn array);
+`doc/results.md`, the datasheet's table and its plots are from that run:
 
 | group | rows | status |
 |---|---|---|
 | function on transistors | function_tt, function, dc_linearity, power, supply_ripple | met at every corner |
 | start-up | ready, offset_trimmed, offset_cm_trimmed (0.4 V to 0 V) and trim_code_spread (20 seeds a corner) | met at every corner |
 | trim over temperature | trim_temperature (trimmed at one end of -40..85 C, read at the other, 20 seeds) | met at every corner |
-| comparator blocks | preamp rows, noise at the latch's edge and its check by an S-curve at tt, the gain at the latch's edge (and at 45 and 55 % low phase), the memory check (and at ss, 1.32 V, -40 C at both duty ends), the settling margin before the read, the latch clock's delay | preamp, decision, noise_check and clkdelay rows met at every corner; comparator-bench rows met at tt only; at ss_cold, ff_hot and the duty ends its runs passed the time-out and gave no value |
+| comparator blocks | preamp rows, noise at the latch's edge and its check by an S-curve at tt, the gain at the latch's edge (and at 45 and 55 % low phase), the memory check (and at ss, 1.32 V, -40 C at both duty ends), the settling margin before the read, the latch clock's delay | met at every corner |
 | sampling switch | bootstrap rows, hold leakage; the leakage with a pin past its range reported (stretch row) | met but bootstrap_stress (pending, three attempts recorded); bootstrap_leak_overrange is reported without a limit |
 | drivers and array | dacdrv, cp, top_undershoot, gain_error, the capdac configuration (DRC, LVS, extraction) | met at every corner |
 | reset mid-conversion | reset rows at ss_cold | met |
@@ -93,34 +91,50 @@ table are still from the run of commit f5b7cf4. The status below is that of b896
 ## CPU minutes
 CI's simulations are meant to stay within 180 CPU minutes, faults included, so that a 2-core machine finishes within
 the 120 minutes a CI run gets. `make cputime` sums each run folder's span (one thread a run) by bench; the table
-below is from the CI run of commit f5b7cf4, which took 29.2 min of wall time on 8 cores (`signoff run` 1721 s of it).
-The total is over the budget and stands in `signoff/pending` (cpu_budget).
-
-Where a run's time goes was read with ngspice's `rusage all` in copies of the tt decks, cut at their phases (this
-machine, shared with other runs, so within about 20 %). A start-up run as it was, with its trip searched at five
-common modes, took 76 s: 2 s for the 1.9 us before the clock starts, 42 s for the 60 clocked cycles of calibration
-(the wait with cal = 1 and the voted trim search, which the controller sets), and 32 s for the 40 cycles of trip
-searches. The dc deck reached ready in 115 s and converted its eight inputs in 265 s more, about 2.4 s a clock cycle
-against 0.7 s in the start-up deck, whose array is two lumped plates. In both, 89 to 93 % of the time is the
-devices' evaluation (the PSP models through OSDI), so the levers are simulated cycles and repeated runs: the
-start-up now searches its trip at 0.4 V and 0 V only (16 cycles), and the model's seeded runs measure their own
-latch's S-curve with fewer decisions instead of repeating the nominal one.
-The latch's delay element then cost more than those cuts saved. Its detector, a slow ramp through a long-device
-inverter, stopped whole-ADC runs on ngspice's least time step on 2 ns and 0.5 ns steps, so the whole-ADC decks cap
-their steps at 0.2 ns, and a start-up run takes 2.5 to 3.5 minutes instead of about 1.2 (`doc/failures.md`).
+below is from the clean-clone CI run of commit ddaf07a (2026-12-26), which took 1656 s of wall time on 8 cores
+(`signoff run` 1633 s of it). Its 212.1 CPU minutes are over the budget, which stands in `signoff/pending`
+(cpu_budget); on two cores they would take about 106 minutes of the 120.
 
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
-| startup | 63 | 1.04 to 1.43 | 75.1 |
-| model | 63 | 0.66 to 1.03 | 50.2 |
-| ripple | 3 | 6.64 to 7.00 | 20.5 |
-| trim_temp | 60 | 0.29 to 0.42 | 19.7 |
-| agree | 3 | 5.61 to 5.89 | 17.4 |
-| dc | 3 | 5.02 to 5.17 | 15.3 |
-| reset | 1 | 4.5 | 4.5 |
-| faults (model, preamp, logic, array) | 13 | | 5.9 |
-| comparator, preamp, cp, flow, dacdrv, bootstrap, eqpulse, logic, ctrl_cosim, extraction | 26 | 0.0 to 1.6 | 12.6 |
-| total | 235 | | 221.3 |
+| startup | 63 | 1.14 to 2.21 | 78.3 |
+| model | 63 | 0.48 to 0.67 | 36.9 |
+| dc (the dc deck and the model on its inputs) | 3 | 7.43 to 7.81 | 22.9 |
+| ripple | 3 | 7.00 to 7.37 | 21.6 |
+| trim_temp | 60 | 0.27 to 0.64 | 18.5 |
+| comparator | 8 | 1.08 to 1.15 | 9.0 |
+| reset | 1 | 5.95 | 5.9 |
+| noise_check | 1 | 4.71 | 4.7 |
+| faults (preamp, model, logic, array) | 13 | 0.00 to 1.17 | 5.9 |
+| preamp, flow, cp, dacdrv, bootstrap, decision, eqpulse, clkdelay, logic, ctrl_cosim, extraction | 27 | 0.00 to 1.41 | 8.4 |
+| total | 242 | | 212.1 |
+
+Where a run's time goes was read with ngspice's `rusage all` on copies of the tt decks (this machine, shared with
+other runs, so within about 20 %). In the start-up deck 89 to 93 % of the time is the devices' evaluation (the PSP
+models through OSDI), so the time follows the Newton iterations: 1.9 us before the clock starts, 60 clocked cycles
+of calibration (the wait with cal = 1 and the voted trim search, which the controller sets) and 16 cycles of trip
+search at 0.4 V and 0 V common mode. The whole-ADC decks (startup, dc, ripple, reset) take 129 of the 212 minutes.
+Counted in iterations of the nominal start-up run at tt:
+
+| start-up deck at tt | Newton iterations | seconds |
+|---|---|---|
+| steps capped at 0.2 ns | 169,238 | 137 |
+| steps capped at 0.5 ns (as in CI) | 127,643 | 97 |
+| steps capped at 2 ns | 118,299 | 96 to 108 |
+| 0.5 ns, clkd from an ideal delayed pulse source | 100,391 | 72 |
+| 0.5 ns, the latch on clk itself (no delay) | 83,161 | 62 |
+
+So the delay element's own transitions cost about a fifth of a whole-ADC run and the latch's separate decision
+instant about as much again. Tried against them (`doc/failures.md`, "Whole-ADC decks"): the trapezoidal method
+(0.77 times the iterations, but 3 of 15 tt runs stopped on the least time step and the trips moved by up to
+0.09 mV), a snapping PMOS in the detector and a MIM in place of its gate capacitance (runs still stopped),
+first-order gear (3.2 times the iterations); trtol and itl4 changed nothing measurable. Even an
+ideal delayed clock would leave the whole-ADC decks at about 101 minutes and CI at about 184. The rest is fixed by
+rows of 20 seeds at three corners: the start-up's 63 runs and the model's 63 (specification), and trim_temp's 60
+(its own row). Cut already: the agree bench (the dc bench runs the model on its inputs), the start-up's trip
+searches at 0.2, 0.1 and 0.05 V (model_offset_cm measures them), the model runs' repeated nominal latch S-curve,
+trim_temp's search narrowed to +-2 mV in 7 decisions, and the whole-ADC decks on 0.5 ns steps with a rerun at
+0.2 ns only where a run stops on the least time step (one start-up run of 63 in the run above).
 
 ## Layout of the project
 - `analog/`: one block a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, with each size's reason

@@ -8,7 +8,7 @@ last unit. Its comparator trims its own offset each time reset is released, so t
 Every figure below names where it comes from. "Transistors" means a schematic-level ngspice run of every block with
 the controller in d_cosim and the DAC array extracted from its layout. "Model" means the real-number model
 (`doc/sar_model.md`), whose parameters come from block simulations at the same corner and seed. Unless a line says
-otherwise, the figures are from the CI run of commit f5b7cf4 (`bash .ci/run` on a clean clone, 2026-12-25); the
+otherwise, the figures are from the CI run of commit ddaf07a (`bash .ci/run` on a clean clone, 2026-12-26); the
 whole table of rows is `doc/results.md`, and the plots were drawn from that run's folders by `make plots`.
 
 ## Pins
@@ -50,29 +50,31 @@ that the run left; `doc/results.md` has every row with its limit.
 
 <!-- results by corner: written by make results -->
 
-From `signoff run signoff/hibiscus.toml` on commit f5b7cf4, 2026-12-25.
+From `signoff run signoff/hibiscus.toml` on commit ddaf07a, 2026-12-26.
 
 | figure | ss_cold | tt | ff_hot | source |
 |---|---|---|---|---|
 | code error of eight DC inputs, +-0.75 V (LSB) | 6 | 7 | 7 | transistors |
 | distance from the fitted line (LSB) | 0.43 | 0.00 | 0.00 | transistors |
+| gain error, slope of the fitted line against the ideal (%) | +1.15 | +1.35 | +1.35 | transistors |
 | code shift under 30 mV supply ripple (LSB) | 0 | 0 | 0 | transistors |
 | ready (cycles after release) | 53.3 | 53.3 | 53.3 | transistors |
-| trimmed offset at vcm, 20 seeds (mV) | -0.33 to +0.26 | -0.33 to +0.33 | -0.30 to +0.30 | transistors |
-| trimmed offset change, 0.4 V to 0 V common mode, worst of 20 seeds (mV) | 0.06 | 0.09 | 0.19 | transistors |
-| trimmed at one end of -40..85 C, read at the other, 20 seeds (mV) | -1.23 to +1.54 | -0.85 to +0.54 | -0.73 to +0.87 | transistors |
-| sigma of the found trim code over 20 seeds (codes) | 4.92 | 3.93 | 4.01 | transistors |
-| trim step (mV) | 0.580 | 0.635 | 0.663 | schematic, preamp bench |
-| comparator noise at its input (uV rms) | 153 | 195 | 226 | estimate, schematic |
+| trimmed offset at vcm, 20 seeds (mV) | -0.23 to +0.27 | -0.30 to +0.33 | -0.17 to +0.33 | transistors |
+| trimmed offset change, 0.4 V to 0 V common mode, worst of 20 seeds (mV) | 0.14 | 0.17 | 0.21 | transistors |
+| trimmed at one end of -40..85 C, read at the other, 20 seeds (mV) | -0.61 to +0.58 | -0.83 to +0.67 | -0.92 to +0.92 | transistors |
+| sigma of the found trim code over 20 seeds (codes) | 4.33 | 3.93 | 3.81 | transistors |
+| untrimmed offset sigma, the code's sigma times the trim step (mV) | 2.56 | 2.50 | 2.51 | transistors, step from the preamp bench |
+| trim step (mV) | 0.591 | 0.636 | 0.658 | schematic, preamp bench |
+| comparator noise at its input (uV rms) | 147 | 180 | 215 | estimate, schematic |
 | decisions after a 0.4 V DAC step, 0.1 LSB on the adverse side (1 = right) | 1 | 1 | 1 | schematic |
-| hold leakage into a plate at 0 V (nA) | 0.13 | 0.15 | 2.48 | schematic |
-| the same, input pin 0.1 V past its range (nA) | 0.2 | 0.4 | 12.7 | schematic |
-| DNL, worst of 20 seeds (LSB) | 0.19 | 0.19 | 0.33 | model |
-| INL, worst of 20 seeds (LSB) | 0.26 | 0.27 | 0.30 | model |
-| SNDR, 496.8 kHz at -0.5 dBFS (dB) | 60.9 | 60.8 | 60.2 | model, noise an estimate |
-| SNDR, least of 20 seeds (dB) | 60.6 | 60.3 | 59.9 | model |
+| hold leakage into a plate at 0 V (nA) | 0.08 | 0.09 | 2.43 | schematic |
+| the same, input pin 0.1 V past its range (nA) | 0.1 | 0.4 | 12.7 | schematic |
+| DNL, worst of 20 seeds (LSB) | 0.19 | 0.24 | 0.33 | model |
+| INL, worst of 20 seeds (LSB) | 0.27 | 0.28 | 0.32 | model |
+| SNDR, 496.8 kHz at -0.5 dBFS (dB) | 61.0 | 60.9 | 60.3 | model, noise an estimate |
+| SNDR, least of 20 seeds (dB) | 60.7 | 60.5 | 60.2 | model |
 | model against transistors, eight DC codes, noise off (LSB) | 1 | 0 | 0 | both |
-| analog power while converting at tt (uW) |  | 85.9 |  | transistors, vdd and vref |
+| analog power while converting at tt (uW) |  | 91.3 |  | transistors, vdd and vref |
 
 <!-- end of results by corner -->
 

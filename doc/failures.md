@@ -675,6 +675,8 @@ takes 0.75 times the iterations of a 0.2 ns one. Against the 0.2 ns runs of the 
 start-up runs at ss_cold (none stopped) found the same trim words, residual offsets within 0.3 uV and offset
 changes over common mode within 2 uV but one at 31 uV (two of the search's 16 uV steps); dc and ripple at tt and
 reset at ss_cold gave the same codes and figures (`signoff sim`, schematic, 2026-12-26), in 0.76 to 0.80 of the time.
+In the clean-clone CI run of commit ddaf07a the whole-ADC decks took 129 of CI's 212.1 CPU minutes, and one start-up
+run of 63 (tt, sample 3) was run again at 0.2 ns. CI stays over its 180 minutes (`signoff/pending`, cpu_budget).
 
 ## sar_latch: noise at the latch's edge, attempt 2: a wider latch input pair
 Tried: on top of attempt 1, the latch's M1 and M2 at 12u/0.5u (4 fingers) instead of 6u/0.5u, to lower the

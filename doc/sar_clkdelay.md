@@ -89,7 +89,8 @@ is why even 35 ns leave F at 1.05.
 Applied to the preamplifier's settled noise (its flicker part, 54 uV at tt, left as it is) and with the latch's
 share over g, the estimate at 45 % low is 161 uV at ss_cold, 199 uV at tt and 228 uV at ff_hot. At ff, 1.08 V,
 85 C the preamplifier alone settles at 236 uV, and the same sum gives about 251 uV against 250 uV (249 uV at 50 %
-low). That crossing is already at 246.5 uV fully settled (doc/crossings.md), so no Td can bring it a useful margin.
+low). That crossing read 246.5 uV fully settled in the crossings run of commit 4c74071 (2026-12-25, before the preamp's
+rework), so no Td could bring it a useful margin.
 Td there would have to be about 22 ns for F = 1.03, which puts ss_cold past the read limit, because the rppd spreads
 by 10 % each way. The lever is the first stage's gm in sar_preamp. These are estimates from the equation above, not
 the noise row.
