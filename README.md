@@ -93,7 +93,10 @@ CI's simulations are meant to stay within 180 CPU minutes, faults included, so t
 the 120 minutes a CI run gets. `make cputime` sums each run folder's span (one thread a run) by bench; the table
 below is from the clean-clone CI run of commit ddaf07a (2026-12-26), which took 1656 s of wall time on 8 cores
 (`signoff run` 1633 s of it). Its 212.1 CPU minutes are over the budget, which stands in `signoff/pending`
-(cpu_budget); on two cores they would take about 106 minutes of the 120.
+(cpu_budget); on two cores they would take about 106 minutes of the 120. The figure moves with the machine's
+load: a second clean-clone run the same day, of commit 6c492bd (documents and the plot script changed, not the
+benches), took 252.3 CPU minutes and 1968 s, every large bench 11 to 34 % slower with the same reruns, which on two
+cores would be about 126 minutes.
 
 | bench | runs | a run (min) | CPU min |
 |---|---|---|---|
