@@ -1,7 +1,8 @@
-"""Post scripts of the benches: `python3 -m measure dc LOG`, `ripple LOG` and `scurve LOG`.
+"""Figures read from a deck's log: model.bench prints dc's and ripple's after those whole-ADC decks, and
+`python3 -m measure dc LOG`, `ripple LOG` or `scurve LOG` reads a kept log again.
 
-They read the log that the deck wrote and print figures as `name = number`. Any missing or garbled value is an
-error: the script says why on stderr and exits 1, so the bench fails rather than passing on a wrong figure.
+They give figures as `name = number`. Any missing or garbled value raises an error (on the command line: why, on
+stderr, and exit 1), so a bench fails rather than passing on a wrong figure.
 """
 
 import sys

@@ -25,7 +25,6 @@ from measure import codes as codes_measure
 from measure import decision_noise, density, scurve, spectrum
 from measure import figures as figure_lines
 from measure import __main__ as measure_jobs
-from measure.__main__ import dc as code_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -454,7 +453,7 @@ def dc_bench(workdir):
     vins, transistor = codes_measure.paired(text, "vin", "code", least=8)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    for name, value in code_figures(text).items():
+    for name, value in measure_jobs.dc(text).items():
         print(f"{name} = {value:.6g}")
 
     params, _ = characterise(workdir)
