@@ -117,7 +117,8 @@ other runs, so within about 20 %). In the start-up deck 89 to 93 % of the time i
 models through OSDI), so the time follows the Newton iterations: 1.9 us before the clock starts, 60 clocked cycles
 of calibration (the wait with cal = 1 and the voted trim search, which the controller sets) and 16 cycles of trip
 search at 0.4 V and 0 V common mode. The whole-ADC decks (startup, dc, ripple, reset) take 129 of the 212 minutes.
-Counted in iterations of the nominal start-up run at tt:
+Counted in iterations of the nominal start-up run at tt (`ngspice -b` with `rusage` on copies of the run's deck,
+schematic comparator, 2026-12-26):
 
 | start-up deck at tt | Newton iterations | seconds |
 |---|---|---|
